@@ -1,0 +1,7 @@
+* common-mode loop gain, broken between the cmfb output and PGATE
+.include ../cells/dentx_tx.spice
+.include loop.inc
+.include static_one.nodeset
+
+Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 VREF PADP PADN BIASGATE BIASGATE LOOPA LOOPB VDD VSS dentx_tx_open
+.end

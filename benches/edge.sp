@@ -1,0 +1,36 @@
+* edge bench: long runs at code 8 for edges and common mode
+.include ../cells/dentx_tx.spice
+.include load.inc
+
+Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 VREF PADP PADN VDD VSS dentx_tx
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+
+* clock, first rising edge at 1.25 ns
+Vclk CLKSRC 0 PULSE(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)
+Rclk CLKSRC CLK 50
+
+* ones until 300 ns, then runs of 20 bits
+* Both lanes carry the same value, changing 0.2 ns after a falling clock edge.
+Vlane LANESRC 0 PWL(0 {vdd} 300.20n {vdd} 300.25n 0 325.20n 0 325.25n {vdd} 350.20n {vdd} 350.25n 0
++ 375.20n 0 375.25n {vdd} 400.20n {vdd} 400.25n 0)
+Rlanea LANESRC LANE_A 50
+Rlaneb LANESRC LANE_B 50
+
+* code 8
+Vtrim TRIMSRC 0 0
+Rtrim0 TRIMSRC TRIM0 1k
+Rtrim1 TRIMSRC TRIM1 1k
+Rtrim2 TRIMSRC TRIM2 1k
+Vtrim3 TRIM3SRC 0 {vdd}
+Rtrim3 TRIM3SRC TRIM3 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(padp) v(padn)
+tran 5p 425n 270n
+wrdata edge.txt v(padp) v(padn)
+.endc
+.end

@@ -1,0 +1,33 @@
+* eye bench: PRBS7 at 800 Mb/s, code 8
+.include ../cells/dentx_tx.spice
+.include load.inc
+.include prbs_lanes.inc
+
+Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 VREF PADP PADN VDD VSS dentx_tx
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+
+* clock, first rising edge at 1.25 ns
+Vclk CLKSRC 0 PULSE(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)
+Rclk CLKSRC CLK 50
+
+* code 8
+Vtrim TRIMSRC 0 0
+Rtrim0 TRIMSRC TRIM0 1k
+Rtrim1 TRIMSRC TRIM1 1k
+Rtrim2 TRIMSRC TRIM2 1k
+Vtrim3 TRIM3SRC 0 {vdd}
+Rtrim3 TRIM3SRC TRIM3 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(padp) v(padn) i(vdd)
+tran 5p 462n 290n
+meas tran idd avg i(vdd) from=300n to=458.75n
+let idd_ma = -idd * 1e3
+echo "idd_ma = $&idd_ma"
+wrdata eye.txt v(padp) v(padn)
+.endc
+.end

@@ -1,0 +1,119 @@
+"""Trim bench: the tester's binary search of TRIM on the static-one VOD, then both states at the found code."""
+import os
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from dentx.trim import search, read_figures  # noqa: E402
+
+UI_NS = 1.25
+CLOCK_NS = 2 * UI_NS
+SETTLE_ONE_NS = 300.0
+SETTLE_ZERO_NS = 150.0
+AVERAGE_NS = 20.0
+TARGET_MV = 400.0
+
+
+def clock_burst(start_ns, cycles, vdd):
+    """PWL points of a clock burst that starts low and ends low."""
+    points = [(0.0, 0.0)] if start_ns > 0 else []
+    edge = 0.05
+    for k in range(cycles):
+        rise = start_ns + UI_NS + k * CLOCK_NS
+        fall = rise + UI_NS
+        points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
+    return points
+
+
+def deck(code, vdd):
+    """Static one, then static zero, at one trim code."""
+    switch_ns = SETTLE_ONE_NS
+    stop_ns = SETTLE_ONE_NS + SETTLE_ZERO_NS
+    clock = clock_burst(0.0, 4, vdd)[1:] + clock_burst(switch_ns, 4, vdd)
+    clock_pwl = " ".join(f"{t:.4f}n {v:.4f}" for t, v in [(0.0, 0.0)] + clock)
+    lane_change = switch_ns + CLOCK_NS + 0.2
+    lane_pwl = f"0 {vdd} {lane_change:.4f}n {vdd} {lane_change + 0.05:.4f}n 0"
+    bits = [(code >> k) & 1 for k in range(4)]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    lines = [
+        f"* trim code {code}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'cells' / 'dentx_tx.spice'}",
+        f".include {ROOT / 'benches' / 'load.inc'}",
+        "Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 VREF PADP PADN VDD VSS dentx_tx",
+        "Vdd VDD 0 {vdd}",
+        "Vss VSS 0 0",
+        f"Vclk CLKSRC 0 PWL({clock_pwl})",
+        "Rclk CLKSRC CLK 50",
+        f"Vlane LANESRC 0 PWL({lane_pwl})",
+        "Rlanea LANESRC LANE_A 50",
+        "Rlaneb LANESRC LANE_B 50",
+    ]
+    for k, bit in enumerate(bits):
+        lines += [f"Vtrim{k} TRIMSRC{k} 0 {bit * vdd}", f"Rtrim{k} TRIMSRC{k} TRIM{k} 1k"]
+    one_from, one_to = switch_ns - AVERAGE_NS, switch_ns
+    zero_from, zero_to = stop_ns - AVERAGE_NS, stop_ns
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "save v(padp) v(padn)",
+        f"tran 0.1n {stop_ns}n",
+        "let vdiff = v(padp) - v(padn)",
+        "let vcm = (v(padp) + v(padn)) / 2",
+        f"meas tran avg_vod_one avg vdiff from={one_from}n to={one_to}n",
+        f"meas tran avg_vos_one avg vcm from={one_from}n to={one_to}n",
+        f"meas tran avg_vod_zero avg vdiff from={zero_from}n to={zero_to}n",
+        f"meas tran avg_vos_zero avg vcm from={zero_from}n to={zero_to}n",
+        'echo "vod_one = $&avg_vod_one"',
+        'echo "vos_one = $&avg_vos_one"',
+        'echo "vod_zero = $&avg_vod_zero"',
+        'echo "vos_zero = $&avg_vos_zero"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(code, vdd, run_dir):
+    path = run_dir / f"trim_code{code}.sp"
+    path.write_text(deck(code, vdd))
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=run_dir, capture_output=True, text=True, timeout=1800)
+    (run_dir / f"trim_code{code}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed at code {code}, see trim_code{code}.log")
+    return read_figures(result.stdout, ["vod_one", "vos_one", "vod_zero", "vos_zero"])
+
+
+def main():
+    run_dir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    runs = {}
+
+    def measure(code):
+        runs[code] = simulate(code, vdd, run_dir)
+        return runs[code]["vod_one"] * 1e3
+
+    code, table = search(measure, target=TARGET_MV)
+    found = runs[code]
+    untrimmed = table[8]
+    print(f"code = {code}")
+    print(f"vod_one_mv = {abs(found['vod_one']) * 1e3:.2f}")
+    print(f"vod_zero_mv = {abs(found['vod_zero']) * 1e3:.2f}")
+    print(f"vos_one_v = {found['vos_one']:.4f}")
+    print(f"vos_zero_v = {found['vos_zero']:.4f}")
+    print(f"untrimmed_error_pct = {(untrimmed - TARGET_MV) / TARGET_MV * 100:.2f}")
+    for measured in sorted(table):
+        print(f"# code {measured}: static-one VOD {table[measured]:.1f} mV")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:  # a failed search must fail the bench
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,46 @@
+* dentx transmitter top level
+
+* open top level
+* The two loop breaks are port pairs here: BOUT and BGATE (reference loop), CMOUT and PGATE
+* (common-mode loop). dentx_tx joins each pair, and the loop benches put Tian's probe between them.
+.subckt dentx_tx_open CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 VREF PADP PADN BOUT BGATE CMOUT PGATE VDD VSS
+
+* data path
+Xser CLK LANE_A LANE_B DIN VDD VSS ser2
+Xpre DIN GPP GPN GNP GNN VDD VSS predrv
+
+* bridge and tail
+Xbridge PADP PADN TOP TAIL PGATE GPP GPN GNP GNN VDD VSS hbridge
+Xtail TAIL VBN VBC TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS tail
+
+* biasing and common-mode loop
+Xbias VREF VBN VBC VCMREF VBT BOUT BGATE VDD VSS bias
+Xcmfb PADP PADN TOP CMOUT VCMREF VBT VDD VSS cmfb
+
+* pad clamps
+Xclampp PADP VSS clamp
+Xclampn PADN VSS clamp
+
+* estimated wire loads
+* Plain capacitors stand for routing until the core is drawn and extracted.
+Cw_din DIN VSS 10f
+Cw_gpp GPP VSS 60f
+Cw_gpn GPN VSS 60f
+Cw_gnp GNP VSS 40f
+Cw_gnn GNN VSS 40f
+Cw_top TOP VSS 80f
+Cw_tail TAIL VSS 80f
+Cw_pgate PGATE VSS 20f
+Cw_vbn VBN VSS 40f
+Cw_vbc VBC VSS 20f
+Cw_vcmref VCMREF VSS 20f
+Cw_vbt VBT VSS 20f
+Cw_bgate BGATE VSS 20f
+Cw_padp PADP VSS 150f
+Cw_padn PADN VSS 150f
+.ends dentx_tx_open
+
+* closed top level
+.subckt dentx_tx CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 VREF PADP PADN VDD VSS
+Xcore CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VDD VSS dentx_tx_open
+.ends dentx_tx

@@ -1,0 +1,78 @@
+Design review of the transmitter plan
+=====================================
+
+The plan was reviewed against the specification by reading and hand calculation
+before any circuit was drawn. Finding 7 was confirmed with a one-device DC check
+of the kit's PMOS models. A second reading of the plan added cases R1 to R3.
+Each row gives the failing case, its severity, the fix now in the design and
+the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 26 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A bare voltage injection at PGATE sees the OTA output (about 250 kohm)
+       driving the top-source gate and the Miller capacitor, so the loop gain
+       reads tens of dB high at the true crossover and the phase margin means
+       nothing.
+     - blocks both loop-margin rows
+     - Tian's method: a voltage and a current injection at the same break, in
+       two AC runs, for both loops.
+     - cmloop and biasloop benches; tests/test_loop.py runs a two-pole network
+       with a known margin through the same code
+   * - 2
+     - .ac and .noise start from an operating point in which the serialiser
+       latches can rest mid-rail, so every switch is off and the loop has
+       almost no gain.
+     - blocks the loop rows and the jitter estimate
+     - .nodeset on the serialiser storage nodes to a static one; each loop
+       bench prints the operating point's VOD.
+     - rows cmloop_op_vod and biasloop_op_vod (at least 300 mV at every corner)
+   * - 3
+     - Lanes launched on the rising CLK edge reach the serialiser flip-flops
+       inside their setup and hold window, so PRBS7 turns into another pattern.
+     - blocks eye and function
+     - Lanes change on the falling CLK edge; benches launch them 0.2 ns after it.
+     - eye bench (bit_errors at every corner); ser2 bench with the lane edge
+       moved 0.5 ns either way (row ser2_lane_timing)
+   * - 4
+     - One D and DB pair on both switches of a side leaves all four switches
+       off for about 60 ps at a mid-rail crossing, a common-mode glitch of
+       about 110 mV at every transition.
+     - costs edge and eye margin
+     - Four gate drives: the PMOS pair crosses low and the NMOS pair crosses
+       high, so one switch of each kind conducts through every transition.
+     - edge bench prints glitch_mv; predrv bench prints the crossing levels
+   * - 5
+     - Code 15 at ff_hot puts 5.6 mA in the tail; the cascode leaves
+       saturation and a model built from segment currents misses it.
+     - blocks the model row
+     - Tail and cascode sized for 0.2 V of overdrive at 5.6 mA and 125 C; the
+       model will read segment currents at the operating tail voltage.
+     - tail bench (current against code at 0.6 V and 0.5 V, compression_pct)
+   * - 6
+     - In the bias loop a bare Miller capacitor puts a right-half-plane zero
+       next to the crossover and leaves about 43 degrees at ss_cold.
+     - fails bias_loop_pm
+     - A res_high_po nulling resistor in series with the Miller capacitor.
+     - biasloop bench at every corner
+   * - 7
+     - A standard PMOS at L = 0.5 um needs 1.11 V of gate drive at ss_cold,
+       beyond the bias OTA's reach, so the reference collapses.
+     - blocks vod_trim and vos rows at ss_cold
+     - Every PMOS that carries an analog current is pfet_01v8_lvt; both OTA
+       output ranges are budgeted.
+     - bias bench prints iref_ua and ota_margin_v at every corner
+   * - 8
+     - With the bridge running, a pad forced to 1.9 V passes the whole tail,
+       so switch leakage cannot be read through the pads.
+     - minor, but the tester procedure would be wrong
+     - switch_ua is read on the H-bridge alone with its switches off and its
+       top and tail nodes held at their operating voltages.
+     - leak bench

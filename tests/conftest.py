@@ -1,0 +1,1 @@
+import dentx  # noqa: F401  sets single-thread BLAS before numpy loads

@@ -1,0 +1,139 @@
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from dentx.loop import loop_gain, margins
+from dentx.wave import read_table
+from helpers import CASES, assert_fails, figures, run_module, write_table
+
+FREQUENCY = np.logspace(2, 10, 801)
+
+
+def parallel(resistance, capacitance, frequency=FREQUENCY):
+    return resistance / (1 + 2j * np.pi * frequency * resistance * capacitance)
+
+
+def two_pole(gain, first_hz, second_hz, frequency=FREQUENCY):
+    s = 1j * frequency
+    return gain / ((1 + s / first_hz) * (1 + s / second_hz))
+
+
+def probe_runs(loop, source, load):
+    """Both probe runs at a break whose driving side has impedance source and driven side load."""
+    y11 = 1 / source
+    y12 = loop * (1 + source / load) / source
+    y22 = 1 / load
+    total = y11 + y12 + y22
+    va1 = -(y12 + y22) / total
+    vb1 = va1 + 1
+    v2 = 1 / total
+    voltage_run = {"frequency": FREQUENCY, "va": va1, "vb": vb1, "ip": y11 * va1 + y12 * vb1}
+    current_run = {"frequency": FREQUENCY, "va": v2, "vb": v2, "ip": (y11 + y12) * v2}
+    return voltage_run, current_run
+
+
+def test_single_pole_has_ninety_degrees():
+    # 1000 over a pole at 1 kHz, read from 100 Hz
+    result = margins(FREQUENCY, two_pole(1000, 1e3, 1e15))
+    assert result["pm_deg"] == pytest.approx(90.06, abs=0.05)
+    assert result["ugf_mhz"] == pytest.approx(1.0, rel=1e-3)
+    assert result["dc_gain_db"] == pytest.approx(60 - 10 * np.log10(1.01), abs=0.001)
+    assert result["gm_db"] is None
+
+
+def test_loaded_break_gives_true_loop_gain():
+    # 1000 with poles at 10 kHz and 20 MHz: crossover at 9.1018 MHz, 65.593 degrees by hand
+    loop = two_pole(1000, 10e3, 20e6)
+    runs = probe_runs(loop, parallel(1e6, 5e-12), parallel(1e3, 1e-12))
+    frequency, gain = loop_gain(*runs)
+    assert gain == pytest.approx(loop, rel=1e-9)
+
+    result = margins(frequency, gain)
+    assert result["pm_deg"] == pytest.approx(65.593, abs=0.05)
+    assert result["ugf_mhz"] == pytest.approx(9.1018, rel=1e-3)
+
+    # A voltage injection alone reads the loading as gain
+    voltage_only = margins(frequency, -runs[0]["va"] / runs[0]["vb"])
+    assert voltage_only["dc_gain_db"] > 110
+    assert abs(voltage_only["pm_deg"] - 65.593) > 10
+
+
+def test_gain_margin_of_three_poles():
+    # 4 over a triple pole at 1 MHz: |T| = 1 at 1.2328 MHz, 27.142 degrees, 6.021 dB
+    s = 1j * FREQUENCY / 1e6
+    result = margins(FREQUENCY, 4 / (1 + s) ** 3)
+    assert result["pm_deg"] == pytest.approx(27.142, abs=0.05)
+    assert result["ugf_mhz"] == pytest.approx(1.2328, rel=1e-3)
+    assert result["gm_db"] == pytest.approx(6.021, abs=0.02)
+
+
+def test_unusable_loops_fail():
+    with pytest.raises(ValueError, match="below 0 dB"):
+        margins(FREQUENCY, two_pole(0.5, 1e3, 1e6))
+    with pytest.raises(ValueError, match="never crosses"):
+        margins(FREQUENCY[:100], two_pole(1000, 1e3, 1e6)[:100])
+    with pytest.raises(ValueError, match="negative feedback"):
+        margins(FREQUENCY, -two_pole(1000, 1e3, 1e6))
+
+
+def test_leading_phase_at_crossover_fails():
+    # 1000 over a right-half-plane pole at 1 kHz leads by nearly 90 degrees at 1 MHz
+    s = 1j * FREQUENCY
+    with pytest.raises(ValueError, match="leads"):
+        margins(FREQUENCY, 1000 / (1 - s / 1e3))
+
+
+def test_wrong_probe_runs_fail():
+    voltage_run, current_run = probe_runs(two_pole(1000, 1e4, 2e7), parallel(1e6, 5e-12), parallel(1e3, 1e-12))
+    with pytest.raises(ValueError, match="run 1"):
+        loop_gain(current_run, voltage_run)
+    with pytest.raises(ValueError, match="run 2"):
+        loop_gain(voltage_run, voltage_run)
+    with pytest.raises(ValueError, match="frequencies"):
+        loop_gain(voltage_run, dict(current_run, frequency=FREQUENCY * 1.01))
+
+
+def test_ngspice_two_pole(tmp_path):
+    # 999.0 with poles at 333.3 krad/s and 500.5 Mrad/s. (1 + w^2/p1^2)(1 + w^2/p2^2) = 999.0^2
+    # gives w = 288.50 Mrad/s (45.917 MHz) and 180 - atan(w/p1) - atan(w/p2) = 60.106 degrees.
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    simulation = subprocess.run(
+        [ngspice, "-b", str(CASES / "twopole.sp")], cwd=tmp_path, capture_output=True, text=True, timeout=60
+    )
+    assert simulation.returncode == 0, simulation.stdout + simulation.stderr
+
+    completed = run_module("loop", [], tmp_path)
+    assert completed.returncode == 0, completed.stderr
+    result = figures(completed.stdout)
+    assert result["pm_deg"] == pytest.approx(60.106, abs=1.0)
+    assert result["ugf_mhz"] == pytest.approx(45.917, rel=0.01)
+    assert result["dc_gain_db"] == pytest.approx(59.99, abs=0.05)
+    assert "gm_db" not in result
+
+    # The driving side is 1000 times the driven side, so a voltage injection alone reads about 120 dB
+    voltage_run = read_table(tmp_path / "loop_v.txt")
+    assert 20 * np.log10(abs(voltage_run["va"][0] / voltage_run["vb"][0])) > 115
+
+
+def test_command_line_failures(tmp_path):
+    assert_fails(run_module("loop", [], tmp_path))
+
+    voltage_run, current_run = probe_runs(two_pole(1000, 1e4, 2e7), parallel(1e6, 5e-12), parallel(1e3, 1e-12))
+    write_table(tmp_path / "loop_v.txt", voltage_run)
+    assert_fails(run_module("loop", [], tmp_path))
+
+    write_table(tmp_path / "loop_i.txt", {key: value for key, value in current_run.items() if key != "ip"})
+    assert_fails(run_module("loop", [], tmp_path))
+
+    write_table(tmp_path / "loop_i.txt", current_run)
+    completed = run_module("loop", [], tmp_path)
+    assert completed.returncode == 0, completed.stderr
+    assert figures(completed.stdout)["pm_deg"] == pytest.approx(65.593, abs=0.05)
+
+    text = (tmp_path / "loop_i.txt").read_text().splitlines()
+    text[5] = text[5][:40]
+    (tmp_path / "loop_i.txt").write_text("\n".join(text) + "\n")
+    assert_fails(run_module("loop", [], tmp_path))
