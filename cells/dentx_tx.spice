@@ -15,7 +15,7 @@ Xtail TAIL VBN VBC TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS tail
 
 * biasing and common-mode loop
 Xbias VREF VBN VBC VCMREF VBT BOUT BGATE VDD VSS bias
-Xcmfb PADP PADN TOP CMOUT VCMREF VBT VDD VSS cmfb
+Xcmfb PADP PADN TOP CMOUT PGATE VCMREF VBT VDD VSS cmfb
 
 * pad clamps
 Xclampp PADP VSS clamp

@@ -40,7 +40,7 @@ the test or run that covers it.
      - blocks eye and function
      - Lanes change on the falling CLK edge; benches launch them 0.2 ns after it.
      - eye bench (bit_errors at every corner); ser2 bench with the lane edge
-       moved 0.5 ns either way (row ser2_lane_timing)
+       moved 0.5 ns either way (row ser2_errors)
    * - 4
      - One D and DB pair on both switches of a side leaves all four switches
        off for about 60 ps at a mid-rail crossing, a common-mode glitch of
@@ -76,3 +76,33 @@ the test or run that covers it.
      - switch_ua is read on the H-bridge alone with its switches off and its
        top and tail nodes held at their operating voltages.
      - leak bench
+   * - R1
+     - The routed sequencer's negative-edge flip-flops, clock tree and output
+       buffers at ss_100C_1v60 can bring the lanes 1.2 to 1.5 ns after the
+       falling CLK edge, at or after the capturing edge, while every bench
+       launches them at 0.2 ns. Static one and zero still work, PRBS7 does not.
+     - blocks function with the real sequencer
+     - The ser2 bench measures the latest lane delay that still gives no error
+       (1.2 ns at every corner). The sequencer must settle its lanes within
+       1.0 ns of the falling edge, its flow must constrain both lane outputs to
+       that, and the eye bench will take the routed lane delays. The
+       sequencer is not built yet.
+     - row ser2_lane_delay; pending rows sequencer and sequencer_flow
+   * - R2
+     - Rows that the specification holds on extracted transistors (VOD, VOS,
+       edges, clamp leakage) are judged only on the schematic, so routing
+       capacitance of the wide switches and clamps (about 50 ps of edge) is
+       never seen, and DRC and LVS of the core gate nothing.
+     - hides layout effects
+     - A configuration of kind analog for the drawn core, rerunning trim,
+       edge and leak with the extracted core inside dentx_tx. Until the core
+       is drawn every figure is stated as schematic.
+     - pending rows layout_core and layout_config
+   * - R3
+     - The VOS rows run once a corner at code 8 without mismatch, although
+       most of the VOS budget is random offset, and VOS is never read at the
+       trimmed code.
+     - could ship parts outside the VOS window
+     - The trim bench reports VOS in both states at the found code for each
+       mismatch sample.
+     - rows vos_trim_one and vos_trim_zero (8 samples at every corner)

@@ -26,7 +26,32 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - Cause: the switch wells sit on VDD, so a pad forced to VDD (leak test, tester) forward-biases no drain junction. The well is then 0.5 V above the source and the body effect raises the threshold by about 0.1 V. A well on the top node would forward-bias the drains of a pad forced to 1.9 V.
 - Fix: none needed so far. The top source still has 0.41 V at ss_cold and the largest trimmed swing, so the wells stay on VDD and the switch stays at 480 um (640 um gained only 20 mV).
 
+## Predriver skew from two overlap generators
+- Seen: 77 to 90 ps of skew between the two sides at tt.
+- Cause: a NOR pair fed the PMOS side and a NAND pair the NMOS side, and the two structures differ in delay.
+- Fix: all four drives come from one NOR pair, through an even chain for the PMOS gates and an odd chain for the NMOS gates.
+
+## Predriver overlap too long
+- Seen: both switches of a pair were on together for 250 ps at tt, a fifth of a bit, with the overlap feedback taken from the far switch gates (170 ps when taken from the second stage).
+- Cause: the whole chain sat inside the overlap loop.
+- Fix: the feedback comes from the NOR outputs themselves, which gives 54 to 93 ps of overlap with the crossings still at 0.26 V or below (PMOS pair) and 1.64 V or above (NMOS pair).
+
+## Predriver skew across corners
+- Seen: the five-stage NMOS chain against the four-stage PMOS chain spread the skew from -17 ps at ss_cold to +5 ps at ff_hot.
+- Fix: wider first two stages in the NMOS chain, which recentred it to -3.5 to +9.5 ps.
+
 ## Simulator traps
 - A PULSE source has no pulse count in ngspice 45 (its eighth parameter is a phase), so clock bursts are written as PWL.
 - max() takes no vector in a control block; vecmax() does.
+- In a control block, `>` and `<` in a let or if line are read as output and input redirection (a line comparing a vector with half wrote a file named half). The comparisons are written gt, lt, le, ne and eq.
 - Two `signoff sim` runs of the same bench share one build folder, which each run empties first. Run one bench at a time.
+
+## Common-mode loop margin at ss_cold
+- Seen: 49.7 degrees at 37 MHz at ss_cold, against 75 to 81 degrees at the other corners, with the cmfb OTA tail at a 1:1 copy of the resistor bias.
+- Cause: the crossover moved up by a factor of two at ss_cold and met the poles of the sense node and the pads near 100 MHz.
+- Fix: the OTA tail is half the bias diode (10 to 15 uA), which brings the crossover to 21 MHz at ss_cold and the margin to 68 degrees.
+
+## Miller capacitor on the wrong side of the break
+- Seen: the first common-mode loop bench read 118 degrees at 204 MHz.
+- Cause: the Miller capacitor was on the OTA output, the driving side of the break, so the break also opened the Miller loop around the top source and the probe read a different loop.
+- Fix: cmfb has separate CMOUT and PGATE ports with the capacitor on PGATE, as in the bias cell, and the top level joins them.
