@@ -1,4 +1,3 @@
-"""Writes benches/prbs_lanes.inc, the PRBS7 lane sources of the eye bench."""
 import pathlib
 import sys
 

@@ -1,4 +1,3 @@
-"""Trim bench: the tester's binary search of TRIM on the static-one VOD, then both states at the found code."""
 import os
 import pathlib
 import subprocess
