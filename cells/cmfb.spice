@@ -8,7 +8,7 @@ XRN PADN VMID VSS sky130_fd_pr__res_high_po w=0.69 l=52
 
 * ota
 * the midpoint drives the diode side, so the output rises with the common mode and the top source backs off
-* lvt pair, W L = 10 um2 for a 3 sigma offset near 10 mV, and a tail above 0.2 V at ss_cold
+* lvt pair, W L = 10 um2 for a small offset, and a tail above 0.2 V at ss_cold
 XM1 NDIODE VMID NTAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XM2 CMOUT VCMREF NTAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * lvt loads, L = 1 um for gain and matching
