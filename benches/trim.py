@@ -27,14 +27,19 @@ def clock_burst(start_ns, cycles, vdd):
     return points
 
 
-def deck(code, vdd):
-    """Static one, then static zero, at one trim code."""
+def deck(code, vdd, zero=True, max_step_ns=None):
+    """Static one, then static zero unless zero is False, at one trim code."""
     switch_ns = SETTLE_ONE_NS
-    stop_ns = SETTLE_ONE_NS + SETTLE_ZERO_NS
-    clock = clock_burst(0.0, 4, vdd)[1:] + clock_burst(switch_ns, 4, vdd)
+    stop_ns = SETTLE_ONE_NS + SETTLE_ZERO_NS if zero else SETTLE_ONE_NS
+    clock = clock_burst(0.0, 4, vdd)[1:]
+    if zero:
+        clock += clock_burst(switch_ns, 4, vdd)
     clock_pwl = " ".join(f"{t:.4f}n {v:.4f}" for t, v in [(0.0, 0.0)] + clock)
-    lane_change = switch_ns + CLOCK_NS + 0.2
-    lane_pwl = f"0 {vdd} {lane_change:.4f}n {vdd} {lane_change + 0.05:.4f}n 0"
+    if zero:
+        lane_change = switch_ns + CLOCK_NS + 0.2
+        lane_pwl = f"0 {vdd} {lane_change:.4f}n {vdd} {lane_change + 0.05:.4f}n 0"
+    else:
+        lane_pwl = f"0 {vdd} {stop_ns:.4f}n {vdd}"
     bits = [(code >> k) & 1 for k in range(4)]
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -55,26 +60,32 @@ def deck(code, vdd):
     ]
     for k, bit in enumerate(bits):
         lines += [f"Vtrim{k} TRIMSRC{k} 0 {bit * vdd}", f"Rtrim{k} TRIMSRC{k} TRIM{k} 1k"]
+
+    # A static read may take long steps once the lanes are latched and the clock has stopped.
+    tran = f"tran 0.1n {stop_ns}n" + (f" 0 {max_step_ns}n" if max_step_ns else "")
     one_from, one_to = switch_ns - AVERAGE_NS, switch_ns
-    zero_from, zero_to = stop_ns - AVERAGE_NS, stop_ns
     lines += [
         ".control",
         "set num_threads=1",
         "save v(padp) v(padn)",
-        f"tran 0.1n {stop_ns}n",
+        tran,
         "let vdiff = v(padp) - v(padn)",
         "let vcm = (v(padp) + v(padn)) / 2",
         f"meas tran avg_vod_one avg vdiff from={one_from}n to={one_to}n",
         f"meas tran avg_vos_one avg vcm from={one_from}n to={one_to}n",
-        f"meas tran avg_vod_zero avg vdiff from={zero_from}n to={zero_to}n",
-        f"meas tran avg_vos_zero avg vcm from={zero_from}n to={zero_to}n",
-        'echo "vod_one = $&avg_vod_one"',
-        'echo "vos_one = $&avg_vos_one"',
-        'echo "vod_zero = $&avg_vod_zero"',
-        'echo "vos_zero = $&avg_vos_zero"',
-        ".endc",
-        ".end",
     ]
+    if zero:
+        zero_from, zero_to = stop_ns - AVERAGE_NS, stop_ns
+        lines += [
+            f"meas tran avg_vod_zero avg vdiff from={zero_from}n to={zero_to}n",
+            f"meas tran avg_vos_zero avg vcm from={zero_from}n to={zero_to}n",
+        ]
+        figures = ["vod_one", "vos_one", "vod_zero", "vos_zero"]
+    else:
+        lines.append(f"meas tran avg_vod_settle avg vdiff from={one_from - AVERAGE_NS}n to={one_from}n")
+        figures = ["vod_one", "vos_one", "vod_settle"]
+    lines += [f'echo "{name} = $&avg_{name}"' for name in figures]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
