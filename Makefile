@@ -2,9 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all eye test pytest signoff bench lanes crossings layout plots
+.PHONY: all eye test pytest signoff bench lanes crossings layout plots cosim datasheet-plots model-mismatch
 
-all: lanes layout
+all: lanes layout cosim
 
 # PRBS7 lane sources of the eye bench
 lanes: benches/prbs_lanes.inc
@@ -12,12 +12,19 @@ lanes: benches/prbs_lanes.inc
 benches/prbs_lanes.inc: benches/gen_prbs_lanes.py dentx/prbs.py
 	$(PYTHON) benches/gen_prbs_lanes.py
 
+# sequencer compiled for the whole-circuit bench (d_cosim)
+cosim: build/cosim/seq_cosim.vvp
+
+build/cosim/seq_cosim.vvp: rtl/prbs7.sv rtl/dentx_seq.sv benches/seq_cosim.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -o $@ $^
+
 # whole transmitter at one corner, PRBS7 eye figures
 eye: lanes layout
 	signoff sim signoff/dentx.toml eye --corner $(CORNER)
 
 # one bench at one corner: make bench BENCH=edge CORNER=ss_hot
-bench: lanes layout
+bench: lanes layout cosim
 	signoff sim signoff/dentx.toml $(BENCH) --corner $(CORNER)
 
 # drawn core: hbridge, tail and clamp to build/gds
@@ -28,14 +35,27 @@ layout:
 plots: layout
 	$(PYTHON) layout/png.py
 
+# eye and VOD-against-code plots of the datasheet, from the last `signoff run signoff/dentx.toml`
+datasheet-plots:
+	$(PYTHON) doc/plots.py
+
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: lanes layout
+signoff: lanes layout cosim
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # each block's shortest bench at the crossings, outside CI; writes doc/crossings.md
 crossings: lanes layout
 	$(PYTHON) benches/crossings.py --output doc/crossings.md
+
+# model bench at every corner with 1,000 mismatch draws each, outside CI; writes doc/model_mismatch.md
+# signoff sim's status follows the rows, so it is ignored; a corner whose bench failed has no record and fails the report.
+model-mismatch: layout
+	rm -rf build/model_mismatch
+	for corner in tt ss_cold ss_hot ff_hot sf_cold; do \
+		MODEL_MISMATCH_DIR=$(CURDIR)/build/model_mismatch signoff sim signoff/dentx.toml model --corner $$corner || true; \
+	done
+	$(PYTHON) benches/model.py --report build/model_mismatch --output doc/model_mismatch.md

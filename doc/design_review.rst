@@ -83,11 +83,12 @@ the test or run that covers it.
        launches them at 0.2 ns. Static one and zero still work, PRBS7 does not.
      - blocks function with the real sequencer
      - The ser2 bench measures the latest lane delay that still gives no error
-       (1.2 ns at every corner). The sequencer must settle its lanes within
-       1.0 ns of the falling edge, its flow must constrain both lane outputs to
-       that, and the eye bench will take the routed lane delays. The
-       sequencer is not built yet.
-     - row ser2_lane_delay; pending rows sequencer and sequencer_flow
+       (1.2 ns at every corner). The sequencer settles its lanes within 1.0 ns
+       of the falling edge, which its flow constrains at both lane outputs
+       with clock latency counted (0.955 ns at ss_100C_1v60 with the 5%
+       derate), and the whole-circuit bench under the sequencer launches the
+       lanes 1.0 ns after the falling edge.
+     - rows ser2_lane_delay, flow_slack_slow and sequencer_function
    * - R2
      - Rows that the specification holds on extracted transistors (VOD, VOS,
        edges, clamp leakage) are judged only on the schematic, so routing
@@ -130,3 +131,66 @@ the test or run that covers it.
      - cm_loop_pm at sf_cold, now a locked corner, and at every other corner;
        cmloop at the crossings and with 8 mismatch samples at tt and ss_cold
        (doc/crossings.md)
+
+Review of the sequencer
+-----------------------
+
+The first sequencer (RTL, self-checking bench, reset test and flow) was read by
+a reviewer with no part in it, who worked from the specification, the plan and
+the files, timed the routed design in OpenSTA at six Liberty corners and ran
+Icarus on copies with faults planted. S1 to S3 were found on the first RTL,
+whose lanes came from asynchronous-reset flip-flops fed from rising-edge
+registers through the mode multiplexer. The fixes below are in the RTL now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 26 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The PRBS state and the synchronised mode reached the negative-edge lane
+       flip-flops through the multiplexer in half a cycle: -0.896 ns of slack
+       at ss_100C_1v60. At ss_n40C_1v76, inside the supply and temperature
+       range, the lane inputs moved 0.99 to 1.48 ns after the rising edge,
+       across the lane flip-flops' capture window (1.006 to 1.439 ns), so the
+       capture could move by a clock between parts. Zero-delay simulation
+       cannot show it.
+     - blocks flow_slack_slow, PRBS7 bit errors on silicon
+     - The selected pair is registered on the rising edge, and the lane
+       flip-flops copy that register with no logic in the half cycle.
+     - rows flow_slack_slow and flow_slack_fast
+   * - S2
+     - Mission data from the chip's rising-edge flip-flops (1.0 ns input delay)
+       was caught on the falling edge through two gates: -0.63 ns at the slow
+       corner and +0.011 ns at the fast one.
+     - blocks flow_slack_slow and the mission link
+     - The same pair register gives mission data a whole cycle.
+     - rows flow_slack_slow and flow_slack_fast
+   * - S3
+     - Lanes from asynchronous-reset flip-flops reached the ports 1.082 ns
+       after the falling edge at ss_100C_1v60 with the derate. No
+       asynchronous-reset flip-flop of the library gets under 1.0 ns there.
+     - blocks flow_slack_slow as constrained
+     - The lane flip-flops have no reset (0.955 ns now), and the stock clock
+       tree is skipped for the block's few clock pins. Reset reaches the lanes
+       at the first falling edge after it is asserted, so a tester holds reset
+       for at least one clock cycle with the clock running. The reviewer's
+       alternative of a 1.1 ns budget was not taken, so that the lanes keep
+       0.2 ns for the wire against the serialiser's 1.2 ns.
+     - rows flow_slack_slow and logic_reset (reset test counts unknown lanes
+       from the first falling edge under reset)
+   * - S4
+     - A change of both mode bits from the tester (static one 01 to static
+       zero 10, a step of the tester procedure), with one bit 20 ps before a
+       rising edge and the other 20 ps after it, left mission (00) in the
+       synchroniser for one cycle, and the lanes carried the chip's data for a
+       clock.
+     - minor
+     - A new mode takes effect only when two successive synchroniser samples
+       agree, at one more clock of latency.
+     - sequencer bench, skewed mode change in both directions (a copy without
+       the agreement check fails it)

@@ -1,0 +1,63 @@
+* whole transmitter under the test-mode sequencer: reset, static one, static zero, PRBS7
+.include ../cells/dentx_tx.spice
+.include load.inc
+
+Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 VREF PADP PADN VDD VSS dentx_tx
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+
+* clock, first rising edge at 1.25 ns, falling edges at multiples of 2.5 ns
+Vclk CLKSRC 0 PULSE(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)
+Rclk CLKSRC CLK 50
+
+* tester pins, changed 0.6 ns after a falling edge
+* reset until 10.6 ns, static one, static zero from 170.6 ns, PRBS7 from 320.6 ns
+Vrst RST_N 0 PWL(0 0 10.6n 0 10.65n {vdd})
+Vmode1 MODE1 0 PWL(0 0 170.6n 0 170.65n {vdd})
+Vmode0 MODE0 0 PWL(0 {vdd} 170.6n {vdd} 170.65n 0 320.6n 0 320.65n {vdd})
+Vdata DATA 0 0
+
+* SEQUENCER
+* The lanes leave the sequencer 1.0 ns after the falling clock edge, the latest
+* that its flow allows, and reach the serialiser with 50 ps edges through 50 ohm.
+.model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/seq_cosim.vvp"]
+.model launch d_buffer rise_delay=1n fall_delay=1n
+.model toanalog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+Apins [CLK RST_N MODE1 MODE0 DATA DATA] [dclk drst dmode1 dmode0 ddata_a ddata_b] tologic
+Aseq [dclk drst dmode1 dmode0 ddata_a ddata_b] [dlane_a dlane_b] sequencer
+Alaunch_a dlane_a dlane_a_late launch
+Alaunch_b dlane_b dlane_b_late launch
+Alanes [dlane_a_late dlane_b_late] [LANEASRC LANEBSRC] toanalog
+Rlanea LANEASRC LANE_A 50
+Rlaneb LANEBSRC LANE_B 50
+
+* code 8
+Vtrim TRIMSRC 0 0
+Rtrim0 TRIMSRC TRIM0 1k
+Rtrim1 TRIMSRC TRIM1 1k
+Rtrim2 TRIMSRC TRIM2 1k
+Vtrim3 TRIM3SRC 0 {vdd}
+Rtrim3 TRIM3SRC TRIM3 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(padp) v(padn)
+tran 5p 502n
+let vdiff = v(padp) - v(padn)
+let vcm = (v(padp) + v(padn)) / 2
+meas tran vdiff_one avg vdiff from=150n to=170n
+meas tran vos_one avg vcm from=150n to=170n
+meas tran vdiff_zero avg vdiff from=300n to=320n
+meas tran vos_zero avg vcm from=300n to=320n
+let vod_one_mv = vdiff_one * 1e3
+let vod_zero_mv = -vdiff_zero * 1e3
+echo "vod_one_mv = $&vod_one_mv"
+echo "vos_one_v = $&vos_one"
+echo "vod_zero_mv = $&vod_zero_mv"
+echo "vos_zero_v = $&vos_zero"
+wrdata cosim.txt v(padp) v(padn)
+.endc
+.end

@@ -93,3 +93,13 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - Seen: with the cmfb inputs swapped (tests/faults), VOS left its limits at tt (1.02 V) and sf_cold (1.43 V), but at ss_cold and ss_hot both pads sat at VSS and the edge measurement stopped on runs too short to settle. At ff_hot the pads sat near 4 mV with 5 mV of swing, and the measurement still returned edge times and a VOS from that trace. signoff counts a run without a figure as giving no value, not as a catch. On the schematic the same fault had failed the row cleanly.
 - Cause: the positive loop latches either way. With the extracted core it latches low at three corners, where no output is left to measure.
 - Fix: the edge measurement now calls a settled swing under 100 mV no output swing, so the ff_hot trace is refused too. The fault stays in and is listed in signoff/pending as a miss.
+
+## Sequencer lanes late at the slow corner
+- Seen: the first sequencer, routed by the stock flow, missed the lane budget (lanes settled within 1.0 ns of the falling CLK edge) by 0.896 ns at ss_100C_1v60 with the 5% derate. The PRBS state flip-flop (clock to output 1.31 ns) fed the negative-edge lane flip-flops through the mode multiplexer in half a cycle, and the lane flip-flop alone (dfrtn_1) took 1.009 ns from clock to output. A rising-edge multiplexer register in front of lane flip-flops that kept their asynchronous reset still read -0.093 ns.
+- Cause: every asynchronous-reset flip-flop of sky130_fd_sc_hd takes about 1.0 ns from clock to output at that corner, the whole budget, and the stock clock tree adds two buffers (about 0.5 ns) ahead of every register.
+- Fix: the selected lane pair is registered on the rising edge (with reset), and the lanes are negative-edge flip-flops without reset that copy it, so the half cycle holds no logic. The lanes reach zero at the first falling edge after reset is asserted. The block has under twenty clock pins, so the flow skips the clock tree and the port drives them.
+
+## Noise analysis aborted at the jitter bench
+- Seen: `noise` stopped with "Too many iterations without convergence" although the `op` and `ac` before it converged.
+- Cause: the input source of a noise analysis must have an AC value, and the supply had none. The convergence message hid the real one, which only showed when `noise` ran without an `op` before it.
+- Fix: the supply source carries `ac 1`; only the output noise is used.
