@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dentx.edge import analyse
+from dentx.edge import analyse, dead_common_mode
 from helpers import assert_fails, figures, run_module, write_table
 
 UI = 1.25e-9
@@ -159,4 +159,36 @@ def test_command_line_failures(tmp_path):
     (tmp_path / "edge.txt").write_text(" time v(padp) v(padn)\n 0 0.9 0.9\n 1e-9 0.9 oops\n")
     assert_fails(run_module("edge", [], tmp_path))
     write_table(tmp_path / "edge.txt", {"time": [0.0, 1e-9], "v(padp)": [1.1, 1.1], "v(padn)": [0.7, 0.7]})
+    assert_fails(run_module("edge", [], tmp_path))
+
+
+@pytest.mark.parametrize("common", [0.004, 0.3])
+def test_dead_output_keeps_its_offset(tmp_path, common):
+    # Both pads near one level with 5 mV of swing: the offset is the common mode, and no edge is printed
+    time, vp, vn = waveform([100e-12] * 3, [100e-12] * 2)
+    vdiff = 0.0125 * (vp - vn)
+    write_table(tmp_path / "edge.txt", {"time": time[::3], "v(padp)": common + vdiff[::3] / 2, "v(padn)": common - vdiff[::3] / 2})
+    completed = run_module("edge", [], tmp_path)
+    assert completed.returncode == 0, completed.stderr
+    result = figures(completed.stdout)
+    assert set(result) == {"vos_one_v", "vos_zero_v"}
+    assert result["vos_one_v"] == pytest.approx(common, abs=1e-9)
+    assert result["vos_zero_v"] == pytest.approx(common, abs=1e-9)
+    assert "no edge times" in completed.stderr
+
+
+def test_live_output_is_not_dead():
+    time, vp, vn = waveform([100e-12] * 3, [100e-12] * 2)
+    assert dead_common_mode(time, vp, vn) is None
+    cm = (vp + vn) / 2
+    assert dead_common_mode(time, cm + 0.3 * (vp - cm), cm + 0.3 * (vn - cm)) is None
+
+
+def test_one_dead_run_still_fails(tmp_path):
+    # A trace that swings but holds one run near zero is refused, not read as a dead output
+    time, vp, vn = waveform([100e-12] * 3, [100e-12] * 2)
+    cm = (vp + vn) / 2
+    run = (time > 25e-9) & (time < 45e-9)
+    vp[run], vn[run] = cm[run] + 0.01, cm[run] - 0.01
+    write_table(tmp_path / "edge.txt", {"time": time[::3], "v(padp)": vp[::3], "v(padn)": vn[::3]})
     assert_fails(run_module("edge", [], tmp_path))

@@ -27,7 +27,7 @@ What sets it apart from the usual open SerDes pad:
   DATA_A, DATA_B ---> (mission lanes)
 ```
 
-A 1.2 V reference across an on-chip poly resistor sets a 40 uA reference current, which the tail copies 76 to 121 times according to the trim code (100 times at code 8). The H-bridge steers the tail current through the receiver's termination in one direction or the other. A common-mode loop senses the pad midpoint and moves the top current source until the output common mode (VOS) equals 0.9 V, tapped from the same reference string. The serialiser takes two half-rate lanes at 400 MHz and the predriver splits the serial bit into four gate drives, so that one PMOS and one NMOS switch conduct through every transition.
+A 1.2 V reference across an on-chip poly resistor sets a reference current of about 40 uA (41.7 uA at tt), which the tail copies 76 to 121 times according to the trim code (100 times at code 8). The H-bridge steers the tail current through the receiver's termination in one direction or the other. A common-mode loop senses the pad midpoint and moves the top current source until the output common mode (VOS) equals 0.9 V, tapped from the same reference string. The serialiser takes two half-rate lanes at 400 MHz and the predriver splits the serial bit into four gate drives, so that one PMOS and one NMOS switch conduct through every transition.
 
 ## Pins
 
@@ -59,6 +59,75 @@ A 1.2 V reference across an on-chip poly resistor sets a 40 uA reference current
 | 10 | static zero | both lanes low (also the state after reset) |
 | 11 | PRBS7 | x^7 + x^6 + 1 from the all-ones seed, two bits a clock, lane_a carrying the earlier bit; the pattern restarts from the seed whenever the mode is entered |
 
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.7 | 1.8 | 1.9 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| VREF | | 1.2 | | V |
+| CLK frequency | | 400 | | MHz |
+| Load | | 100 ohm across the pads, 2 pF from each pad to VSS | | |
+
+## Electrical characteristics
+
+Every figure comes from one `signoff run signoff/dentx.toml`, part of the CI run of 2026-12-23 on a clean clone of commit f11850c (run C), unless the Source column says otherwise. Min and max are taken over the five corners of the table below, and typ is the tt corner. "Extracted" means the drawn H-bridge, tail and clamps from their layout (devices, junctions and wiring capacitance) with ser2, predrv, bias and cmfb from their SPICE netlists. Rows with mismatch ran 8 fixed-seed samples at each corner.
+
+| Corner | Process | VDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.7 V | -40 C | high |
+| ss_hot | ss | 1.7 V | 125 C | high |
+| ff_hot | ff | 1.9 V | 125 C | low |
+| sf_cold | sf | 1.7 V | -40 C | high |
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| \|VOD\| after trim | static one and zero, code from the search, 8 samples | 393.9 | 393.9 to 404.4 | 406.0 | mV | extracted |
+| VOD error before trim | static one at code 8 against 400 mV, 8 samples | -14.8 | +0.65 to +8.9 | +18.4 | % | extracted |
+| VOS after trim | static one and zero, 8 samples | 0.8895 | 0.8913 to 0.9066 | 0.9068 | V | extracted |
+| VOS at code 8 | static one and zero | 0.8963 | 0.8973 to 0.8976 | 0.8984 | V | extracted |
+| Rise time, 20 to 80% | differential, code 8 | 169.5 | 169.5 | 181.1 | ps | extracted |
+| Fall time, 80 to 20% | differential, code 8 | 170.5 | 170.5 | 182.7 | ps | extracted |
+| Common-mode excursion | at a transition, code 8 | 17.4 | 33.5 | 46.4 | mV | extracted |
+| Eye height | PRBS7 at 800 Mb/s, code 8 | 693.8 | 822.0 | 892.4 | mV | extracted |
+| Eye width | PRBS7 at 800 Mb/s, code 8 | 0.942 | 0.976 | 0.984 | UI | extracted |
+| Bit errors | 127 bits of PRBS7, bench lanes and under the sequencer | | 0 | 0 | | extracted |
+| Random jitter, estimate | static one, output noise 480 kHz to 4 GHz over the slower edge's slope at the crossing | 0.126 | 0.126 | 0.152 | ps rms | extracted, from .noise |
+| Output noise | same band | 410 | 478 | 487 | uV rms | extracted, .noise |
+| Supply current | 800 Mb/s PRBS7, code 8 | | 5.40 | | mA | extracted, tt only |
+| Common-mode loop phase margin | Tian's method, static one | 64.1 | 84.0 | 86.3 | deg | extracted |
+| Reference loop phase margin | Tian's method, static one | 77.7 | 90.8 | 104.9 | deg | extracted |
+| Start-up | VDD ramp of 100 ns, to VOD within 5% and VOS within 60 mV | 27.5 | 82.4 | 299.6 | ns | extracted |
+| Reference current | | 34.9 | 41.7 | 45.8 | uA | schematic |
+| Tail current | code 8, TAIL at 0.6 V | 3.57 | 4.23 | 4.63 | mA | extracted |
+| Clamp leakage | pad at 1.9 V | | | 0.0055 | uA | extracted, ff_hot |
+| Switch off leakage | pad at 1.9 V, bridge alone with its switches off | | | 6.54 | uA | extracted, ff_hot |
+
+The specification holds the clamp leakage at ff_hot, where it is 0.0055 uA against 2 uA. At the other corners it is lower (7.6e-05 uA at ss_cold). The switch off leakage is reported beside it. At the 1.7 V corners the leak bench holds the pad above the supply, so the PMOS drain junctions conduct and the switch leakage reaches 11.5 uA at ss_hot.
+
+The jitter figure is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the bench runs .noise at the static-one operating point and divides the integrated differential noise by the edge slope that a short transient in the same run gives. The noise comes mostly from the reference loop (its OTA input pair and the reference PMOS) and from the unit diode, which the tail mirrors a hundredfold, and the poly resistors contribute 88 to 117 uV of it. The estimate covers random noise only, not duty-cycle distortion, intersymbol interference or supply noise.
+
+## Swing against trim code
+
+The Python model (dentx/model.py) takes VOD at each code as the reference current times the units that the code turns on, each at its segment's gain at the operating TAIL voltage, less the loss under the shared cascode, into the termination, the cmfb sense pair and the bridge's output conductance in parallel. Its parameters come from block simulations of the bias with the tail and of the H-bridge that the model bench runs at the same corner, on the same extracted netlists. In run C it agrees with the whole transmitter's static one at all 16 codes within 0.143 mV at every corner (limit 10 mV), and both give the same trim code.
+
+![VOD against trim code](vod_code.png)
+
+| Corner | Code 0 | Code 8 | Code 15 | Step | Code for 400 mV | Model error |
+|---|---|---|---|---|---|---|
+| tt | 323.8 | 422.6 | 507.7 | 12.3 | 6 | 0.007 |
+| ss_cold | 295.2 | 386.1 | 464.8 | 11.3 | 9 | 0.072 |
+| ss_hot | 273.3 | 356.2 | 427.2 | 10.3 | 12 | 0.131 |
+| ff_hot | 356.0 | 462.4 | 552.4 | 13.1 | 3 | 0.143 |
+| sf_cold | 294.1 | 384.6 | 463.0 | 11.3 | 9 | 0.079 |
+
+VOD is in mV, static one on the transistors without mismatch, and the step is the mean over the 15 codes. The typical corner sits 5.7% above 400 mV at code 8, so the trim range is not centred. With mismatch the model's record of 1,000 draws at every corner (doc/model_mismatch.md, `make model-mismatch`) finds codes 1 to 15 and holds every draw within 2.3% of 400 mV after trim. At ss_hot 24 of the 1,000 draws need code 15, the top of the range.
+
+## Sequencer timing
+
+The sequencer is synthesised and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/run.sh, 50 cells on a 45 by 45 um die). A mode change reaches the lanes after four rising clock edges, and PRBS7 starts from its seed when the mode is entered. The lanes settle 0.955 ns after the falling clk edge at ss_100C_1v60 with the 5% derate, against a budget of 1.0 ns, because the serialiser accepts lanes up to 1.2 ns late (ser2 bench, every corner). In run C the worst slack was 0.045 ns at the slow Liberty corner and 0.268 ns at the fast one, with no routing violation. The clock tree is skipped, so clk drives the block's flip-flops from its port, and the chip must place the block near the pad to keep the skew between clk and CLK small. The whole transmitter runs under the sequencer in ngspice (Icarus in d_cosim, lanes 1.0 ns after the falling edge) through reset, static one, static zero and PRBS7 with no bit error at every corner.
+
 ## Tester procedure
 
 The load board terminates PADP and PADN in 100 ohm across them, as the receiver does, and reads each pad with a high-impedance voltmeter. VOD is V(PADP) - V(PADN) and VOS is their mean. Every wait below is 2 us, the start-up limit of the pad. Start-up itself settles within 300 ns at the slowest corner (startup bench), and a mode change reaches the lanes after four clock cycles (10 ns). The settling after a single trim change was not simulated on its own, so the 2 us wait also covers it.
@@ -71,3 +140,27 @@ The load board terminates PADP and PADN in 100 ohm across them, as the receiver 
 6. Store the code in the chip (fuses or a register outside this block), and set mode to 00 (mission) for the chip's own data.
 
 The clamp and switch leakage cannot be read through the pads while the bridge runs, because one switch on each pad always conducts, so a forced pad passes the whole tail current. Both are therefore characterised by simulation only (leak bench, clamp alone and bridge alone with its switches off) and are not a production test. A pad leakage or IDDQ test would need a driver-disable mode, which this design does not have.
+
+## Layout
+
+The core is drawn by layout/core.py and passes the kit's DRC and LVS (signoff/hbridge.toml, tail.toml and clamp.toml).
+
+| Block | Matching | Area |
+|---|---|---|
+| hbridge | PMOS and NMOS switch pairs each interdigitated ABBA, top source between the PMOS switches and VDD | 3624 um2 |
+| tail | 121 units in three rows, each trim segment point-symmetric about the centre, a dummy unit at both ends of every row | 2215 um2 |
+| clamp | 40 fingers of 5 um at L = 0.5 um, p+ ring to VSS inside an n-well ring to VDD | 509 um2 |
+
+![H-bridge](layout_hbridge.png)
+
+![Tail and trim array](layout_tail.png)
+
+![Clamp](layout_clamp.png)
+
+## Eye diagrams
+
+![Eye at tt](eye_tt.png)
+
+![Eye at ss_hot, the lowest eye](eye_ss_hot.png)
+
+The plots are drawn by doc/plots.py (`make datasheet-plots`) from the eye and model runs of run C, and the layout pictures by layout/png.py (`make plots`).

@@ -92,7 +92,8 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 ## Planted common-mode fault not caught on the extracted core
 - Seen: with the cmfb inputs swapped (tests/faults), VOS left its limits at tt (1.02 V) and sf_cold (1.43 V), but at ss_cold and ss_hot both pads sat at VSS and the edge measurement stopped on runs too short to settle. At ff_hot the pads sat near 4 mV with 5 mV of swing, and the measurement still returned edge times and a VOS from that trace. signoff counts a run without a figure as giving no value, not as a catch. On the schematic the same fault had failed the row cleanly.
 - Cause: the positive loop latches either way. With the extracted core it latches low at three corners, where no output is left to measure.
-- Fix: the edge measurement now calls a settled swing under 100 mV no output swing, so the ff_hot trace is refused too. The fault stays in and is listed in signoff/pending as a miss.
+- First fix: the edge measurement called a settled swing under 100 mV no output swing, so the ff_hot trace was refused too. The fault was then listed in signoff/pending as a miss, because three corners gave no figure at all.
+- Fix: a dead output still has an offset voltage. When |VOD| stays under 100 mV over the whole trace, the edge measurement prints its mean common mode as VOS for both states and no edge times, so the edge rows fail unmeasured and the VOS rows fail on their value (-0.0001 to 0.0036 V at the three latched corners). The fault is no longer listed as a miss.
 
 ## Sequencer lanes late at the slow corner
 - Seen: the first sequencer, routed by the stock flow, missed the lane budget (lanes settled within 1.0 ns of the falling CLK edge) by 0.896 ns at ss_100C_1v60 with the 5% derate. The PRBS state flip-flop (clock to output 1.31 ns) fed the negative-edge lane flip-flops through the mode multiplexer in half a cycle, and the lane flip-flop alone (dfrtn_1) took 1.009 ns from clock to output. A rising-edge multiplexer register in front of lane flip-flops that kept their asynchronous reset still read -0.093 ns.
