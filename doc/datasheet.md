@@ -126,7 +126,7 @@ VOD is in mV, static one on the transistors without mismatch, and the step is th
 
 ## Sequencer timing
 
-The sequencer is synthesised and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/run.sh, 50 cells on a 45 by 45 um die). A mode change reaches the lanes after four rising clock edges, and PRBS7 starts from its seed when the mode is entered. The lanes settle 0.955 ns after the falling clk edge at ss_100C_1v60 with the 5% derate, against a budget of 1.0 ns, because the serialiser accepts lanes up to 1.2 ns late (ser2 bench, every corner). In run C the worst slack was 0.045 ns at the slow Liberty corner and 0.268 ns at the fast one, with no routing violation. The clock tree is skipped, so clk drives the block's flip-flops from its port, and the chip must place the block near the pad to keep the skew between clk and CLK small. The whole transmitter runs under the sequencer in ngspice (Icarus in d_cosim, lanes 1.0 ns after the falling edge) through reset, static one, static zero and PRBS7 with no bit error at every corner.
+The sequencer is synthesised and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/run.sh, 50 cells on a 45 by 45 um die). A mode change reaches the lanes after four rising clock edges, and PRBS7 starts from its seed when the mode is entered. The lanes settle 0.955 ns after the falling clk edge at ss_100C_1v60 with the 5% derate, against a budget of 1.0 ns that leaves 0.2 ns for the wire to the serialiser, which accepts lanes up to 1.2 ns late (ser2 bench, every corner). In run C the worst slack was 0.045 ns at the slow Liberty corner and 0.268 ns at the fast one, with no routing violation. The clock tree is skipped, so clk drives the block's flip-flops from its port, and the chip must place the block near the pad to keep the skew between clk and CLK small. The whole transmitter runs under the sequencer in ngspice (Icarus in d_cosim, lanes 1.0 ns after the falling edge) through reset, static one, static zero and PRBS7 with no bit error at every corner.
 
 ## Tester procedure
 
@@ -134,7 +134,7 @@ The load board terminates PADP and PADN in 100 ohm across them, as the receiver 
 
 1. Apply VDD, VREF = 1.2 V and the 400 MHz clock to CLK and clk. Set TRIM3 to TRIM0 to 1000 (code 8), hold rst_n low for at least one clock cycle, and set mode to 01 (static one).
 2. Release rst_n and wait. Read VOD and VOS in the static one. VOD at code 8 is the untrimmed swing, and its error from 400 mV is logged.
-3. Search the trim code from the top bit down. For each of TRIM3, TRIM2, TRIM1 and TRIM0, set the bit, wait, read VOD and keep the bit if VOD is at most 400 mV. Then read the code one above the result and keep whichever of the two is nearer to 400 mV. The search takes five reads (benches/trim.py runs the same search on the transistors).
+3. Search the trim code from the top bit down. For each of TRIM3, TRIM2, TRIM1 and TRIM0, set the bit, wait, read VOD and keep the bit if VOD is at most 400 mV. Then read the code one above the result and keep whichever of the two is nearer to 400 mV. The search takes at most five reads, the first of which is the code 8 read of step 2 (benches/trim.py runs the same search on the transistors).
 4. Hold the code found. Read VOD and VOS again in the static one, then set mode to 10 (static zero), wait, and read both in the static zero. The part passes if |VOD| is 380 to 420 mV and VOS 0.84 to 0.96 V in both states.
 5. Set mode to 11 (PRBS7) and measure the eye at 800 Mb/s with the tester's sampler or an oscilloscope: at least 600 mV of differential height and 0.7 UI of width, and no bit error against x^7 + x^6 + 1. The pattern starts from the all-ones seed each time the mode is entered.
 6. Store the code in the chip (fuses or a register outside this block), and set mode to 00 (mission) for the chip's own data.
