@@ -9,7 +9,7 @@ Vref vref_source 0 {vref}
 Rref vref_source vref 1k
 
 * DEVICE UNDER TEST
-Xbias vref vbn vbc vcmref vbt bgate bgate vdd vss bias
+Xbias vref vbn vbc vcmref vbt bgate bgate vdd vdd vss bias
 
 * LOADS
 * The tail runs at code 15 with TAIL held at its operating voltage.

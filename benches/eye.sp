@@ -3,9 +3,10 @@
 .include load.inc
 .include prbs_lanes.inc
 
-Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 VREF PADP PADN VDD VSS dentx_tx
+Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN VDD VSS dentx_tx
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
+Ren VDD EN 1k
 
 * clock, first rising edge at 1.25 ns
 Vclk CLKSRC 0 PULSE(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)

@@ -8,6 +8,7 @@ Vss VSS 0 0
 Rclk VSS CLK 50
 Rlanea VDD LANE_A 50
 Rlaneb VDD LANE_B 50
+Ren VDD EN 1k
 Rtrim0 VSS TRIM0 1k
 Rtrim1 VSS TRIM1 1k
 Rtrim2 VSS TRIM2 1k

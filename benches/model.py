@@ -65,7 +65,7 @@ def tail_deck(header, netlist, voltages_mv, codes, title):
         "Vss VSS 0 0",
         "Vref VREFSRC 0 {vref}",
         "Rref VREFSRC VREF 1k",
-        "Xbias VREF VBN VBC VCMREF VBT BGATE BGATE VDD VSS bias",
+        "Xbias VREF VBN VBC VCMREF VBT BGATE BGATE VDD VDD VSS bias",
         "Xtail TAIL VBN VBC TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS tail",
         f"Vtail TAIL 0 PWL({staircase})",
     ]

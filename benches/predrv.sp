@@ -17,7 +17,7 @@ Rlb vss lb 50
 Xser clk la lb din vdd vss ser2
 
 * DEVICE UNDER TEST
-Xdut din gpp gpn gnp gnn vdd vss predrv
+Xdut din gpp gpn gnp gnn vdd vdd vss predrv
 
 * SWITCH LOADS
 XMswpp pdrain gpp top vdd sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4

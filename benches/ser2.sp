@@ -37,7 +37,7 @@ Rlb lbsrc lb 50
 
 * DEVICE UNDER TEST AND ITS LOAD
 Xdut clk la lb din vdd vss ser2
-Xpre din gpp gpn gnp gnn vdd vss predrv
+Xpre din gpp gpn gnp gnn vdd vdd vss predrv
 XMswpp pdrain gpp top vdd sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4
 XMswpn pdrain gpn top vdd sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4
 XMswnp ndrain gnp tail vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5

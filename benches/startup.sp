@@ -2,9 +2,10 @@
 .include ../cells/dentx_tx.spice
 .include load.inc
 
-Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 VREF PADP PADN VDD VSS dentx_tx
+Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN VDD VSS dentx_tx
 Vdd VDD 0 PWL(0 0 100n {vdd})
 Vss VSS 0 0
+Ren VDD EN 1k
 
 * a clock burst once the supply is valid, then static ones on the lanes
 Vclk CLKSRC 0 PWL(0 0 101.25n 0 101.30n {vdd} 102.50n {vdd} 102.55n 0 103.75n 0 103.80n {vdd} 105.00n {vdd} 105.05n 0

@@ -1,8 +1,9 @@
-.subckt bias VREF VBN VBC VCMREF VBT BOUT BGATE VDD VSS
+.subckt bias VREF VBN VBC VCMREF VBT BOUT BGATE EN VDD VSS
 
 * OTA TAIL BIAS
 * A plain resistor sets the OTA tails, so the reference loop has no zero-current state.
-XRTAIL VDD VBT VSS sky130_fd_pr__res_high_po w=0.69 l=80                                          $ 38 kohm, about 27 uA at tt
+XMTCUT tail_supply EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ wide, so its drop is a small share of the 38 kohm's
+XRTAIL tail_supply VBT VSS sky130_fd_pr__res_high_po w=0.69 l=80                                  $ 38 kohm, about 27 uA at tt
 XMTDIODE VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ long L for a stable copy into both OTA tails
 
 * REFERENCE OTA
@@ -34,5 +35,14 @@ XMUNIT unit_drain VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 
 XMCOPYC VBC BGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16   $ copy of XMREF
 XMCASD VBC VBC cascode_source VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ one finger of the tail cascode
 XRCAS cascode_source VSS VSS sky130_fd_pr__res_high_po w=1.41 l=30                                 $ same as a string quarter
+
+* DRIVER DISABLE
+* With EN low the resistor is cut and every bias node is pulled to its off rail, so no DC path is left.
+XMENP EN_B EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ static inverter, minimum
+XMENN EN_B EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOFFG BGATE EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ holds the reference and its copies off; the OTA is off too
+XMOFFT VBT EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ both OTA tails off; the diode leaves VBT floating otherwise
+XMOFFN VBN EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ tail off
+XMOFFC VBC EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ shared cascode off
 
 .ends bias

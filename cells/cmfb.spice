@@ -1,5 +1,5 @@
 * common-mode loop: resistive midpoint sense and five-transistor OTA on the top source
-.subckt cmfb PADP PADN TOP CMOUT PGATE VCMREF VBT VDD VSS
+.subckt cmfb PADP PADN TOP CMOUT PGATE VCMREF VBT EN VDD VSS
 
 * midpoint sense
 * 0.69 um wide, 52 um long: 25 kohm each, so the pair loads the 100 ohm termination by 0.2%
@@ -23,4 +23,8 @@ XM5 NTAIL VBT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 * The pads move up to 3.9 times as much as TOP (the PMOS switch nears saturation at 1.7 V and -40 C),
 * so the capacitor is sized for that gain.
 XC1 PGATE TOP sky130_fd_pr__cap_mim_m3_1 w=39 l=39                                   $ about 3.1 pF
+
+* driver disable
+* The OTA tail is off through VBT, so this minimum PMOS alone holds the top source off.
+XMOFF PGATE EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cmfb

@@ -3,19 +3,19 @@
 * open top level
 * The two loop breaks are port pairs here: BOUT and BGATE (reference loop), CMOUT and PGATE
 * (common-mode loop). dentx_tx joins each pair, and the loop benches put Tian's probe between them.
-.subckt dentx_tx_open CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 VREF PADP PADN BOUT BGATE CMOUT PGATE VDD VSS
+.subckt dentx_tx_open CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BOUT BGATE CMOUT PGATE VDD VSS
 
 * data path
 Xser CLK LANE_A LANE_B DIN VDD VSS ser2
-Xpre DIN GPP GPN GNP GNN VDD VSS predrv
+Xpre DIN GPP GPN GNP GNN EN VDD VSS predrv
 
 * bridge and tail
 Xbridge PADP PADN TOP TAIL PGATE GPP GPN GNP GNN VDD VSS hbridge
 Xtail TAIL VBN VBC TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS tail
 
 * biasing and common-mode loop
-Xbias VREF VBN VBC VCMREF VBT BOUT BGATE VDD VSS bias
-Xcmfb PADP PADN TOP CMOUT PGATE VCMREF VBT VDD VSS cmfb
+Xbias VREF VBN VBC VCMREF VBT BOUT BGATE EN VDD VSS bias
+Xcmfb PADP PADN TOP CMOUT PGATE VCMREF VBT EN VDD VSS cmfb
 
 * pad clamps
 Xclampp PADP VDD VSS clamp
@@ -39,9 +39,10 @@ Cw_vbt VBT VSS 20f
 Cw_bgate BGATE VSS 20f
 Cw_padp PADP VSS 150f
 Cw_padn PADN VSS 150f
+Cw_en EN VSS 30f
 .ends dentx_tx_open
 
 * closed top level
-.subckt dentx_tx CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 VREF PADP PADN VDD VSS
-Xcore CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VDD VSS dentx_tx_open
+.subckt dentx_tx CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN VDD VSS
+Xcore CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VDD VSS dentx_tx_open
 .ends dentx_tx

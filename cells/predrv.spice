@@ -1,4 +1,4 @@
-.subckt predrv DIN GPP GPN GNP GNN VDD VSS
+.subckt predrv DIN GPP GPN GNP GNN EN VDD VSS
 
 * PHASE SPLITTER
 * The one-stage inverted path is made slow enough to match the two-stage true path.
@@ -12,14 +12,20 @@ XMs3n dc DIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 * OVERLAP GENERATOR
 * Cross-coupled NORs: each output rises only after the other has fallen, so the two
 * phases are both low for one NOR delay at every transition.
+* With EN low both NORs are held high, the one state they never reach in use, which
+* leaves GPP and GPN high and GNP and GNN low, so all four switches are off.
 XMovppa ovp_m dt VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series PMOS 4x the NMOS for equal edges
 XMovppb ovp ovn ovp_m VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMovpna ovp dt VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMovpnb ovp ovn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMovpna ovp dt ovp_s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMovpnb ovp ovn ovp_s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMovpen ovp_s EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x the pull-down it feeds, so the NOR hardly slows
+XMovpoff ovp EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it only holds the node
 XMovnpa ovn_m dc VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the other phase
 XMovnpb ovn ovp ovn_m VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMovnna ovn dc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMovnnb ovn ovp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMovnna ovn dc ovn_s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMovnnb ovn ovp ovn_s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMovnen ovn_s EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the other phase
+XMovnoff ovn EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the other phase
 
 * PMOS PAIR
 * An even chain keeps the overlap low, so both PMOS switches conduct through a transition.
