@@ -194,3 +194,41 @@ registers through the mode multiplexer. The fixes below are in the RTL now.
        agree, at one more clock of latency.
      - sequencer bench, skewed mode change in both directions (a copy without
        the agreement check fails it)
+
+Review of the modes and the receiver
+------------------------------------
+
+The plan's driver-disable mode, short-circuit limit, receiver and CI budget were
+read by one reviewer by reading and hand calculation. Findings 10 and 14 fall on
+the transmitter and its CI and are covered here. Findings 11 to 13 concern the
+receiver, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 26 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - With EN low and a pad forced to 0 V, PGATE at VDD does not turn the lvt
+       top source fully off. It holds TOP near VDD, so the whole supply stands
+       across the off PMOS switch, whose leakage grows with its drain voltage.
+       A bench that forces TOP would hide it.
+     - IOZ margin at ff_hot about 30%
+     - The ioz bench leaves TOP and TAIL free and forces both pads to 0 V and
+       to VDD. It reads 7.14 uA a pad at ff_hot with TOP at 1.76 V (signoff sim
+       of the ioz bench, 2026-12-23), within 10 uA, so the series standard-Vt
+       PMOS was not added.
+     - rows ioz_padp_low, ioz_padn_low, ioz_padp_high and ioz_padn_high at
+       every corner
+   * - 14
+     - 30 minutes of wall time on 8 cores can be 240 minutes of CPU time, which
+       takes at least 120 minutes on a 2-core machine, where CI stops.
+     - no landing could pass on a smaller machine
+     - The budget is CPU time: at most 180 minutes in all and no signoff item
+       over 40 minutes, besides 30 minutes of wall time on 8 cores. .ci/run
+       prints both, and the README records them with the run.
+     - the CI run's recorded wall and CPU time

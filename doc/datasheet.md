@@ -40,6 +40,7 @@ A 1.2 V reference across an on-chip poly resistor sets a reference current of ab
 | CLK | input | CMOS, 400 MHz | serialiser clock, both edges used |
 | LANE_A, LANE_B | input | CMOS, 400 Mb/s each | half-rate lanes, captured on the rising CLK edge; LANE_A is sent while CLK is low, LANE_B while it is high |
 | TRIM3 to TRIM0 | input | CMOS, static | tail trim, binary, code 8 nominal |
+| EN | input | CMOS, static | high to drive; low turns off the bias, the top source, the tail and all four switches, so both pads float |
 | PADP, PADN | output | 0.9 V common mode | differential pair into 100 ohm at the receiver |
 
 ### dentx_seq (test-mode sequencer, synthesised)
@@ -132,14 +133,17 @@ The sequencer is synthesised and routed by the kit's stock OpenROAD flow on sky1
 
 The load board terminates PADP and PADN in 100 ohm across them, as the receiver does, and reads each pad with a high-impedance voltmeter. VOD is V(PADP) - V(PADN) and VOS is their mean. Every wait below is 2 us, the start-up limit of the pad. Start-up itself settles within 300 ns at the slowest corner (startup bench), and a mode change reaches the lanes after four clock cycles (10 ns). The settling after a single trim change was not simulated on its own, so the 2 us wait also covers it.
 
-1. Apply VDD, VREF = 1.2 V and the 400 MHz clock to CLK and clk. Set TRIM3 to TRIM0 to 1000 (code 8), hold rst_n low for at least one clock cycle, and set mode to 01 (static one).
+1. Apply VDD, VREF = 1.2 V and the 400 MHz clock to CLK and clk, and set EN high. Set TRIM3 to TRIM0 to 1000 (code 8), hold rst_n low for at least one clock cycle, and set mode to 01 (static one).
 2. Release rst_n and wait. Read VOD and VOS in the static one. VOD at code 8 is the untrimmed swing, and its error from 400 mV is logged.
 3. Search the trim code from the top bit down. For each of TRIM3, TRIM2, TRIM1 and TRIM0, set the bit, wait, read VOD and keep the bit if VOD is at most 400 mV. Then read the code one above the result and keep whichever of the two is nearer to 400 mV. The search takes at most five reads, the first of which is the code 8 read of step 2 (benches/trim.py runs the same search on the transistors).
 4. Hold the code found. Read VOD and VOS again in the static one, then set mode to 10 (static zero), wait, and read both in the static zero. The part passes if |VOD| is 380 to 420 mV and VOS 0.84 to 0.96 V in both states.
 5. Set mode to 11 (PRBS7) and measure the eye at 800 Mb/s with the tester's sampler or an oscilloscope: at least 600 mV of differential height and 0.7 UI of width, and no bit error against x^7 + x^6 + 1. The pattern starts from the all-ones seed each time the mode is entered.
 6. Store the code in the chip (fuses or a register outside this block), and set mode to 00 (mission) for the chip's own data.
 
-The clamp and switch leakage cannot be read through the pads while the bridge runs, because one switch on each pad always conducts, so a forced pad passes the whole tail current. Both are therefore characterised by simulation only (leak bench, clamp alone and bridge alone with its switches off) and are not a production test. A pad leakage or IDDQ test would need a driver-disable mode, which this design does not have.
+7. Set EN low, stop the clock and leave the pads open (termination disconnected). Wait and read the supply current (IDDQ): at most 1 uA at typical and 10 uA at 125 C on the fast corner.
+8. With EN still low, force both pads together to 0 V and then to VDD, and read each pad's current: at most 10 uA a pad. This reads the clamps and the off switches through the pins. Set EN high again and wait before any further test.
+
+With EN high, one switch on each pad always conducts, so a forced pad passes the whole tail current and no leakage can be read. The driver-disable mode exists for steps 7 and 8. With EN low and a pad at 0 V, the lvt top source is not fully off and holds TOP near VDD, so the whole supply stands across the off PMOS switch. That is the largest pad current of the mode.
 
 ## Layout
 

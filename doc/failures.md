@@ -104,3 +104,13 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - Seen: `noise` stopped with "Too many iterations without convergence" although the `op` and `ac` before it converged.
 - Cause: the input source of a noise analysis must have an AC value, and the supply had none. The convergence message hid the real one, which only showed when `noise` ran without an `op` before it.
 - Fix: the supply source carries `ac 1`; only the output noise is used.
+
+## IDDQ over its limit at ff_hot
+- Seen: with EN low, the clock stopped and the pads open, the transmitter draws 0.021 uA at tt but 25.1 uA at ff_hot, against 10 uA. Splitting the supply by block in a copy of the iddq deck gave 21.7 uA in the predriver, 2.8 uA in the serialiser and under 1 uA in everything else.
+- Cause: the predriver's last stages (80 and 36 um PMOS, 40 and 18 um NMOS a side) are static inverters whose off devices leak about 85 nA a micrometre at 125 C on the fast corner. The plan had budgeted 3 to 6 uA for the logic.
+- Status: listed in signoff/pending as attempt 1. Gating the predriver's supply in disable (a header on its last two stages, sized so the edges keep their figures) is the next attempt.
+
+## Static-one nodeset on the closed top level
+- Seen: the first iddq deck instantiated dentx_tx, and ngspice stopped on a .nodeset syntax error.
+- Cause: benches/static_one.nodeset names the serialiser nodes as xdut.xser.*, which exist only when the bench instantiates dentx_tx_open. Under dentx_tx they sit one level lower.
+- Fix: the iddq, ioz and enable benches instantiate dentx_tx_open with its loop joints closed, as the jitter bench does.
