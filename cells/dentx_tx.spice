@@ -17,6 +17,9 @@ Xtail TAIL VBN VBC TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS tail
 Xbias VREF VBN VBC VCMREF VBT BOUT BGATE VDD VSS bias
 Xcmfb PADP PADN TOP CMOUT PGATE VCMREF VBT VDD VSS cmfb
 
+* short-circuit limit
+Xlimit PGATE BGATE VBN VDD VSS ilimit
+
 * pad clamps
 Xclampp PADP VDD VSS clamp
 Xclampn PADN VDD VSS clamp
@@ -39,6 +42,9 @@ Cw_vbt VBT VSS 20f
 Cw_bgate BGATE VSS 20f
 Cw_padp PADP VSS 150f
 Cw_padn PADN VSS 150f
+Cw_pgate_limit PGATE VSS 10f
+Cw_bgate_limit BGATE VSS 10f
+Cw_vbn_limit VBN VSS 10f
 .ends dentx_tx_open
 
 * closed top level
