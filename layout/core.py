@@ -337,6 +337,12 @@ def hbridge(layout):
     t_x = -(t_fingers * (t_length + SD) + SD) / 2
     t_y = snap(tap_y + ring + 0.6 + 1.2)
     t_columns, _ = cell.mos(t_x, t_y, t_width, t_length, t_fingers, "pfet_lvt", bars=())
+
+    # A pad short to VSS may draw up to 24 mA through the limit, 1.2 mA on each source and drain
+    # column, so their met1 is 0.5 um wide (1.4 mA at 2.8 mA/um).
+    t_half = 0.25
+    for column in t_columns:
+        cell.box("met1", column - t_half, t_y + 0.05, column + t_half, t_y + t_width - 0.05)
     gx1, gx2 = t_x + SD, t_columns[-1] + SD / 2 - SD
     for k in range(t_fingers):
         gx = t_x + SD + k * (t_length + SD)
@@ -346,7 +352,7 @@ def hbridge(layout):
     cell.box("met1", gx1, t_y - 1.2, gx2, t_y - A_BAR[0])
     cell.label("met1", "PGATE", 0, t_y - 0.8)
     top_t = (t_y + 0.25, t_y + 5.05)
-    collect(cell, t_columns, range(1, len(t_columns), 2), *top_t)
+    collect(cell, t_columns, range(1, len(t_columns), 2), *top_t, (t_half, t_half))
 
     # n-tap ring round the well; its top side is the VDD rail that the top source's sources reach on met1
     wy2 = t_y + t_width + 0.6
@@ -357,7 +363,7 @@ def hbridge(layout):
     cell.tap_strip(wx2, wy1, wx2 + ring, wy2, "ntap")
     cell.via("met1", wx1 - ring, wy2, wx2 + ring, wy2 + rail)
     for column in t_columns[::2]:
-        cell.box("met1", column - 0.13, t_y + t_width - 0.05, column + 0.13, wy2)
+        cell.box("met1", column - t_half, t_y + t_width - 0.05, column + t_half, wy2)
     cell.box("nwell", wx1 - ring - 0.3, wy1 - ring - 0.3, wx2 + ring + 0.3, wy2 + rail + 0.3)
     cell.label("met1", "VDD", 0, wy2 + rail / 2)
 

@@ -25,6 +25,7 @@ Every block is hand-written SPICE on the kit's devices, one subcircuit a file in
 | bias | OTA forcing VREF across a 28.8 kohm res_high_po string through an lvt PMOS (41.7 uA at tt), copies into the unit diode (VBN) and the cascode replica (VBC), VCMREF at three quarters of the string, resistor-biased OTA tails |
 | cmfb | 25 kohm res_high_po midpoint sense, lvt five-transistor OTA and a 3.1 pF Miller capacitor from the top node to PGATE |
 | clamp | grounded-gate nfet_01v8, 200 um in 40 fingers of 5 um, L = 0.5 um, in a p+ ring to VSS and an n-well ring to VDD |
+| ilimit | short-circuit limit: an lvt NMOS follower holds PGATE above the gate voltage of a 1/200 replica of the top source carrying 240 tail units, so a pad shorted to VSS draws at most 18.6 mA (ff_hot) |
 
 cells/dentx_tx.spice connects the blocks, with estimated wire loads on the nets between them. It also holds dentx_tx_open, in which the two loop joints (BOUT to BGATE and CMOUT to PGATE) are ports, so the loop benches can put Tian's probe between them.
 
@@ -107,7 +108,7 @@ layout/core.py draws the three blocks; `make plots` renders them to doc/layout_h
 | tail | 121 units in three rows, each trim segment point-symmetric about the array's centre, a dummy unit at both ends of every row, shared cascode in two rows beside the array | 2215 um2 | trim step error at most 0.064% (limit 0.5%), compression at most 0.58% (limit 1%), code 8 current 3.57 to 4.63 mA |
 | clamp | 40 fingers of 5 um at L = 0.5 um in a p+ ring to VSS inside an n-well ring to VDD | 509 um2 | leakage 0.0055 uA at ff_hot (limit 2 uA) |
 
-The metal from the pads through the switches to the tail and from the tail to VSS is sized for 5.6 mA, the largest trimmed tail current (code 15 at ff_hot, extracted tail bench), at half the current-density limits of the kit's standard-cell technology file. The planted layout fault (two trim segments' gate buses swapped in the drawing script) fails the tail's LVS.
+The metal from the pads through the switches to the tail and from the tail to VSS is sized for 5.6 mA, the largest trimmed tail current (code 15 at ff_hot, extracted tail bench), at half the current-density limits of the kit's standard-cell technology file. The path from VDD through the top source and the PMOS switches to the pads carries a pad shorted to VSS, which the limit holds under 18.6 mA, and is checked at the 24 mA row limit against the full limits of that file (2.8 mA/um on met1 and met2, 6.8 mA/um on met3, 0.29 mA per via1 and 0.48 mA per via2), so the top source's columns are 0.5 um of met1. The planted layout fault (two trim segments' gate buses swapped in the drawing script) fails the tail's LVS.
 
 Each block's shortest bench was also run at eight crossings outside the locked corners, and cmloop, biasloop and tail with 8 mismatch samples at tt and ss_cold (`make crossings`, 2026-12-23). doc/crossings.md holds the results: no row and no mismatch sample missed. The H-bridge switch leakage, a reported row, reaches 127 uA at ff_hot_lowv, where the leak bench holds the pad at 1.9 V above a 1.7 V supply and the PMOS drain junctions conduct.
 
