@@ -113,4 +113,20 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 ## Static-one nodeset on the closed top level
 - Seen: the first iddq deck instantiated dentx_tx, and ngspice stopped on a .nodeset syntax error.
 - Cause: benches/static_one.nodeset names the serialiser nodes as xdut.xser.*, which exist only when the bench instantiates dentx_tx_open. Under dentx_tx they sit one level lower.
-- Fix: the iddq, ioz and enable benches instantiate dentx_tx_open with its loop joints closed, as the jitter bench does.
+- Fix: the iddq, ioz and enable benches instantiate dentx_tx_open with its loop joints closed, as the jitter bench does. The short bench instantiates dentx_tx without the nodeset and latches the lanes with a clock burst instead.
+
+## Short-circuit limit leaking into PGATE
+- Seen: the first clamp bias of the limit (1/8 of the reference PMOS) let its follower put 0.45 uA into PGATE in a normal static one at ss_cold and code 15.
+- Fix: the bias is 1/16 of the reference PMOS (about 2.6 uA). The follower then passes 0.135 uA at ss_cold and at most 0.215 uA at sf_cold, which moves VOS at code 15 by 1.3 mV. The short currents rose by about 10%.
+
+## Slow static-zero short runs
+- Seen: in the short bench the operating point keeps the static one, so each static-zero run starts with a change of state into the short, and the common-mode loop was still moving 4 mV per 100 ns at 400 ns (ss_hot).
+- Fix: those runs last 1 us.
+
+## Top-source metal columns under the limited short current
+- Seen: the 0.26 um met1 source and drain columns of the top source carry 1.2 mA at the 24 mA limit (0.93 mA at the 18.6 mA measured at ff_hot) against 0.73 mA at the DC current-density rule of the standard-cell technology file (2.8 mA a micrometre on met1).
+- Fix: the columns are 0.5 um wide in layout/core.py (1.4 mA). The hbridge passes DRC and LVS again, and its pad capacitance is unchanged.
+
+## Parallel signoff sim runs of one bench
+- Seen: two `signoff sim` runs of the same bench started side by side emptied each other's folder (build/signoff/dentx.sim.BENCH).
+- Fix: each parallel run gets its own --out, or one run takes every corner with -j.
