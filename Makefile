@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
@@ -45,7 +46,10 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: lanes layout cosim
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do \
+		TIMEFORMAT="time of $$config: %R s wall, %U s user, %S s system"; \
+		time signoff run $$config || status=1; \
+	done; exit $$status
 
 # each block's shortest bench at the crossings, outside CI; writes doc/crossings.md
 crossings: lanes layout
