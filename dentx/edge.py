@@ -10,9 +10,19 @@ GLITCH_S = 2e-9
 MIN_SWING_V = 0.1  # a settled |VOD| below this is no output swing, a quarter of the specified 400 mV
 
 
-def analyse(time_s, vp, vn, window_s=2e-9, start_s=None):
-    """Return (rise_ps, fall_ps, vos_one_v, vos_zero_v, glitch_mv) of a trace of long runs."""
-    time_s, vp, vn = _from(start_s, *check_trace(time_s, vp, vn))
+def checked_trace(time_s, vp, vn, start_s=None):
+    """Return the trace as checked float arrays, from start_s on when it is given."""
+    time_s, vp, vn = check_trace(time_s, vp, vn)
+    if start_s is None:
+        return time_s, vp, vn
+    keep = time_s >= start_s
+    if np.count_nonzero(keep) < 2:
+        raise ValueError(f"no data after {start_s * 1e9:.4g} ns")
+    return time_s[keep], vp[keep], vn[keep]
+
+
+def analyse(time_s, vp, vn, window_s=2e-9):
+    """Return (rise_ps, fall_ps, vos_one_v, vos_zero_v, glitch_mv) of a checked trace of long runs."""
     vdiff = vp - vn
     common = (vp + vn) / 2
 
@@ -73,24 +83,14 @@ def analyse(time_s, vp, vn, window_s=2e-9, start_s=None):
     return max(rises) * 1e12, max(falls) * 1e12, float(vos_one), float(vos_zero), glitch * 1e3
 
 
-def dead_common_mode(time_s, vp, vn, start_s=None):
-    """Mean common mode of a trace whose |VOD| never reaches MIN_SWING_V, else None.
+def dead_common_mode(time_s, vp, vn):
+    """Mean common mode of a checked trace whose |VOD| never reaches MIN_SWING_V, else None.
 
     A dead output still has an offset voltage, the same in both states, but no edge.
     """
-    time_s, vp, vn = _from(start_s, *check_trace(time_s, vp, vn))
     if np.max(np.abs(vp - vn)) >= MIN_SWING_V:
         return None
     return float(_mean(time_s, (vp + vn) / 2, time_s[0], time_s[-1]))
-
-
-def _from(start_s, time_s, vp, vn):
-    if start_s is None:
-        return time_s, vp, vn
-    keep = time_s >= start_s
-    if np.count_nonzero(keep) < 2:
-        raise ValueError(f"no data after {start_s * 1e9:.4g} ns")
-    return time_s[keep], vp[keep], vn[keep]
 
 
 def _mean(time_s, values, begin, stop):
@@ -130,16 +130,17 @@ def main():
         path = data_path(arguments.file)
         table = read_table(path)
         start_s = None if arguments.start_ns is None else arguments.start_ns * 1e-9
-        trace = column(table, "time", path), column(table, "v(padp)", path), column(table, "v(padn)", path)
+        columns = column(table, "time", path), column(table, "v(padp)", path), column(table, "v(padn)", path)
+        trace = checked_trace(*columns, start_s)
 
         # A dead output gets its offset voltages and no edge times, so the edge rows fail as unmeasured.
-        common = dead_common_mode(*trace, start_s)
+        common = dead_common_mode(*trace)
         if common is not None:
             print(f"dentx.edge: |VOD| stays below {MIN_SWING_V * 1e3:.3g} mV, so no edge times are printed", file=sys.stderr)
             print_figures({"vos_one_v": common, "vos_zero_v": common})
             return
 
-        rise, fall, vos_one, vos_zero, glitch = analyse(*trace, arguments.window_ns * 1e-9, start_s)
+        rise, fall, vos_one, vos_zero, glitch = analyse(*trace, arguments.window_ns * 1e-9)
         print_figures({"rise_ps": rise, "fall_ps": fall, "vos_one_v": vos_one, "vos_zero_v": vos_zero, "glitch_mv": glitch})
 
     run("dentx.edge", body)

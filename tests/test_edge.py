@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dentx.edge import analyse, dead_common_mode
+from dentx.edge import analyse, checked_trace, dead_common_mode
 from helpers import assert_fails, figures, run_module, write_table
 
 UI = 1.25e-9
@@ -132,13 +132,13 @@ def test_small_swing_still_measured():
 def test_garbled_traces():
     time, vp, vn = waveform([100e-12] * 3, [100e-12] * 2)
     with pytest.raises(ValueError, match="length"):
-        analyse(time, vp[:-1], vn)
+        checked_trace(time, vp[:-1], vn)
     broken = vp.copy()
     broken[500] = np.nan
     with pytest.raises(ValueError, match="nan"):
-        analyse(time, broken, vn)
+        checked_trace(time, broken, vn)
     with pytest.raises(ValueError, match="increasing"):
-        analyse(time[::-1], vp, vn)
+        checked_trace(time[::-1], vp, vn)
 
 
 def test_command_line(tmp_path):
