@@ -55,7 +55,7 @@ crossings: lanes layout
 # signoff sim's status follows the rows, so it is ignored; a corner whose bench failed has no record and fails the report.
 model-mismatch: layout
 	rm -rf build/model_mismatch
-	for corner in tt ss_cold ss_hot ff_hot sf_cold; do \
+	corners="$$($(PYTHON) benches/model.py --corners)" && for corner in $$corners; do \
 		MODEL_MISMATCH_DIR=$(CURDIR)/build/model_mismatch signoff sim signoff/dentx.toml model --corner $$corner || true; \
 	done
 	$(PYTHON) benches/model.py --report build/model_mismatch --output doc/model_mismatch.md

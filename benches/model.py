@@ -17,12 +17,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from dentx import model  # noqa: E402
 from dentx.trim import read_figures  # noqa: E402
+from trim import MAX_STEP_NS, TIMEOUT_S, run_deck, static_one_mv  # noqa: E402
 from trim import deck as static_deck  # noqa: E402
 
 WORKERS = 2
-TIMEOUT_S = 1800
-MAX_STEP_NS = 1.0
-SETTLE_MV = 0.2  # largest change of the static-one VOD between the last two 20 ns windows
 SETTLE_TAIL_NS = 1000
 STEP_TAIL_NS = 200
 AVERAGE_NS = 20
@@ -148,33 +146,13 @@ def sample_header(text, seed):
 
 
 def run_decks(decks, run_dir):
-    """Write and run decks, two ngspice at a time; return {name: stdout}, raising when any run fails."""
-
-    def run(name):
-        path = run_dir / f"{name}.sp"
-        path.write_text(decks[name])
-        result = subprocess.run(
-            ["ngspice", "-b", str(path)], cwd=run_dir, capture_output=True, text=True, timeout=TIMEOUT_S
-        )
-        (run_dir / f"{name}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise RuntimeError(f"ngspice failed on {name}.sp, see {name}.log")
-        return result.stdout
-
+    """Run decks, two ngspice at a time; return {name: stdout}, raising when any run fails."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(run, name) for name in decks}
+        futures = {name: pool.submit(run_deck, name, text, run_dir, TIMEOUT_S) for name, text in decks.items()}
     return {name: future.result() for name, future in futures.items()}
 
 
 # BENCH
-
-
-def static_one_mv(output, code):
-    figures = read_figures(output, ["vod_one", "vod_settle"])
-    change = abs(figures["vod_one"] - figures["vod_settle"]) * 1e3
-    if change > SETTLE_MV:
-        raise ValueError(f"static one at code {code} still moves {change:.3f} mV between the last two windows")
-    return figures["vod_one"] * 1e3
 
 
 def main():
@@ -203,10 +181,11 @@ def main():
     for code in model.CODES:
         print(f"# code {code}: model {model_mv[code]:.1f} mV, transistors {transistor_mv[code]:.1f} mV")
     print(f"# worst code {comparison['worst_code']}")
-    fixed_gain, segment_gains, sharing = model.unit_gains(blocks, model.operating_point(blocks, 8)[2])
+    fixed_gain, segment_gains, sharing = model.unit_gains(blocks, model.operating_point(blocks, model.UNTRIMMED_CODE)[2])
     print(
         f"# blocks: iref {blocks.reference * 1e6:.3f} uA, VCMREF {blocks.common_mode:.4f} V, "
-        f"unit gains at code 8 fixed {fixed_gain:.4f}, segments {', '.join(f'{gain:.4f}' for gain in segment_gains)}, "
+        f"unit gains at code {model.UNTRIMMED_CODE} fixed {fixed_gain:.4f}, "
+        f"segments {', '.join(f'{gain:.4f}' for gain in segment_gains)}, "
         f"shared-cascode loss {sharing * blocks.reference * 1e9:.2f} nA a unit pair"
     )
     print(f"# simulated in {(datetime.datetime.now() - started).total_seconds():.0f} s")
@@ -323,7 +302,8 @@ def report(record_dir, output):
         "## Mismatch offsets",
         "",
         f"At each corner the bias and tail bench ran {first['sizing_samples']} times with the kit's mismatch on and "
-        f"seeds 1 to {first['sizing_samples']}, with TAIL held at the model's operating voltage for code 8. The "
+        f"seeds 1 to {first['sizing_samples']}, with TAIL held at the model's operating voltage for code "
+        f"{model.UNTRIMMED_CODE}. The "
         "reference offset is the spread of the reference current, the mirror offset that of the fixed units' current "
         "over the reference, and each segment's that of its current over the fixed units'. The sigmas are relative "
         "and taken about the mean of the samples.",
@@ -343,7 +323,8 @@ def report(record_dir, output):
         "",
         f"The offsets were drawn {first['draws']:,} times at each corner from independent normal distributions "
         f"(numpy's default generator, seed {first['draw_seed']}), and the tester's binary search ran on the model "
-        "for each draw. The untrimmed error is the static-one swing at code 8 against 400 mV. The last column holds "
+        f"for each draw. The untrimmed error is the static-one swing at code {model.UNTRIMMED_CODE} against 400 mV. "
+        "The last column holds "
         f"the {TRIM_SAMPLES} fixed-seed samples of the trim bench on the transistors in run A (2026-12-22), with the "
         f"sigma that their untrimmed range implies, because the range of {TRIM_SAMPLES} normal samples spans "
         f"{RANGE_OF_8_SIGMA} sigma on average.",
@@ -370,12 +351,15 @@ def report(record_dir, output):
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(description="Model bench; with --report, the mismatch report from its records.")
+    parser = argparse.ArgumentParser(description="Model bench; with --report, the mismatch report from its records; with --corners, the corner names.")
     parser.add_argument("--report", type=pathlib.Path, help="folder of the per-corner mismatch records")
     parser.add_argument("--output", type=pathlib.Path, help="report to write")
+    parser.add_argument("--corners", action="store_true", help="print the corner names of signoff/dentx.toml and stop")
     arguments = parser.parse_args()
     try:
-        if arguments.report:
+        if arguments.corners:
+            print(" ".join(config_corners(ROOT / "signoff" / "dentx.toml")))
+        elif arguments.report:
             if not arguments.output:
                 raise ValueError("--report needs --output")
             report(arguments.report, arguments.output)

@@ -6,6 +6,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from dentx.model import UNTRIMMED_CODE  # noqa: E402
 from dentx.trim import search, read_figures  # noqa: E402
 
 UI_NS = 1.25
@@ -14,6 +15,9 @@ SETTLE_ONE_NS = 300.0
 SETTLE_ZERO_NS = 150.0
 AVERAGE_NS = 20.0
 TARGET_MV = 400.0
+MAX_STEP_NS = 1.0
+SETTLE_MV = 0.2  # largest change of the static-one VOD between the last two 20 ns windows
+TIMEOUT_S = 1800
 
 
 def clock_burst(start_ns, cycles, vdd):
@@ -33,7 +37,7 @@ def deck(code, vdd, zero=True, max_step_ns=None):
     stop_ns = SETTLE_ONE_NS + SETTLE_ZERO_NS if zero else SETTLE_ONE_NS
     clock = clock_burst(0.0, 4, vdd)[1:]
     if zero:
-        clock += clock_burst(switch_ns, 4, vdd)
+        clock += clock_burst(switch_ns, 4, vdd)[1:]
     clock_pwl = " ".join(f"{t:.4f}n {v:.4f}" for t, v in [(0.0, 0.0)] + clock)
     if zero:
         lane_change = switch_ns + CLOCK_NS + 0.2
@@ -89,28 +93,42 @@ def deck(code, vdd, zero=True, max_step_ns=None):
     return "\n".join(lines) + "\n"
 
 
-def simulate(code, vdd, run_dir):
-    path = run_dir / f"trim_code{code}.sp"
-    path.write_text(deck(code, vdd))
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=run_dir, capture_output=True, text=True, timeout=1800)
-    (run_dir / f"trim_code{code}.log").write_text(result.stdout + result.stderr)
+def run_deck(name, text, run_dir, timeout_s=TIMEOUT_S):
+    """Write a deck, run it in batch mode and keep its log; return its output, raising when ngspice fails."""
+    path = run_dir / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=run_dir, capture_output=True, text=True, timeout=timeout_s)
+    (run_dir / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed at code {code}, see trim_code{code}.log")
-    return read_figures(result.stdout, ["vod_one", "vos_one", "vod_zero", "vos_zero"])
+        raise RuntimeError(f"ngspice failed on {name}.sp, see {name}.log")
+    return result.stdout
+
+
+def static_one_mv(output, code):
+    """Static-one VOD in mV of a deck written with zero=False, refused when it still moves."""
+    figures = read_figures(output, ["vod_one", "vod_settle"])
+    change = abs(figures["vod_one"] - figures["vod_settle"]) * 1e3
+    if change > SETTLE_MV:
+        raise ValueError(f"static one at code {code} still moves {change:.3f} mV between the last two windows")
+    return figures["vod_one"] * 1e3
 
 
 def main():
     run_dir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    runs = {}
 
+    # SEARCH ON THE STATIC ONE
+    # The search reads only the static one, so its decks stop at the end of that phase.
     def measure(code):
-        runs[code] = simulate(code, vdd, run_dir)
-        return runs[code]["vod_one"] * 1e3
+        output = run_deck(f"trim_code{code}", deck(code, vdd, zero=False, max_step_ns=MAX_STEP_NS), run_dir)
+        return static_one_mv(output, code)
 
     code, table = search(measure, target=TARGET_MV)
-    found = runs[code]
-    untrimmed = table[8]
+
+    # BOTH STATES AT THE FOUND CODE
+    output = run_deck(f"trim_found_code{code}", deck(code, vdd, max_step_ns=MAX_STEP_NS), run_dir)
+    found = read_figures(output, ["vod_one", "vos_one", "vod_zero", "vos_zero"])
+    untrimmed = table[UNTRIMMED_CODE]
     print(f"code = {code}")
     print(f"vod_one_mv = {abs(found['vod_one']) * 1e3:.2f}")
     print(f"vod_zero_mv = {abs(found['vod_zero']) * 1e3:.2f}")
