@@ -30,7 +30,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(padp) v(padn)
-tran 5p 425n 270n
+* Without the fourth argument ngspice holds every step to 5 ps, long flat runs included.
+* A 20 ps cap leaves the edges to the truncation-error control and keeps the 20 to 80%
+* times that dentx.edge interpolates between the written points within a picosecond.
+tran 5p 425n 270n 20p
 wrdata edge.txt v(padp) v(padn)
 .endc
 .end

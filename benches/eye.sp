@@ -24,7 +24,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(padp) v(padn) i(vdd)
-tran 5p 462n 290n
+* A 20 ps cap in place of the 5 ps that the print step alone imposes leaves the edges to
+* the truncation-error control and moves no crossing by more than one phase of the fold.
+tran 5p 462n 290n 20p
 meas tran idd avg i(vdd) from=300n to=458.75n
 let idd_ma = -idd * 1e3
 echo "idd_ma = $&idd_ma"

@@ -24,7 +24,9 @@ Rtrim3 VDD TRIM3 1k
 .control
 set num_threads=1
 save v(padp) v(padn)
-tran 0.1n 3000n
+* Without a 1 ns cap the 0.1 ns print step would hold all 3 us to 0.1 ns steps. The settling
+* times are crossings of a slow tail, which the written points follow closely at 1 ns.
+tran 0.1n 3000n 0 1n
 let vdiff = v(padp) - v(padn)
 let vcm = (v(padp) + v(padn)) / 2
 meas tran vod_final avg vdiff from=2900n to=3000n
