@@ -26,6 +26,7 @@ set wr_vecnames
 save v(padp) v(padn) i(vdd)
 * A 20 ps cap in place of the 5 ps that the print step alone imposes leaves the edges to
 * the truncation-error control and moves no crossing by more than one phase of the fold.
+* Keep it at 20 ps, because a 50 ps cap reads the sf_cold eye 0.012 UI narrow.
 tran 5p 462n 290n 20p
 meas tran idd avg i(vdd) from=300n to=458.75n
 let idd_ma = -idd * 1e3

@@ -125,6 +125,8 @@ Run the tests (pytest, then `signoff run` on each configuration in signoff/):
 
 In run C this took 49 minutes on 8 cores, over the 30 minutes that CI aims at. The whole transmitter under the sequencer (about 20 minutes a corner, run side by side) and the planted faults (20 minutes, most of it the cmfb fault's edge runs) take most of it.
 
+Since then the transient benches cap their time step instead of stepping at the print step, and the trim search reads the static one alone until the code is found. `signoff run signoff/dentx.toml --only spec -j 3` then took 24 minutes and about 74 CPU minutes (user and system), against 215 CPU minutes before, with every figure within its resolution of the earlier run.
+
 One bench at one corner while designing: `make bench BENCH=edge CORNER=ss_hot`. The sequencer's bench and reset test alone: `sh benches/seqbench.sh`; its flow alone: `sh flow/run.sh` (about a minute, in build/flow/).
 
 Draw the core (hbridge, tail, clamp) into build/gds/, which every signoff run needs: `make layout`. Compile the sequencer for the whole-circuit bench (build/cosim/): `make cosim`. Both are part of `make test`.
