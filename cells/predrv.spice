@@ -29,44 +29,47 @@ XMovnoff ovn EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 * PMOS PAIR
 * An even chain keeps the overlap low, so both PMOS switches conduct through a transition.
-XMgpp1p gpp1 ovp VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ light load on the NOR
+* The PMOS that are off with EN low (odd stages of both pairs) have L = 0.18 and 1.25 times
+* the width. At L = 0.15 they leak about 150 nA per um at ff_hot and at 0.18 about 1 nA, and
+* the extra width keeps the drive, so the crossing levels hold.
+XMgpp1p gpp1 ovp VDD VDD sky130_fd_pr__pfet_01v8 w=1.9 l=0.18 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ light load on the NOR, 1.25x for the longer L
 XMgpp1n gpp1 ovp VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMgpp2p gpp2 gpp1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 4x the stage before
 XMgpp2n gpp2 gpp1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMgpp3p gpp3 gpp2 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ about 4x the stage before
+XMgpp3p gpp3 gpp2 VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ about 4x the stage before, 1.25x for the longer L
 XMgpp3n gpp3 gpp2 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMgpp4p GPP gpp3 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ 0.85 pF switch gate, fanout 5
 XMgpp4n GPP gpp3 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
-XMgpn1p gpn1 ovn VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ light load on the NOR
+XMgpn1p gpn1 ovn VDD VDD sky130_fd_pr__pfet_01v8 w=1.9 l=0.18 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ light load on the NOR, 1.25x for the longer L
 XMgpn1n gpn1 ovn VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMgpn2p gpn2 gpn1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 4x the stage before
 XMgpn2n gpn2 gpn1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMgpn3p gpn3 gpn2 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ about 4x the stage before
+XMgpn3p gpn3 gpn2 VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ about 4x the stage before, 1.25x for the longer L
 XMgpn3n gpn3 gpn2 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMgpn4p GPN gpn3 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ 0.85 pF switch gate, fanout 5
 XMgpn4n GPN gpn3 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
 
 * NMOS PAIR
 * An odd chain turns the overlap high. Five lighter stages match the delay of the PMOS side.
-XMgnn1p gnn1 ovp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the NOR
+XMgnn1p gnn1 ovp VDD VDD sky130_fd_pr__pfet_01v8 w=1.25 l=0.18 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ light load on the NOR, 1.25x for the longer L
 XMgnn1n gnn1 ovp VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMgnn2p gnn2 gnn1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ about 2.5x the stage before
 XMgnn2n gnn2 gnn1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMgnn3p gnn3 gnn2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 2.5x the stage before
+XMgnn3p gnn3 gnn2 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.18 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ about 2.5x the stage before, 1.25x for the longer L
 XMgnn3n gnn3 gnn2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMgnn4p gnn4 gnn3 VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ about 2.5x the stage before
 XMgnn4n gnn4 gnn3 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMgnn5p GNN gnn4 VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 $ 0.2 pF switch gate, fanout 3
+XMgnn5p GNN gnn4 VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=0.18 nf=5 ad=7.83 as=7.83 pd=55.74 ps=55.74 $ 0.2 pF switch gate, fanout 3, 1.25x for the longer L
 XMgnn5n GNN gnn4 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
-XMgnp1p gnp1 ovn VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the NOR
+XMgnp1p gnp1 ovn VDD VDD sky130_fd_pr__pfet_01v8 w=1.25 l=0.18 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ light load on the NOR, 1.25x for the longer L
 XMgnp1n gnp1 ovn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMgnp2p gnp2 gnp1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ about 2.5x the stage before
 XMgnp2n gnp2 gnp1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMgnp3p gnp3 gnp2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 2.5x the stage before
+XMgnp3p gnp3 gnp2 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.18 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ about 2.5x the stage before, 1.25x for the longer L
 XMgnp3n gnp3 gnp2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMgnp4p gnp4 gnp3 VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ about 2.5x the stage before
 XMgnp4n gnp4 gnp3 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMgnp5p GNP gnp4 VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 $ 0.2 pF switch gate, fanout 3
+XMgnp5p GNP gnp4 VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=0.18 nf=5 ad=7.83 as=7.83 pd=55.74 ps=55.74 $ 0.2 pF switch gate, fanout 3, 1.25x for the longer L
 XMgnp5n GNP gnp4 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 
 .ends predrv

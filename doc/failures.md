@@ -107,8 +107,8 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 ## IDDQ over its limit at ff_hot
 - Seen: with EN low, the clock stopped and the pads open, the transmitter draws 0.021 uA at tt but 25.1 uA at ff_hot, against 10 uA. Splitting the supply by block in a copy of the iddq deck gave 21.7 uA in the predriver, 2.8 uA in the serialiser and under 1 uA in everything else.
-- Cause: the predriver's last stages (80 and 36 um PMOS, 40 and 18 um NMOS a side) are static inverters whose off devices leak about 85 nA a micrometre at 125 C on the fast corner. The plan had budgeted 3 to 6 uA for the logic.
-- Status: listed in signoff/pending as attempt 1. Gating the predriver's supply in disable (a header on its last two stages, sized so the edges keep their figures) is the next attempt.
+- Cause: nearly all of it flows through the PMOS that are off with EN low, in the odd stages of both predriver chains (24 and 1.5 um on the PMOS pair, 36, 6 and 1 um on the NMOS pair, a side). At L = 0.15 the fast hot corner leaks about 150 nA per um through a PMOS, against 0.03 nA per um through an NMOS. The plan had budgeted 3 to 6 uA for the logic.
+- Fix (attempt 2): those PMOS have L = 0.18, where they leak about 1 nA per um, and 1.25 times the width to keep their drive. IDDQ is 4.29 uA at ff_hot, most of it now in the serialiser. Lengthening them without widening moved the crossings at sf_cold (GPP and GPN at 0.52 V, GNP and GNN at 1.22 V), because only the edges that turn a switch on slowed.
 
 ## Static-one nodeset on the closed top level
 - Seen: the first iddq deck instantiated dentx_tx, and ngspice stopped on a .nodeset syntax error.
