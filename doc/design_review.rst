@@ -231,4 +231,6 @@ receiver, which is not built yet.
      - The budget is CPU time: at most 180 minutes in all and no signoff item
        over 40 minutes, besides 30 minutes of wall time on 8 cores. .ci/run
        prints both, and the README records them with the run.
-     - the CI run's recorded wall and CPU time
+     - the CI run's recorded wall and CPU time: 17 min 34 s and 102.3 CPU
+       minutes in run E (clean clone, empty HOME, 8 cores), longest signoff
+       item 648 s

@@ -38,69 +38,85 @@ cells/dentx_tx.spice connects the blocks, with estimated wire loads on the nets 
 | CLK | input | 400 MHz serialiser clock |
 | LANE_A, LANE_B | input | half-rate lanes, changing after the falling CLK edge and captured on the rising one; they must settle within 1.2 ns of the falling edge (ser2 bench) |
 | TRIM0 to TRIM3 | input | static tail trim, binary, code 8 nominal |
+| EN | input | static, high to drive; low turns off the bias, the top source, the tail and all four switches, so both pads float for IDDQ and pad-leakage tests |
 | PADP, PADN | output | differential pair, 0.9 V common mode |
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/dentx.toml` of one CI run (`.ci/run` on a clean clone of commit f11850c with an empty HOME, 2026-12-23, run C), with the drawn hbridge, tail and both clamps extracted (device sizes and junction areas from the layout, capacitance of their wiring; no wire resistance) and ser2, predrv, bias and cmfb simulated from their SPICE netlists, joined by the estimated wire loads between blocks. signoff labels such a mixed run "on the schematic"; the Netlist column says which blocks each row simulates drawn. Mismatch rows ran 8 fixed-seed samples at each corner. The worst column is taken over tt, ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C), ff_hot (1.9 V, 125 C) and sf_cold (sf, 1.7 V, -40 C, high resistors and capacitors).
+Every figure below comes from the `signoff run signoff/dentx.toml` of one CI run (`.ci/run` on a clean clone of commit 7e7f7d9 with an empty HOME, 2026-12-23, run E), with the drawn hbridge, tail and both clamps extracted (device sizes and junction areas from the layout, capacitance of their wiring; no wire resistance) and ser2, predrv, bias, cmfb and ilimit simulated from their SPICE netlists, joined by the estimated wire loads between blocks. signoff labels such a mixed run "on the schematic"; the Netlist column says which blocks each row simulates drawn. Mismatch rows ran 8 fixed-seed samples at each corner. The worst column is taken over tt, ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C), ff_hot (1.9 V, 125 C) and sf_cold (sf, 1.7 V, -40 C, high resistors and capacitors).
 
 | Row | Limit | tt | Worst (corner) | Netlist |
 |---|---|---|---|---|
-| \|VOD\| after trim, static one | 380 to 420 mV | 393.9 to 404.4 mV | 393.9 mV (tt) | core extracted |
-| \|VOD\| after trim, static zero | 380 to 420 mV | 393.9 to 404.4 mV | 393.9 mV (tt) | core extracted |
-| VOS after trim, static one and zero | 0.84 to 0.96 V | 0.891 to 0.907 V | 0.8895 V (ss_hot) | core extracted |
-| VOS at code 8, static one | 0.84 to 0.96 V | 0.898 V | 0.897 V (ss_hot) | core extracted |
+| \|VOD\| after trim, static one | 380 to 420 mV | 396.6 to 406.4 mV | 394.3 mV (sf_cold) | core extracted |
+| \|VOD\| after trim, static zero | 380 to 420 mV | 396.6 to 406.4 mV | 394.2 mV (sf_cold) | core extracted |
+| VOS after trim, static one and zero | 0.84 to 0.96 V | 0.889 to 0.906 V | 0.887 V (ss_hot) | core extracted |
+| VOS at code 8, static one | 0.84 to 0.96 V | 0.897 V | 0.896 V (ss_hot) | core extracted |
 | VOS at code 8, static zero | 0.84 to 0.96 V | 0.897 V | 0.896 V (ss_hot) | core extracted |
-| differential rise time, 20 to 80% | at most 300 ps | 169.5 ps | 181.1 ps (ss_hot) | core extracted |
-| differential fall time, 80 to 20% | at most 300 ps | 170.5 ps | 182.7 ps (ss_hot) | core extracted |
-| PRBS7 eye height at 800 Mb/s | at least 600 mV | 822.0 mV | 693.8 mV (ss_hot) | core extracted |
-| PRBS7 eye width at 800 Mb/s | at least 0.7 UI | 0.976 UI | 0.942 UI (sf_cold) | core extracted |
+| differential rise time, 20 to 80% | at most 300 ps | 170.7 ps | 183.9 ps (ff_hot) | core extracted |
+| differential fall time, 80 to 20% | at most 300 ps | 172.0 ps | 184.8 ps (ff_hot) | core extracted |
+| PRBS7 eye height at 800 Mb/s | at least 600 mV | 821.2 mV | 693.2 mV (ss_hot) | core extracted |
+| PRBS7 eye width at 800 Mb/s | at least 0.7 UI | 0.976 UI | 0.944 UI (sf_cold) | core extracted |
 | bit errors over 127 bits of PRBS7 | 0 | 0 | 0 | core extracted |
-| supply current at 800 Mb/s | at most 12 mA | 5.40 mA | tt only | core extracted |
-| common-mode loop phase margin | at least 55 deg | 84.0 deg | 64.1 deg (sf_cold) | core extracted |
-| reference loop phase margin | at least 55 deg | 90.8 deg | 77.7 deg (ff_hot) | core extracted |
-| start-up, VDD valid to settled | at most 2000 ns | 82.4 ns | 299.6 ns (ss_cold) | core extracted |
+| supply current at 800 Mb/s | at most 12 mA | 5.49 mA | tt only | core extracted |
+| common-mode loop phase margin | at least 55 deg | 84.1 deg | 64.2 deg (sf_cold) | core extracted |
+| reference loop phase margin | at least 55 deg | 90.3 deg | 77.2 deg (ff_hot) | core extracted |
+| start-up, VDD valid to settled | at most 2000 ns | 88.1 ns | 305.7 ns (ss_cold) | core extracted |
 | clamp leakage at 1.9 V | at most 2 uA | ff_hot only | 0.0055 uA (ff_hot) | clamp extracted |
 | switch off leakage at 1.9 V | reported | ff_hot only | 6.54 uA (ff_hot) | hbridge extracted |
-| model VOD against transistors, largest over the 16 codes | within 10 mV | 0.007 mV | 0.143 mV (ff_hot) | core extracted |
-| trim code for 400 mV, model against transistors | equal | 6 and 6 | equal at every corner | core extracted |
+| model VOD against transistors, largest over the 16 codes | within 10 mV | 0.013 mV | 0.153 mV (ff_hot) | core extracted |
+| trim code for 400 mV, model against transistors | equal | equal | equal at every corner | core extracted |
 | whole circuit under the sequencer, PRBS7 bit errors | 0 | 0 | 0 | core extracted |
-| VOS at code 8 under the sequencer, static one and zero | 0.84 to 0.96 V | 0.8987 V | 0.8980 V (ss_hot) | core extracted |
-| random jitter estimate from .noise | reported | 0.126 ps rms | 0.152 ps rms (sf_cold) | core extracted |
+| VOS at code 8 under the sequencer, static one and zero | 0.84 to 0.96 V | 0.8985 V | 0.8975 V (ss_hot) | core extracted |
+| random jitter estimate from .noise | reported | 0.125 ps rms | 0.151 ps rms (sf_cold) | core extracted |
 | sequencer bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | no corner (Icarus) | RTL |
 | sequencer flow, worst slack with 5% derate | at least 0 ns | | 0.045 ns (ss_100C_1v60), 0.268 ns (ff_n40C_1v95) | routed |
 | sequencer flow, routing violations | 0 | | 0 | routed |
+| IDDQ, EN low, clock stopped, pads open | at most 1 uA at tt, 10 uA at ff_hot | 0.0053 uA | 4.29 uA (ff_hot) | core extracted |
+| pad current, EN low, both pads at 0 V | at most 10 uA a pad | 0.0038 uA | 7.14 uA (ff_hot) | core extracted |
+| pad current, EN low, both pads at VDD | at most 10 uA a pad | 0.00013 uA | 0.0087 uA (ff_hot) | core extracted |
+| enable time, EN rising to VOD within 5% and VOS within 60 mV | at most 2000 ns | 252.4 ns | 573.3 ns (ss_cold) | core extracted |
+| disable time, EN falling to \|VOD\| under 50 mV | at most 100 ns | 1.02 ns | 1.24 ns (ss_cold) | core extracted |
+| a pad shorted to VSS, static one and zero, code 15 | at most 24 mA | 14.54 mA | 18.49 mA (ff_hot) | core extracted |
+| pads shorted together, static one and zero, code 15 | at most 12 mA | 5.10 mA | 5.59 mA (ff_hot) | core extracted |
+| short-circuit limit's current into PGATE, normal static one, code 15 | reported | 0.047 uA | 0.215 uA (sf_cold) | core extracted |
 
-"Core extracted" means hbridge, tail and both clamps from their layout and the other blocks from their SPICE netlists. With every block on its SPICE netlist, the sf_cold rows were run one bench at a time (`signoff sim ... --schematic`): trim, both loops and start-up on 2026-12-22 before drawing (trimmed VOD 394.7 to 405.3 mV, common-mode loop 64.8 degrees, reference loop 105.1 degrees, start-up 256.6 ns), edge and eye on 2026-12-23 with the netlists as drawn (rise and fall 160.7 ps, eye 739.1 mV and 0.94 UI), all met. At that corner the edges read 174.2 ps in runs A and C, 13.5 ps slower than on the netlists, and the eye height 756.7 mV against 739.1 mV.
+"Core extracted" means hbridge, tail and both clamps from their layout and the other blocks from their SPICE netlists. With every block on its SPICE netlist, the sf_cold rows were run one bench at a time (`signoff sim ... --schematic`): trim, both loops and start-up on 2026-12-22 before drawing (trimmed VOD 394.7 to 405.3 mV, common-mode loop 64.8 degrees, reference loop 105.1 degrees, start-up 256.6 ns), edge and eye on 2026-12-23 with the netlists as drawn (rise and fall 160.7 ps, eye 739.1 mV and 0.94 UI), all met.
 
-The trim search (tester's procedure in benches/trim.py) found these codes in run C (the same as in run A of 2026-12-22, before the sequencer and model were added), 8 fixed-seed mismatch samples at each corner. The untrimmed error is the static-one swing at code 8 against 400 mV.
+The trim search (tester's procedure in benches/trim.py) found these codes in run E, 8 fixed-seed mismatch samples at each corner. The untrimmed error is the static-one swing at code 8 against 400 mV. The disable devices and the short-circuit limit added transistors before and between the existing ones, so each seed now draws a different mismatch sample than in run C, and the trim rows moved by up to 10.7 mV a sample. The same benches on the earlier circuit, with their step caps and the faster search, gave the same code and the same figures for all 40 samples (a `signoff run signoff/dentx.toml --only spec -j 3` of 2026-12-23).
 
 | Corner | Codes found | Untrimmed error at code 8 | \|VOD\| after trim |
 |---|---|---|---|
-| tt | 5 to 8 | +0.7 to +8.9% | 393.9 to 404.4 mV |
-| ss_cold | 8 to 11 | -9.0 to +0.2% | 394.9 to 403.3 mV |
-| ss_hot | 11 to 14 | -14.8 to -8.5% | 397.5 to 403.1 mV |
-| ff_hot | 3 to 5 | +11.2 to +18.4% | 396.1 to 406.0 mV |
-| sf_cold | 8 to 12 | -9.5 to -0.1% | 397.2 to 405.1 mV |
+| tt | 5 to 7 | +2.9 to +10.4% | 396.6 to 406.4 mV |
+| ss_cold | 7 to 10 | -6.5 to +1.8% | 395.4 to 402.2 mV |
+| ss_hot | 11 to 13 | -13.0 to -7.3% | 395.9 to 404.2 mV |
+| ff_hot | 2 to 4 | +13.3 to +19.8% | 394.8 to 405.7 mV |
+| sf_cold | 7 to 11 | -6.9 to +1.5% | 394.2 to 404.7 mV |
 
-The codes span 3 to 14 of 0 to 15, so one code of range is left at ss_hot and three at ff_hot. The typical corner sits about 5% above 400 mV at code 8, so the range is not centred; the trim still holds every sample within 1.6% of 400 mV.
+The codes span 2 to 13 of 0 to 15, so two codes of range are left at both ends. The typical corner sits about 6% above 400 mV at code 8, so the range is not centred; the trim still holds every sample within 1.6% of 400 mV.
 
-The common-mode excursion at a transition (edge bench) is 33.5 mV at tt and at most 46.4 mV (ff_hot). Block rows of the project's own (serialiser lane timing, predriver skew and crossing levels, bias OTA margin, tail steps and compression) are in signoff/dentx.toml and all met in run C.
+The common-mode excursion at a transition (edge bench) is 35.4 mV at tt and at most 49.4 mV (ff_hot). Block rows of the project's own (serialiser lane timing, predriver skew and crossing levels, bias OTA margin, tail steps and compression) are in signoff/dentx.toml and all met in run E.
 
-Four faults are planted, each a patch in tests/faults/ that signoff applies to a copy of the project:
+Five faults are planted, each a patch in tests/faults/ that signoff applies to a copy of the project:
 
 | Fault | Kind | Row it must fail | Result |
 |---|---|---|---|
-| cmfb OTA inputs swapped | circuit | vos_one | not caught in run C, caught since (below) |
-| TRIM1 and TRIM2 swapped where the top level meets the tail | circuit, moves the model's figure | model_vod | caught: 20.9 to 26.8 mV against 10 mV at every corner |
+| cmfb OTA inputs swapped | circuit | vos_one | caught: VOS -0.0001 to 1.396 V, outside 0.84 to 0.96 V at every corner |
+| TRIM1 and TRIM2 swapped where the top level meets the tail | circuit, moves the model's figure | model_vod | caught: 20.9 to 26.8 mV against 10 mV at every corner (run E) |
 | PRBS7 taps slipped to x^7 + x^5 + 1 | logic | logic_bench | caught: 424 failed checks |
 | two trim segments' gate buses swapped in the drawing script | layout | tail LVS | caught (signoff/tail.toml) |
+| bias OTA tail switch gated by EN instead of its complement | circuit, driver disable | iddq | caught: 43.8 uA against 1 uA at tt |
 
-The cmfb fault moves the static-one VOS out of its limits at every corner: 1.020 V at tt and 1.434 V at sf_cold (run C), where the loop still swings, and -0.0001 V (ss_cold), 0.00001 V (ss_hot) and 0.0036 V (ff_hot), where both pads latch at VSS. The last three come from the same traces read by the new measurement, in a `signoff run signoff/dentx.toml --only faults` started on 2026-12-23 in the working tree after run C and stopped before its verdict. In run C itself the fault was not caught: the edge measurement then refused a dead output altogether, so those three corners gave no VOS, and signoff counts a run without a figure as no catch. The edge measurement now prints a dead output's VOS (its mean common mode, the same in both states) without edge times, so the edge rows still fail unmeasured.
+How the cmfb fault came to be caught at the three corners where the pads latch at VSS is in doc/failures.md.
+
+## Driver disable and short-circuit limit
+
+EN low turns the transmitter off for IDDQ and pad-leakage tests. The bias cuts its OTA tail resistor and pulls BGATE to VDD and VBN, VBC and VBT to VSS, so the reference, its copies and the tail stop. cmfb pulls PGATE to VDD, which turns off the top source, and the predriver holds both NOR outputs of its overlap generator high, the one state they never reach in use, so GPP and GPN sit high and GNP and GNN low and all four switches are off. Every disable device sits in a schematic block, so the drawn core is unchanged by the mode. The predriver PMOS that are off in disable have L = 0.18 um, because at L = 0.15 um they leaked 21.7 uA at ff_hot.
+
+ilimit keeps a short from drawing the common-mode loop's whole top-source range. A 1/200 replica of the top source carries 1.2 tail units from VBN, so its gate sits where PGATE would be at 240 units, twice the largest tail (code 15). An lvt NMOS follower, biased one gate-source drop above that voltage from BGATE, holds PGATE from falling much below it. In every normal state it passes under 0.25 uA into PGATE. In a short the top source's drain sits far below the replica's, so the limit reads about 1.4 times the 240 units. The metal check of that path is under Drawn core.
 
 ## Drawn core
 
-layout/core.py draws the three blocks; `make plots` renders them to doc/layout_hbridge.png, doc/layout_tail.png and doc/layout_clamp.png. In run B (`signoff run` on signoff/hbridge.toml, signoff/tail.toml and signoff/clamp.toml, 2026-12-23) each has no DRC error under the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, and meets its block row extracted at tt, ss_cold, ss_hot and ff_hot:
+layout/core.py draws the three blocks; `make plots` renders them to doc/layout_hbridge.png, doc/layout_tail.png and doc/layout_clamp.png. In run E (`signoff run` on signoff/hbridge.toml, signoff/tail.toml and signoff/clamp.toml within the CI run) each has no DRC error under the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, and meets its block row extracted at tt, ss_cold, ss_hot and ff_hot:
 
 | Block | Matching | Area | Block rows, extracted |
 |---|---|---|---|
@@ -124,9 +140,17 @@ Run the tests (pytest, then `signoff run` on each configuration in signoff/):
 
     make test
 
-In run C this took 49 minutes on 8 cores, over the 30 minutes that CI aims at. The whole transmitter under the sequencer (about 20 minutes a corner, run side by side) and the planted faults (20 minutes, most of it the cmfb fault's edge runs) take most of it.
+In run E (`.ci/run` under `time` on a clean clone of 7e7f7d9 with an empty HOME, 8 cores, no other load) `make test` took 17 min 34 s of wall time and 102.3 minutes of CPU time (user 99.4, system 2.9), against the 30 minutes and 180 CPU minutes that CI aims at. .ci/run prints both for the whole run and for each configuration:
 
-Since then the transient benches cap their time step instead of stepping at the print step, and the trim search reads the static one alone until the code is found. `signoff run signoff/dentx.toml --only spec -j 3` then took 24 minutes and about 74 CPU minutes (user and system), against 215 CPU minutes before, with every figure within its resolution of the earlier run.
+| Configuration | Wall | CPU (user and system) |
+|---|---|---|
+| pytest | about 5 s | |
+| signoff/clamp.toml | 3.4 s | 5.7 s |
+| signoff/dentx.toml | 16 min 50 s | 100.0 min |
+| signoff/hbridge.toml | 4.6 s | 11.0 s |
+| signoff/tail.toml | 30.2 s | 115.2 s |
+
+In dentx the spec check took 648 s and the five planted faults 362 s of wall time, so no signoff item comes near 40 minutes. The long transient benches cap their time step (20 ps for edge and eye, 50 ps under the sequencer, 10 ps for the jitter slope, 1 ns for start-up) instead of stepping at the print step, and the trim search reads the static one alone with a 1 ns cap until the code is found, then both states at that code. Before that, run C took 49 minutes on 8 cores and a spec-only run 215 CPU minutes.
 
 One bench at one corner while designing: `make bench BENCH=edge CORNER=ss_hot`. The sequencer's bench and reset test alone: `sh benches/seqbench.sh`; its flow alone: `sh flow/run.sh` (about a minute, in build/flow/).
 

@@ -72,7 +72,7 @@ A 1.2 V reference across an on-chip poly resistor sets a reference current of ab
 
 ## Electrical characteristics
 
-Every figure comes from one `signoff run signoff/dentx.toml`, part of the CI run of 2026-12-23 on a clean clone of commit f11850c (run C), unless the Source column says otherwise. Min and max are taken over the five corners of the table below, and typ is the tt corner. "Extracted" means the drawn H-bridge, tail and clamps from their layout (devices, junctions and wiring capacitance) with ser2, predrv, bias and cmfb from their SPICE netlists. Rows with mismatch ran 8 fixed-seed samples at each corner.
+Every figure comes from one `signoff run signoff/dentx.toml`, part of the CI run of 2026-12-23 on a clean clone of commit 7e7f7d9 (run E), unless the Source column says otherwise. Min and max are taken over the five corners of the table below, and typ is the tt corner. "Extracted" means the drawn H-bridge, tail and clamps from their layout (devices, junctions and wiring capacitance) with ser2, predrv, bias, cmfb and ilimit from their SPICE netlists. Rows with mismatch ran 8 fixed-seed samples at each corner.
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -84,26 +84,35 @@ Every figure comes from one `signoff run signoff/dentx.toml`, part of the CI run
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| \|VOD\| after trim | static one and zero, code from the search, 8 samples | 393.9 | 393.9 to 404.4 | 406.0 | mV | extracted |
-| VOD error before trim | static one at code 8 against 400 mV, 8 samples | -14.8 | +0.65 to +8.9 | +18.4 | % | extracted |
-| VOS after trim | static one and zero, 8 samples | 0.8895 | 0.8913 to 0.9066 | 0.9068 | V | extracted |
-| VOS at code 8 | static one and zero | 0.8963 | 0.8973 to 0.8976 | 0.8984 | V | extracted |
-| Rise time, 20 to 80% | differential, code 8 | 169.5 | 169.5 | 181.1 | ps | extracted |
-| Fall time, 80 to 20% | differential, code 8 | 170.5 | 170.5 | 182.7 | ps | extracted |
-| Common-mode excursion | at a transition, code 8 | 17.4 | 33.5 | 46.4 | mV | extracted |
-| Eye height | PRBS7 at 800 Mb/s, code 8 | 693.8 | 822.0 | 892.4 | mV | extracted |
-| Eye width | PRBS7 at 800 Mb/s, code 8 | 0.942 | 0.976 | 0.984 | UI | extracted |
+| \|VOD\| after trim | static one and zero, code from the search, 8 samples | 394.2 | 396.6 to 406.4 | 406.4 | mV | extracted |
+| VOD error before trim | static one at code 8 against 400 mV, 8 samples | -13.0 | +2.9 to +10.4 | +19.8 | % | extracted |
+| VOS after trim | static one and zero, 8 samples | 0.8870 | 0.8891 to 0.9056 | 0.9059 | V | extracted |
+| VOS at code 8 | static one and zero | 0.8958 | 0.8969 to 0.8973 | 0.8975 | V | extracted |
+| Rise time, 20 to 80% | differential, code 8 | 170.7 | 170.7 | 183.9 | ps | extracted |
+| Fall time, 80 to 20% | differential, code 8 | 172.0 | 172.0 | 184.8 | ps | extracted |
+| Common-mode excursion | at a transition, code 8 | 18.4 | 35.4 | 49.4 | mV | extracted |
+| Eye height | PRBS7 at 800 Mb/s, code 8 | 693.2 | 821.2 | 891.0 | mV | extracted |
+| Eye width | PRBS7 at 800 Mb/s, code 8 | 0.944 | 0.976 | 0.986 | UI | extracted |
 | Bit errors | 127 bits of PRBS7, bench lanes and under the sequencer | | 0 | 0 | | extracted |
-| Random jitter, estimate | static one, output noise 480 kHz to 4 GHz over the slower edge's slope at the crossing | 0.126 | 0.126 | 0.152 | ps rms | extracted, from .noise |
-| Output noise | same band | 410 | 478 | 487 | uV rms | extracted, .noise |
-| Supply current | 800 Mb/s PRBS7, code 8 | | 5.40 | | mA | extracted, tt only |
-| Common-mode loop phase margin | Tian's method, static one | 64.1 | 84.0 | 86.3 | deg | extracted |
-| Reference loop phase margin | Tian's method, static one | 77.7 | 90.8 | 104.9 | deg | extracted |
-| Start-up | VDD ramp of 100 ns, to VOD within 5% and VOS within 60 mV | 27.5 | 82.4 | 299.6 | ns | extracted |
+| Random jitter, estimate | static one, output noise 480 kHz to 4 GHz over the slower edge's slope at the crossing | 0.124 | 0.125 | 0.151 | ps rms | extracted, from .noise |
+| Output noise | same band | 405 | 473 | 481 | uV rms | extracted, .noise |
+| Supply current | 800 Mb/s PRBS7, code 8 | | 5.49 | | mA | extracted, tt only |
+| Common-mode loop phase margin | Tian's method, static one | 64.2 | 84.1 | 86.4 | deg | extracted |
+| Reference loop phase margin | Tian's method, static one | 77.2 | 90.3 | 104.6 | deg | extracted |
+| Start-up | VDD ramp of 100 ns, to VOD within 5% and VOS within 60 mV | 27.8 | 88.1 | 305.7 | ns | extracted |
 | Reference current | | 34.9 | 41.7 | 45.8 | uA | schematic |
 | Tail current | code 8, TAIL at 0.6 V | 3.57 | 4.23 | 4.63 | mA | extracted |
 | Clamp leakage | pad at 1.9 V | | | 0.0055 | uA | extracted, ff_hot |
 | Switch off leakage | pad at 1.9 V, bridge alone with its switches off | | | 6.54 | uA | extracted, ff_hot |
+| IDDQ | EN low, clock stopped, pads open, code 8 | 0.00028 | 0.0053 | 4.29 | uA | extracted |
+| Pad current, disabled | EN low, both pads at 0 V | 0.00011 | 0.0038 | 7.14 | uA | extracted |
+| Pad current, disabled | EN low, both pads at VDD | 0.00010 | 0.00013 | 0.0087 | uA | extracted |
+| Enable time | EN rising to VOD within 5% and VOS within 60 mV, static one | 131.6 | 252.4 | 573.3 | ns | extracted |
+| Disable time | EN falling to \|VOD\| under 50 mV | 0.89 | 1.02 | 1.24 | ns | extracted |
+| Short-circuit current, pad to VSS | code 15, static one and zero, either pad | 10.2 | 12.5 to 14.5 | 18.5 | mA | extracted |
+| Short-circuit current, pads together | code 15, static one and zero | 4.29 | 5.10 | 5.59 | mA | extracted |
+
+The short-circuit rows hold the TIA/EIA-644-A driver limits, at most 24 mA with a pad shorted to VSS and 12 mA with the pads shorted together. The larger pad current flows when the shorted pad is the one driven high. The disabled pad current at 0 V is the off PMOS switch with the whole supply across it, because the lvt top source holds TOP near VDD.
 
 The specification holds the clamp leakage at ff_hot, where it is 0.0055 uA against 2 uA. At the other corners it is lower (7.6e-05 uA at ss_cold). The switch off leakage is reported beside it. At the 1.7 V corners the leak bench holds the pad above the supply, so the PMOS drain junctions conduct and the switch leakage reaches 11.5 uA at ss_hot.
 
@@ -111,7 +120,7 @@ The jitter figure is an estimate. ngspice has no periodic noise analysis and its
 
 ## Swing against trim code
 
-The Python model (dentx/model.py) takes VOD at each code as the reference current times the units that the code turns on, each at its segment's gain at the operating TAIL voltage, less the loss under the shared cascode, into the termination, the cmfb sense pair and the bridge's output conductance in parallel. Its parameters come from block simulations of the bias with the tail and of the H-bridge that the model bench runs at the same corner, on the same extracted netlists. In run C it agrees with the whole transmitter's static one at all 16 codes within 0.143 mV at every corner (limit 10 mV), and both give the same trim code.
+The Python model (dentx/model.py) takes VOD at each code as the reference current times the units that the code turns on, each at its segment's gain at the operating TAIL voltage, less the loss under the shared cascode, into the termination, the cmfb sense pair and the bridge's output conductance in parallel. Its parameters come from block simulations of the bias with the tail and of the H-bridge that the model bench runs at the same corner, on the same extracted netlists. In run E it agrees with the whole transmitter's static one at all 16 codes within 0.153 mV at every corner (limit 10 mV), and both give the same trim code.
 
 ![VOD against trim code](vod_code.png)
 
@@ -127,7 +136,7 @@ VOD is in mV, static one on the transistors without mismatch, and the step is th
 
 ## Sequencer timing
 
-The sequencer is synthesised and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/run.sh, 50 cells on a 45 by 45 um die). A mode change reaches the lanes after four rising clock edges, and PRBS7 starts from its seed when the mode is entered. The lanes settle 0.955 ns after the falling clk edge at ss_100C_1v60 with the 5% derate, against a budget of 1.0 ns that leaves 0.2 ns for the wire to the serialiser, which accepts lanes up to 1.2 ns late (ser2 bench, every corner). In run C the worst slack was 0.045 ns at the slow Liberty corner and 0.268 ns at the fast one, with no routing violation. The clock tree is skipped, so clk drives the block's flip-flops from its port, and the chip must place the block near the pad to keep the skew between clk and CLK small. The whole transmitter runs under the sequencer in ngspice (Icarus in d_cosim, lanes 1.0 ns after the falling edge) through reset, static one, static zero and PRBS7 with no bit error at every corner.
+The sequencer is synthesised and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/run.sh, 50 cells on a 45 by 45 um die). A mode change reaches the lanes after four rising clock edges, and PRBS7 starts from its seed when the mode is entered. The lanes settle 0.955 ns after the falling clk edge at ss_100C_1v60 with the 5% derate, against a budget of 1.0 ns that leaves 0.2 ns for the wire to the serialiser, which accepts lanes up to 1.2 ns late (ser2 bench, every corner). In run E the worst slack was 0.045 ns at the slow Liberty corner and 0.268 ns at the fast one, with no routing violation. The clock tree is skipped, so clk drives the block's flip-flops from its port, and the chip must place the block near the pad to keep the skew between clk and CLK small. The whole transmitter runs under the sequencer in ngspice (Icarus in d_cosim, lanes 1.0 ns after the falling edge) through reset, static one, static zero and PRBS7 with no bit error at every corner.
 
 ## Tester procedure
 

@@ -130,3 +130,17 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 ## Parallel signoff sim runs of one bench
 - Seen: two `signoff sim` runs of the same bench started side by side emptied each other's folder (build/signoff/dentx.sim.BENCH).
 - Fix: each parallel run gets its own --out, or one run takes every corner with -j.
+
+## Trim deck clock restarting at zero
+- Seen: ngspice warned about non-increasing PWL time points in the trim bench's static-zero decks.
+- Cause: the clock burst of the static zero began with its own (0, 0) point after the static one's burst.
+- Fix: the second burst drops its leading point. The figures did not change.
+
+## Rerunning a run folder's deck by hand
+- Seen: a trim deck rerun outside signoff at ss_cold, sample 1, code 8 read 392.8 mV where signoff had read 376.6 mV.
+- Cause: without signoff's .spiceinit (set ngbehavior=hsa) the kit's mismatch draws differ.
+- Fix: set SPICE_USERINIT_DIR to build/signoff/dentx/spice when a deck is rerun by hand.
+
+## Step cap too coarse for the eye
+- Seen: with a 50 ps cap on the eye bench's transient step, the eye width fell by 0.012 UI at sf_cold and 0.006 UI at ss_cold against the 5 ps run.
+- Fix: the eye bench keeps a 20 ps cap (at most 0.002 UI from the 5 ps run at every corner). The edge bench also keeps 20 ps, because 50 ps moved the ss_hot rise by 1.1 ps, and the jitter bench 10 ps, because 20 ps moved the estimate by 1.4%.
