@@ -126,7 +126,7 @@ layout/core.py draws the three blocks; `make plots` renders them to doc/layout_h
 
 The metal from the pads through the switches to the tail and from the tail to VSS is sized for 5.6 mA, the largest trimmed tail current (code 15 at ff_hot, extracted tail bench), at half the current-density limits of the kit's standard-cell technology file. The path from VDD through the top source and the PMOS switches to the pads carries a pad shorted to VSS, which the limit holds under 18.6 mA, and is checked at the 24 mA row limit against the full limits of that file (2.8 mA/um on met1 and met2, 6.8 mA/um on met3, 0.29 mA per via1 and 0.48 mA per via2), so the top source's columns are 0.5 um of met1. The planted layout fault (two trim segments' gate buses swapped in the drawing script) fails the tail's LVS.
 
-Each block's shortest bench was also run at eight crossings outside the locked corners, and cmloop, biasloop and tail with 8 mismatch samples at tt and ss_cold (`make crossings`, 2026-12-23). doc/crossings.md holds the results: no row and no mismatch sample missed. The H-bridge switch leakage, a reported row, reaches 127 uA at ff_hot_lowv, where the leak bench holds the pad at 1.9 V above a 1.7 V supply and the PMOS drain junctions conduct.
+Each block's shortest bench was also run at eight crossings outside the locked corners, and cmloop, biasloop and tail with 8 mismatch samples at tt and ss_cold (`make crossings`, 2026-12-23). doc/crossings.md holds the results: no row and no mismatch sample missed. That run predates the driver-disable devices and the short-circuit limit, and the crossings have not been run again since. The H-bridge switch leakage, a reported row, reaches 127 uA at ff_hot_lowv, where the leak bench holds the pad at 1.9 V above a 1.7 V supply and the PMOS drain junctions conduct.
 
 ## Use
 
