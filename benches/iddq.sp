@@ -1,22 +1,13 @@
 * IDDQ: driver disabled, clock stopped, pads open
 .include ../cells/dentx_tx.spice
 .include static_one.nodeset
+.include disabled.inc
 
 Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VDD VSS dentx_tx_open
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vref VREFSRC 0 {vref}
 Rref VREFSRC VREF 1k
-
-* tester pins: EN low, clock held low, lanes high, code 8
-Ren VSS EN 1k
-Rclk VSS CLK 50
-Rlanea VDD LANE_A 50
-Rlaneb VDD LANE_B 50
-Rtrim0 VSS TRIM0 1k
-Rtrim1 VSS TRIM1 1k
-Rtrim2 VSS TRIM2 1k
-Rtrim3 VDD TRIM3 1k
 
 .control
 set num_threads=1

@@ -2,6 +2,7 @@
 .include ../cells/dentx_tx.spice
 .include load.inc
 .include static_one.nodeset
+.include disabled.inc
 
 .param high=0
 
@@ -10,16 +11,6 @@ Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vpadp PADP 0 {high*vdd}
 Vpadn PADN 0 {high*vdd}
-
-* tester pins: EN low, clock held low, lanes high, code 8
-Ren VSS EN 1k
-Rclk VSS CLK 50
-Rlanea VDD LANE_A 50
-Rlaneb VDD LANE_B 50
-Rtrim0 VSS TRIM0 1k
-Rtrim1 VSS TRIM1 1k
-Rtrim2 VSS TRIM2 1k
-Rtrim3 VDD TRIM3 1k
 
 * TOP and TAIL are left free, because a forced TOP would hide the off switch that
 * holds the whole supply with a pad at 0 V. Each state starts from its own operating
