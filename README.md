@@ -150,7 +150,7 @@ In run E (`.ci/run` under `time` on a clean clone of 7e7f7d9 with an empty HOME,
 | signoff/hbridge.toml | 4.6 s | 11.0 s |
 | signoff/tail.toml | 30.2 s | 115.2 s |
 
-In dentx the spec check took 648 s and the five planted faults 362 s of wall time, so no signoff item comes near 40 minutes. The long transient benches cap their time step (20 ps for edge and eye, 50 ps under the sequencer, 10 ps for the jitter slope, 1 ns for start-up) instead of stepping at the print step, and the trim search reads the static one alone with a 1 ns cap until the code is found, then both states at that code. Before that, run C took 49 minutes on 8 cores and a spec-only run 215 CPU minutes.
+In dentx the spec check took 648 s and the five planted faults 362 s of wall time, so no signoff item comes near 40 minutes. Run F (the same on 1f0deef, after the iddq and ioz benches came to share their tester pins in benches/disabled.inc) gave every figure of run E to at least four digits, every configuration SIGNOFF PASS, and took 18 min 6 s of wall time and 105.6 CPU minutes. The long transient benches cap their time step (20 ps for edge and eye, 50 ps under the sequencer, 10 ps for the jitter slope, 1 ns for start-up) instead of stepping at the print step, and the trim search reads the static one alone with a 1 ns cap until the code is found, then both states at that code. Before that, run C took 49 minutes on 8 cores and a spec-only run 215 CPU minutes.
 
 One bench at one corner while designing: `make bench BENCH=edge CORNER=ss_hot`. The sequencer's bench and reset test alone: `sh benches/seqbench.sh`; its flow alone: `sh flow/run.sh` (about a minute, in build/flow/).
 
