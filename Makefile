@@ -7,11 +7,14 @@ CORNER ?= tt
 
 all: lanes layout cosim
 
-# PRBS7 lane sources of the eye bench
-lanes: benches/prbs_lanes.inc
+# PRBS7 lane sources of the eye bench, and the receiver benches' serial PRBS7
+lanes: benches/prbs_lanes.inc benches/rx_prbs.inc
 
 benches/prbs_lanes.inc: benches/gen_prbs_lanes.py dentx/prbs.py
 	$(PYTHON) benches/gen_prbs_lanes.py
+
+benches/rx_prbs.inc: benches/gen_rx_prbs.py dentx/prbs.py
+	$(PYTHON) benches/gen_rx_prbs.py
 
 # sequencer compiled for the whole-circuit bench (d_cosim)
 cosim: build/cosim/seq_cosim.vvp
@@ -52,8 +55,10 @@ signoff: lanes layout cosim
 	done; exit $$status
 
 # each block's shortest bench at the crossings, outside CI; writes doc/crossings.md
+# PART=receiver or PART=transmitter runs one part and keeps the other's section of the report.
+PART ?= all
 crossings: lanes layout
-	$(PYTHON) benches/crossings.py --output doc/crossings.md
+	$(PYTHON) benches/crossings.py --output doc/crossings.md --part $(PART)
 
 # model bench at every corner with 1,000 mismatch draws each, outside CI; writes doc/model_mismatch.md
 # signoff sim's status follows the rows, so it is ignored; a corner whose bench failed has no record and fails the report.

@@ -110,3 +110,26 @@ def test_limits_of_the_configuration():
     limits = crossings.row_limits()
     assert ("cm_loop_pm", 55, None) in limits["cmloop.pm_deg"]
     assert ("tail_step", None, 0.5) in limits["tail.step_err_pct"]
+
+
+def test_receiver_limits():
+    limits = crossings.row_limits(crossings.PARTS["receiver"]["rows"])
+    assert ("rx_term_0p9", 90, 132) in limits["rxterm.r_0p9_ohm"]
+
+
+TRANSMITTER = "# Crossings\n\nold transmitter table\n"
+RECEIVER = "# Receiver crossings\n\nold receiver table\n"
+
+
+def test_merge_keeps_the_part_not_run():
+    merged = crossings.merge(TRANSMITTER + "\n" + RECEIVER, {"Receiver crossings": "# Receiver crossings\n\nnew\n"})
+    assert merged == TRANSMITTER + "\n# Receiver crossings\n\nnew\n"
+    merged = crossings.merge(TRANSMITTER + "\n" + RECEIVER, {"Crossings": "# Crossings\n\nnew\n"})
+    assert merged == "# Crossings\n\nnew\n\n" + RECEIVER
+
+
+def test_merge_refuses_a_missing_part():
+    with pytest.raises(ValueError):
+        crossings.merge(TRANSMITTER, {"Crossings": "# Crossings\n\nnew\n"})
+    with pytest.raises(ValueError):
+        crossings.sections("no heading\n# Crossings\n")

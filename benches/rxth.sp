@@ -1,0 +1,95 @@
+* receiver thresholds: slow triangular VID sweeps at common modes of 0.3, 0.9 and 1.5 V
+.include ../cells/dentx_rx.spice
+
+Xdut INP INN VREF EN RXOUT VDD VSS dentx_rx
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Vref VREFSRC 0 {vref}
+Rref VREFSRC VREF 1k
+Ren VDD EN 1k
+Cout RXOUT 0 20f
+
+* VID from -150 to +150 mV and back at 1 mV/ns, 50 ohm a side; the emf is 205/105 of VID
+.param cm = 0.9
+.param rx_gain = {205/105}
+Vsweep SWEEP 0 PWL(0 -0.15 20n -0.15 320n 0.15 340n 0.15 640n -0.15)
+Bdrivep PSRC 0 V = {cm} + {rx_gain}*v(SWEEP)/2
+Bdriven NSRC 0 V = {cm} - {rx_gain}*v(SWEEP)/2
+Rsourcep PSRC INP 50
+Rsourcen NSRC INN 50
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(vdd) v(xdut.xcore.xamp.dout)
+
+* The comparator's own output is read, ahead of the idle detector's override.
+alterparam cm = 0.3
+reset
+tran 0.5n 640n 0 0.5n
+meas tran supply avg v(vdd) from=0 to=10n
+let half = supply / 2
+let vid = v(inp) - v(inn)
+let t_rise = -1
+let t_fall = -1
+meas tran t_rise when v(xdut.xcore.xamp.dout)=$&half rise=1 from=20n to=340n
+meas tran t_fall when v(xdut.xcore.xamp.dout)=$&half fall=1 from=340n to=640n
+if (t_rise gt 0) and (t_fall gt 0)
+  meas tran vid_rise find vid at=$&t_rise
+  meas tran vid_fall find vid at=$&t_fall
+  let rise_mv = vid_rise * 1e3
+  let fall_mv = vid_fall * 1e3
+  let hyst_mv = rise_mv - fall_mv
+  echo "rise_0p3_mv = $&rise_mv"
+  echo "fall_0p3_mv = $&fall_mv"
+  echo "hyst_0p3_mv = $&hyst_mv"
+else
+  echo "rxth: the comparator did not switch both ways at 0.3 V, no figures"
+end
+
+alterparam cm = 0.9
+reset
+tran 0.5n 640n 0 0.5n
+meas tran supply avg v(vdd) from=0 to=10n
+let half = supply / 2
+let vid = v(inp) - v(inn)
+let t_rise = -1
+let t_fall = -1
+meas tran t_rise when v(xdut.xcore.xamp.dout)=$&half rise=1 from=20n to=340n
+meas tran t_fall when v(xdut.xcore.xamp.dout)=$&half fall=1 from=340n to=640n
+if (t_rise gt 0) and (t_fall gt 0)
+  meas tran vid_rise find vid at=$&t_rise
+  meas tran vid_fall find vid at=$&t_fall
+  let rise_mv = vid_rise * 1e3
+  let fall_mv = vid_fall * 1e3
+  let hyst_mv = rise_mv - fall_mv
+  echo "rise_0p9_mv = $&rise_mv"
+  echo "fall_0p9_mv = $&fall_mv"
+  echo "hyst_0p9_mv = $&hyst_mv"
+else
+  echo "rxth: the comparator did not switch both ways at 0.9 V, no figures"
+end
+
+alterparam cm = 1.5
+reset
+tran 0.5n 640n 0 0.5n
+meas tran supply avg v(vdd) from=0 to=10n
+let half = supply / 2
+let vid = v(inp) - v(inn)
+let t_rise = -1
+let t_fall = -1
+meas tran t_rise when v(xdut.xcore.xamp.dout)=$&half rise=1 from=20n to=340n
+meas tran t_fall when v(xdut.xcore.xamp.dout)=$&half fall=1 from=340n to=640n
+if (t_rise gt 0) and (t_fall gt 0)
+  meas tran vid_rise find vid at=$&t_rise
+  meas tran vid_fall find vid at=$&t_fall
+  let rise_mv = vid_rise * 1e3
+  let fall_mv = vid_fall * 1e3
+  let hyst_mv = rise_mv - fall_mv
+  echo "rise_1p5_mv = $&rise_mv"
+  echo "fall_1p5_mv = $&fall_mv"
+  echo "hyst_1p5_mv = $&hyst_mv"
+else
+  echo "rxth: the comparator did not switch both ways at 1.5 V, no figures"
+end
+.endc
+.end
