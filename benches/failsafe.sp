@@ -18,10 +18,10 @@ Cout_short RXOUT_SHORT 0 20f
 
 * link at a static zero, code 8; the transmitter's EN falls at 200 ns
 Xtx CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 ENTX VREF INP INN VDD VSS dentx_tx
-Xlink INP INN VREF EN RXOUT_LINK VDD VSS dentx_rx
+Xlink INP INN VREF EN RXOUT_TXOFF VDD VSS dentx_rx
 Cboardp INP 0 2p
 Cboardn INN 0 2p
-Cout_link RXOUT_LINK 0 20f
+Cout_link RXOUT_TXOFF 0 20f
 Ventx ENTXSRC 0 PWL(0 {vdd} 200n {vdd} 200.05n 0)
 Rentx ENTXSRC ENTX 1k
 
@@ -40,8 +40,8 @@ Rtrim3 VDD TRIM3 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rxout_open) v(rxout_short) v(rxout_link)
-tran 0.5n 1050n 0 0.5n
-wrdata failsafe.txt v(rxout_open) v(rxout_short) v(rxout_link)
+save v(rxout_open) v(rxout_short) v(rxout_txoff)
+tran 1n 1050n 0 1n
+wrdata failsafe.txt v(rxout_open) v(rxout_short) v(rxout_txoff)
 .endc
 .end

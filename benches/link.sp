@@ -34,9 +34,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(rxout) i(vddrx)
-* The 127 bits are read from 40 ns on; the transmitter's settling after that is part of the link.
-tran 5p 205n 30n 20p
-meas tran idd_rx avg i(vddrx) from=40n to=198.75n
+* The 127 bits are read from 20 ns on; the transmitter's settling after that is part of the link.
+* A 40 ps step cap moved the shortest pulse by 0.9 ps and the received eye by 0.1 mV against 20 ps.
+tran 5p 185n 15n 40p
+meas tran idd_rx avg i(vddrx) from=20n to=178.75n
 let idd_rx_ma = -idd_rx * 1e3
 echo "idd_rx_ma = $&idd_rx_ma"
 wrdata link.txt v(inp) v(inn) v(rxout)

@@ -19,6 +19,7 @@ Bbits BITS 0 V = {square}*v(SQUAREBITS) + (1 - {square})*v(PRBSBITS)
 .include rxdrive.inc
 
 .control
+* A 20 ps step cap moved the delays and the duty-cycle distortion by at most 1 ps against 10 ps.
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
@@ -28,37 +29,37 @@ save v(inp) v(inn) v(rxout)
 alterparam cm = 0.3
 alterparam vid = 0.4
 reset
-tran 5p 30n 0 10p
+tran 5p 22n 0 20p
 wrdata sq_400_0p3.txt v(inp) v(inn) v(rxout)
 
 alterparam cm = 0.3
 alterparam vid = 0.1
 reset
-tran 5p 30n 0 10p
+tran 5p 22n 0 20p
 wrdata sq_100_0p3.txt v(inp) v(inn) v(rxout)
 
 alterparam cm = 0.9
 alterparam vid = 0.4
 reset
-tran 5p 30n 0 10p
+tran 5p 22n 0 20p
 wrdata sq_400_0p9.txt v(inp) v(inn) v(rxout)
 
 alterparam cm = 0.9
 alterparam vid = 0.1
 reset
-tran 5p 30n 0 10p
+tran 5p 22n 0 20p
 wrdata sq_100_0p9.txt v(inp) v(inn) v(rxout)
 
 alterparam cm = 1.5
 alterparam vid = 0.4
 reset
-tran 5p 30n 0 10p
+tran 5p 22n 0 20p
 wrdata sq_400_1p5.txt v(inp) v(inn) v(rxout)
 
 alterparam cm = 1.5
 alterparam vid = 0.1
 reset
-tran 5p 30n 0 10p
+tran 5p 22n 0 20p
 wrdata sq_100_1p5.txt v(inp) v(inn) v(rxout)
 
 * PRBS7 AT 100 MV
@@ -66,12 +67,12 @@ alterparam square = 0
 alterparam vid = 0.1
 alterparam cm = 0.3
 reset
-tran 5p 170n 0 10p
+tran 5p 170n 0 20p
 wrdata prbs_0p3.txt v(rxout)
 
 alterparam cm = 1.5
 reset
-tran 5p 170n 0 10p
+tran 5p 170n 0 20p
 wrdata prbs_1p5.txt v(rxout)
 .endc
 .end

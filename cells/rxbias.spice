@@ -16,7 +16,7 @@ XMLOADO BOUT ota_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1
 
 * COMPENSATION
 * The Miller network sits on the gate side, so a break between BOUT and BGATE opens every loop through the OTA.
-XRNULL top comp VSS sky130_fd_pr__res_high_po w=1.41 l=32                                          $ 7.6 kohm, above 1/gm of XMREF, so the zero is in the left half-plane
+XRNULL top comp VSS sky130_fd_pr__res_high_po w=1.41 l=64                                          $ 15.2 kohm: the comparator's and idle detector's tails put about 2 pF on BGATE, which the zero must clear
 XCMILLER comp BGATE sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                            $ about 1.5 pF
 
 * REFERENCE

@@ -47,16 +47,23 @@ def delays(time_s, vin, vout, out_level, start_s, stop_s):
 
     Each input crossing between start_s and stop_s is paired with the output crossing of the same
     direction that follows it, in order; a missing, extra or swapped output edge raises ValueError.
+    The trace must start settled, with the output in the input's state: in a square wave an
+    inverted output is otherwise the same as one that lags by half a period.
     """
     time_s, vin, vout = check_trace(time_s, vin, vout)
     _check_window(time_s, start_s, stop_s)
+    if (vout[0] > out_level) != (vin[0] > 0):
+        raise ValueError("the output starts in the other state than the input")
     in_times, in_rising = _window(*crossings(time_s, vin, 0.0), start_s, stop_s)
     if in_times.size < 2:
         raise ValueError("fewer than two input crossings in the window")
     out_times, out_rising = crossings(time_s, vout, out_level)
 
     # PAIR IN ORDER
-    after = np.nonzero(out_times > in_times[0])[0]
+    # The first input edge answers with the first output edge that goes its way, so a delay
+    # of more than half a period does not pair it with the answer to the edge before it.
+    after = np.nonzero((out_times > in_times[0]) & (out_rising == in_rising[0]))[0]
+    after = np.arange(after[0], out_times.size) if after.size else after
     if after.size < in_times.size:
         raise ValueError(f"{in_times.size} input edges but only {after.size} output edges after the first")
     paired_times = out_times[after[: in_times.size]]

@@ -55,8 +55,9 @@ def test_known_delays():
 
 
 def test_delays_longer_than_half_a_period():
+    # The window opens after several edges, so the first output edge inside it answers the input edge before.
     grid, vid, out = square_case(1400e-12, 1450e-12)
-    rise, fall = delays(grid, vid, out, VDD / 2, 1e-9, 20e-9)
+    rise, fall = delays(grid, vid, out, VDD / 2, 5e-9, 20e-9)
     assert rise.mean() == pytest.approx(1400e-12, abs=1e-12)
     assert fall.mean() == pytest.approx(1450e-12, abs=1e-12)
 

@@ -144,3 +144,51 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 ## Step cap too coarse for the eye
 - Seen: with a 50 ps cap on the eye bench's transient step, the eye width fell by 0.012 UI at sf_cold and 0.006 UI at ss_cold against the 5 ps run.
 - Fix: the eye bench keeps a 20 ps cap (at most 0.002 UI from the 5 ps run at every corner). The edge bench also keeps 20 ps, because 50 ps moved the ss_hot rise by 1.1 ps, and the jitter bench 10 ps, because 20 ps moved the estimate by 1.4%.
+
+## Receiver: NMOS input pair into PMOS diode loads
+- Seen: with the NMOS pair's drain currents mirrored by lvt PMOS diodes into the decision nodes, the hysteresis read 118 mV at a 1.5 V common mode at sf_cold.
+- Cause: the lvt PMOS diode drops about 0.9 V at sf_cold, so the NMOS pair's drains sat at 0.79 V with its sources at 0.77 V, deep in triode.
+- Fix: the NMOS pair folds into L = 1 um PMOS sources with PMOS cascodes held about 0.3 V below VDD. The fold sources copy a quarter-size replica of the NMOS pair, so the folded current vanishes with the pair and the hysteresis stays a fixed share of the current that flows.
+
+## Receiver: standard-threshold decision diodes
+- Seen: hysteresis of 2 to 3 mV at tt, ss_hot and ff_hot at a 0.3 V common mode, and a -20 mV offset at ff_hot.
+- Cause: the 0.8 to 0.9 V across nfet_01v8 decision diodes left the PMOS input pair in triode at a low common mode.
+- Fix: wide, low-density lvt decision devices, and the PMOS pair's well on VDD, whose body effect raises its threshold only at low common modes, where it helps.
+
+## Receiver: decision stage too slow at 100 mV
+- Seen: with L = 0.25 um decision devices and tails of four reference units, the comparator did not finish within a half period of the 400 MHz square at 100 mV.
+- Fix: L = 0.15 um decision devices and tails of six units.
+
+## Receiver: duty-cycle distortion from the conversion mirror
+- Seen: 181 ps of duty-cycle distortion at 100 mV and ff_hot (limit 150 ps) when the single-ended conversion was taken from the other side of the mirror.
+- Cause: the PMOS mirror turns off slowly, so one edge lagged.
+- Fix: the mirror's copy is 0.75 of its diode and the output gate's series NMOS is stronger, which gave 113 ps.
+
+## Receiver: hysteresis spread under mismatch
+- Seen: the hysteresis of the cross-coupled decision stage has a sigma of 7 to 10 mV from the threshold mismatch between each decision diode and its cross-coupled partner. A cross ratio of 1.25 left one sample at 8.2 mV (ss_hot, 0.3 V), and 1.31 one at 70 mV (ff_hot, 0.3 V).
+- Fix: a ratio of 1.27, at which every sample of the threshold bench lies within 10 to 60 mV, though with little margin at both ends.
+
+## Receiver: reference loop margin with the comparator's and idle detector's tails
+- Seen: the receiver's reference loop, a copy of the transmitter's, fell from 78.7 to 59.7 degrees at ff_hot once the comparator's and idle detector's current sources hung on BGATE (about 2 pF of gate, against the 0.3 pF first estimated).
+- Cause: the loop's second pole is set by the capacitance on BGATE, and the 7.6 kohm nulling resistor left the zero too high for it.
+- Fix: the nulling resistor is 15.2 kohm, which gives 80 to 93 degrees at the five corners. A second Miller capacitor gave 72 degrees at ff_hot but halved the crossover, and was not taken.
+
+## Receiver: idle detector release
+- Seen: a five-transistor comparator followed by a common-source stage took 3.3 ns to release FS, because its output slewed from the rail to the next stage's threshold at about 0.35 V/ns. A resistor between the mirror and the output sped the first stage but left the second with 40 mV of overdrive, still about 2 ns. Diode loads with a current-mirror output gave only a few microamperes of differential current at 25 mV on the tap, and the 400 MHz square set FS high at ss_cold.
+- Fix: resistor-loaded input pairs with two reference currents in their tails, followed by a five-transistor second stage, release FS in 1.2 to 1.7 ns.
+
+## Receiver: idle detector missing fast data
+- Seen: with flat-compensated input dividers the comparator taps saw only 25 to 30 mV of overdrive on 100 mV data, so neither window comparator fired within one bit of the 400 MHz square. A skewed inverter with a long weak PMOS on the comparator outputs slowed them further, and the square set FS high at ss_hot and a 1.5 V common mode.
+- Fix: the MIM capacitor across each upper divider half is about three times the tap capacitance, so a fast edge reaches the tap at about 0.75 of VID while the DC window stays at the resistor ratio, and the comparator outputs drive a current-loaded inverter with a BGATE current source as its pull-up.
+
+## Receiver: window comparator loads
+- Seen: lvt NMOS loads of 2 um2 gave a window sigma of 13 to 17 mV at the pads.
+- Fix: res_high_po loads and standard NMOS mirror devices, 8 to 13 mV.
+
+## Receiver: start-up bench on a measure that may find nothing
+- Seen: the first start-up bench took RXOUT's last fall with a `meas ... fall=last`, and when RXOUT never rose above VDD/2 the measure found nothing and signoff voided the run.
+- Fix: the last sample outside each settled state is read from vectors (vecmax of time times the condition), with no measure.
+
+## Receiver: control-language file names
+- Seen: `wrdata sq_400_$tag.txt` and `echo "rise_$tag_mv = ..."` failed, because ngspice reads `$tag.txt` and `$tag_mv` as the names of variables that do not exist.
+- Fix: the receiver benches write each case out in full, with literal file and figure names.
