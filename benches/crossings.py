@@ -81,7 +81,8 @@ def simulate(config, bench, corner, samples=0):
     except ValueError as error:
         tail = " ".join((completed.stdout + completed.stderr).split())[-300:]
         return {"error": f"{error}; output ends: {tail}"}
-    if completed.returncode != 0:
+    # A missed row makes signoff sim exit 1, and the row's own line says why.
+    if completed.returncode != 0 and not any(verdict != "met" and verdict != "measured" for _, verdict, _ in result["rows"]):
         result["error"] = f"signoff sim exited {completed.returncode}"
     return result
 
@@ -113,11 +114,15 @@ def spread_misses(bench, spread, limits):
     for name, text in spread.items():
         low, separator, rest = text.partition("..")
         high, bracket, _ = rest.partition("(sigma ")
+        if not separator:
+            # a figure that every sample shares is printed as one number
+            low = high = text
+            bracket = "one value"
         try:
             low, high = float(low), float(high)
         except ValueError:
             raise ValueError(f"{bench}.{name}: unreadable spread {text!r}") from None
-        if not separator or not bracket or low > high:
+        if not bracket or low > high:
             raise ValueError(f"{bench}.{name}: unreadable spread {text!r}")
         for row, least, most in limits.get(f"{bench}.{name}", []):
             if least is not None and low < least:

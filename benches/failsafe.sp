@@ -41,7 +41,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rxout_open) v(rxout_short) v(rxout_txoff)
-tran 1n 1050n 0 1n
+* Nothing moves in the quiet receivers, so a 2 ns cap leaves the steps to the idle detector's own edges.
+tran 1n 1050n 0 2n
 wrdata failsafe.txt v(rxout_open) v(rxout_short) v(rxout_txoff)
 .endc
 .end

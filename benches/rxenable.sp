@@ -22,7 +22,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(rxout) v(vdd)
-tran 10p 600n 0 50p
+tran 10p 500n 0 50p
 meas tran supply avg v(vdd) from=0 to=10n
 meas tran disabled_max max v(rxout) from=5n to=50n
 let disabled_max_frac = disabled_max / supply

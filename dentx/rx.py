@@ -204,7 +204,7 @@ def main():
     ac = commands.add_parser("ac", help="rxac: delay, duty-cycle distortion, RXOUT edges, PRBS7 errors")
     ac.add_argument("--vdd", type=float, help="supply voltage (default: $SIGNOFF_VDD)")
     ac.add_argument("--square", nargs="+", required=True, metavar="TAG=FILE")
-    ac.add_argument("--prbs", nargs="+", required=True, metavar="TAG=FILE")
+    ac.add_argument("--prbs", nargs="+", default=[], metavar="TAG=FILE")
     ac.add_argument("--ui-ps", type=float, default=1250.0)
     ac.add_argument("--start-ns", type=float, required=True)
     ac.add_argument("--bits", type=int, default=127)

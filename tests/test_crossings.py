@@ -100,7 +100,12 @@ def test_limit_is_read_per_bench():
     assert crossings.spread_misses("biasloop", {"pm_deg": "40..50(sigma 1)"}, LIMITS) == []
 
 
-@pytest.mark.parametrize("text", ["72.3", "72.3..(sigma 2)", "80..70(sigma 2)", "a..b(sigma 1)", "72.3..78.9"])
+def test_spread_of_one_value():
+    assert crossings.spread_misses("cmloop", {"pm_deg": "72.3"}, LIMITS) == []
+    assert crossings.spread_misses("cmloop", {"pm_deg": "54"}, LIMITS) == ["cm_loop_pm missed by a sample: pm_deg down to 54 (at least 55)"]
+
+
+@pytest.mark.parametrize("text", ["72.3x", "72.3..(sigma 2)", "80..70(sigma 2)", "a..b(sigma 1)", "72.3..78.9"])
 def test_garbled_spread_fails(text):
     with pytest.raises(ValueError):
         crossings.spread_misses("cmloop", {"pm_deg": text}, LIMITS)
@@ -133,3 +138,17 @@ def test_merge_refuses_a_missing_part():
         crossings.merge(TRANSMITTER, {"Crossings": "# Crossings\n\nnew\n"})
     with pytest.raises(ValueError):
         crossings.sections("no heading\n# Crossings\n")
+
+
+def test_missed_row_is_not_a_failed_run(monkeypatch):
+    class Completed:
+        returncode = 1
+        stdout = OUTPUT
+        stderr = ""
+
+    monkeypatch.setattr(crossings.subprocess, "run", lambda *arguments, **options: Completed())
+    result = crossings.simulate("benches/crossings.toml", "cmloop", "sf_cold")
+    assert "error" not in result
+    assert crossings.verdicts(result) == ["cm_loop_pm missed: 50.3551 deg (at least 55)"]
+    Completed.stdout = OUTPUT.replace("missed on the", "met on the")
+    assert crossings.simulate("benches/crossings.toml", "cmloop", "sf_cold")["error"] == "signoff sim exited 1"

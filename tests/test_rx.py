@@ -165,6 +165,15 @@ def test_ac_figures_take_the_worst_case(tmp_path, order):
     assert result["bit_errors_q"] == 1
 
 
+def test_ac_figures_without_prbs(tmp_path):
+    write_square(tmp_path / "a.txt", 300e-12, 400e-12)
+    completed = run_module("rx", ["ac", "--vdd", str(VDD), "--start-ns", "2", "--square", "a=a.txt"], tmp_path)
+    assert completed.returncode == 0, completed.stderr
+    result = figures(completed.stdout)
+    assert result["dcd_a_ps"] == pytest.approx(100, abs=1)
+    assert not any(name.startswith("bit_errors") for name in result)
+
+
 def test_idle_figures(tmp_path):
     grid = np.arange(0, 1100e-9, 0.5e-9)
     write_table(
