@@ -27,9 +27,10 @@ build/cosim/seq_cosim.vvp: rtl/prbs7.sv rtl/dentx_seq.sv benches/seq_cosim.sv
 eye: lanes layout
 	signoff sim signoff/dentx.toml eye --corner $(CORNER)
 
-# one bench at one corner: make bench BENCH=edge CORNER=ss_hot
+# one bench at one corner: make bench BENCH=edge CORNER=ss_hot (the receiver's: CONFIG=signoff/dentx_rx.toml)
+CONFIG ?= signoff/dentx.toml
 bench: lanes layout cosim
-	signoff sim signoff/dentx.toml $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # drawn core: hbridge, tail and clamp to build/gds
 layout:
@@ -39,9 +40,11 @@ layout:
 plots: layout
 	$(PYTHON) layout/png.py
 
-# eye and VOD-against-code plots of the datasheet, from the last `signoff run signoff/dentx.toml`
+# eye and VOD-against-code plots of the datasheet, from the last `signoff run signoff/dentx.toml`,
+# and the link's waveforms from the last `signoff run signoff/dentx_rx.toml`
 datasheet-plots:
 	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py --receiver
 
 test: pytest signoff
 

@@ -33,18 +33,20 @@ XMPTAIL tail_p BGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=8 ad=13.92 
 * DECISION STAGE
 * The cross-coupled pair is below the diodes, so it adds gain without latching. Both are lvt at low
 * density, so the nodes stay low enough for the PMOS pair at 0.3 V of common mode at ff_hot.
-XMDIODEP decide_p decide_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36   $ low density for a low VGS
-XMCROSSP decide_p decide_m VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8.64 l=0.15 nf=2 ad=1.253 as=2.506 pd=9.22 ps=18.44   $ 0.90 of the diode, for gain
-XMDIODEM decide_m decide_m VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36   $ matches XMDIODEP
-XMCROSSM decide_m decide_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8.64 l=0.15 nf=2 ad=1.253 as=2.506 pd=9.22 ps=18.44   $ matches XMCROSSP
+* The decision devices are long because their offset, referred through a first-stage gain near one,
+* sets most of the threshold spread. Longer devices slow the cold corners at a 1.5 V common mode.
+XMDIODEP decide_p decide_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.45 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36   $ 4.3 um2 for offset, low density for a low VGS
+XMCROSSP decide_p decide_m VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.68 l=0.45 nf=2 ad=1.114 as=2.227 pd=8.26 ps=16.52   $ 0.80 of the diode, for gain that settles within a half period
+XMDIODEM decide_m decide_m VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.45 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36   $ matches XMDIODEP
+XMCROSSM decide_m decide_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.68 l=0.45 nf=2 ad=1.114 as=2.227 pd=8.26 ps=16.52   $ matches XMCROSSP
 
 * HYSTERESIS
 * dout switches a part of a diode onto the losing node. The hysteresis is then a ratio of currents at
 * equal node voltages, in which the mismatch of the diodes and the cross-coupled pair cancels. The drop
 * across each long switch grows with current and heat, which keeps the hysteresis steady over the corners.
-XMHYSM decide_m decide_m hys_m VSS sky130_fd_pr__nfet_01v8_lvt w=5.8 l=0.15 ad=1.682 as=1.682 pd=12.18 ps=12.18   $ 0.60 of the diode, which sets the hysteresis
+XMHYSM decide_m decide_m hys_m VSS sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.45 ad=0.696 as=0.696 pd=5.38 ps=5.38   $ 0.25 of the diode, which sets the hysteresis
 XMHYSWM hys_m dout VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long and narrow, see above
-XMHYSP decide_p decide_p hys_p VSS sky130_fd_pr__nfet_01v8_lvt w=5.8 l=0.15 ad=1.682 as=1.682 pd=12.18 ps=12.18   $ matches XMHYSM
+XMHYSP decide_p decide_p hys_p VSS sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.45 ad=0.696 as=0.696 pd=5.38 ps=5.38   $ matches XMHYSM
 XMHYSWP hys_p dout_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches XMHYSWM
 
 * DISABLE
@@ -56,7 +58,7 @@ XMOFFM decide_m en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 
 * SINGLE-ENDED CONVERSION
 * conv_b is low when INP is above INN.
-XMCONVNM conv_mirror decide_m VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.3 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36   $ half the density of the diode, long for a small drain-voltage error
+XMCONVNM conv_mirror decide_m VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.3 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36   $ long for a small drain-voltage error
 XMCONVNP conv_b decide_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.3 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36   $ matches XMCONVNM
 XMCONVPD conv_mirror conv_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ lvt for a quick mirror at 1.7 V
 XMCONVPC conv_b conv_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16   $ 0.75 of the diode, which cancels the copies' unequal drain voltages at the trip

@@ -200,8 +200,8 @@ Review of the modes and the receiver
 
 The plan's driver-disable mode, short-circuit limit, receiver and CI budget were
 read by one reviewer by reading and hand calculation. Findings 10 and 14 fall on
-the transmitter and its CI and are covered here. Findings 11 to 13 concern the
-receiver, which is not built yet.
+the transmitter and its CI. Findings 11 to 13 concern the receiver and are
+covered by the receiver's benches in signoff/dentx_rx.toml.
 
 .. list-table::
    :header-rows: 1
@@ -234,3 +234,60 @@ receiver, which is not built yet.
      - the CI run's recorded wall and CPU time: 17 min 34 s and 102.3 CPU
        minutes in run E (clean clone, empty HOME, 8 cores), longest signoff
        item 648 s
+   * - 11
+     - Two 50 ohm halves at plus and minus 15% give 85 ohm at low resistors,
+       and the poly's spread over corners and crossings (0.82 to 1.21) is wider
+       than the 90 to 132 ohm window allows.
+     - the termination row fails
+     - Two 52.5 ohm halves (105 ohm nominal), each six res_high_po segments
+       of 5.73 by 4.28 um. The rxterm bench reads 94.6 ohm at ff_hot and
+       125.0 ohm at ss_hot, the same at 0.3, 0.9 and 1.5 V. At the
+       low-resistor cold crossing it reads 87.7 ohm, the miss the review
+       expected, which stays listed in doc/crossings.md; holding 90 ohm there
+       needs a termination trim, which is not built.
+     - rows rx_term_0p3, rx_term_0p9 and rx_term_1p5 at every corner;
+       `make crossings PART=receiver` at ss_cold_lowr
+   * - 12
+     - A built-in failsafe offset and the hysteresis both sit behind the
+       summing stage, whose gain halves between 0.9 V and the common-mode
+       ends, so an idle input at 1.5 V reads low or a 100 mV input never
+       reads low.
+     - failsafe and 100 mV reception fail at the common-mode ends
+     - No built-in offset. An idle detector with a window of VREF/72 times a
+       resistor ratio (about 50 mV at the pads) forces RXOUT high. The
+       comparator's hysteresis is a ratio of currents (an extra decision
+       diode switched by the output), so its input-referred size follows
+       I/gm and not the decision devices' matching: 21.2 to 37.6 mV over the
+       five corners, the three common modes and 8 mismatch samples.
+     - rows rx_rise, rx_fall and rx_hyst at 0.3, 0.9 and 1.5 V with 8
+       samples; rows failsafe_open, failsafe_short and failsafe_tx_disabled;
+       rx_prbs_0p3 and rx_prbs_1p5 (PRBS7 at 100 mV, no bit error)
+   * - 13
+     - The duty-cycle budget at 100 mV left out the random offset and the
+       RC shape of the link's edges.
+     - the 100 mV distortion row fails on mismatch samples
+     - @F13FIX@
+     - rows rx_dcd_100_0p3_mismatch and rx_dcd_100_1p5_mismatch (rxdcd
+       bench, 8 samples at every corner); rows rx_dcd_100_* without mismatch
+
+Waveforms read at the smallest margins
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The receiver's waveforms were plotted from the run folders of a
+`signoff run signoff/dentx_rx.toml` and a copy of the rxth deck that also
+writes the inner nodes.
+
+- rxth at a 1.5 V common mode and ss_cold (1.7 V): the PMOS pair's tail sits
+  at VDD, so that pair is off and the NMOS pair alone drives the decision
+  stage, with its tail at 0.77 to 0.80 V. The decision nodes cross smoothly over
+  about 40 ns of the 1 mV/ns ramp, with no latching step, and dout switches
+  at +10.0 mV and -14.4 mV. The idle detector raises FS at -28.8 mV, about
+  20 ns after the ramp entered the window, and releases it at +46.8 mV, so
+  RXOUT rises at -28.9 mV and falls at -47.4 mV, when the idle detector lets
+  go on the way down. RXOUT is high through the whole window, as intended.
+- The link's RXOUT at ss_hot: VID at the receiver's pins swings about plus
+  and minus 440 mV (the termination is 125 ohm there), with common-mode steps
+  of up to 60 mV at the transitions. RXOUT swings rail to rail with clean
+  edges and a short overshoot of about 80 mV above VDD on rising edges, from
+  the output stage's gate-drain coupling. Its shortest pulse was 1203 ps.
+

@@ -17,18 +17,19 @@ from dentx.wave import check_trace, column, read_table  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "dentx"
 SPEC = RUN / "spec"
+RX_RUN = ROOT / "build" / "signoff" / "dentx_rx"
 UI_S = 1.25e-9
 EYE_START_S = 300e-9
 CODE_LINE = re.compile(r"^# code (\d+): model ([-\d.]+) mV, transistors ([-\d.]+) mV$")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "sf_cold"]
 
 
-def run_label():
-    report = RUN / "report.json"
+def run_label(run=RUN, config="signoff/dentx.toml", netlist="core extracted"):
+    report = run / "report.json"
     if not report.is_file():
-        raise FileNotFoundError(f"{report}: run `signoff run signoff/dentx.toml` first")
+        raise FileNotFoundError(f"{report}: run `signoff run {config}` first")
     day = datetime.date.fromtimestamp(report.stat().st_mtime)
-    return f"signoff run of {day.isoformat()}, core extracted"
+    return f"signoff run of {day.isoformat()}, {netlist}"
 
 
 def worst_eye_corner():
@@ -96,7 +97,34 @@ def vod_against_code(label):
     save(figure, "vod_code.png", label)
 
 
+def link(label):
+    """VID at the receiver's pins and RXOUT over 40 ns of the link, at the corner with the shortest RXOUT pulse."""
+    with open(RX_RUN / "spec" / "values.csv", newline="") as handle:
+        pulses = {row["where"]: float(row["value"]) for row in csv.DictReader(handle) if row["row"] == "link_shortest_pulse"}
+    if set(pulses) != set(CORNERS):
+        raise ValueError(f"shortest pulses at {sorted(pulses)}, expected {CORNERS}")
+    corner = min(pulses, key=pulses.get)
+    path = RX_RUN / "spec" / "link" / corner / "link.txt"
+    table = read_table(path)
+    time_s, inp, inn, rxout = check_trace(*(column(table, name, path) for name in ("time", "v(inp)", "v(inn)", "v(rxout)")))
+    keep = (time_s >= 20e-9) & (time_s <= 60e-9)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
+    top.plot(time_s[keep] * 1e9, (inp - inn)[keep] * 1e3, linewidth=0.8)
+    top.set_ylabel("VID (mV)")
+    bottom.plot(time_s[keep] * 1e9, rxout[keep], linewidth=0.8, color="tab:orange")
+    bottom.set_ylabel("RXOUT (V)")
+    bottom.set_xlabel("time (ns)")
+    top.set_title(f"link, PRBS7 at 800 Mb/s, code 8, {corner} (shortest RXOUT pulse {pulses[corner]:.0f} ps)\n{label}", fontsize=9)
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    save(figure, "rx_link.png", label)
+
+
 def main():
+    if sys.argv[1:] == ["--receiver"]:
+        link(run_label(RX_RUN, "signoff/dentx_rx.toml", "clamps and transmitter core extracted"))
+        return
     label = run_label()
     eye("tt", label)
     worst = worst_eye_corner()
