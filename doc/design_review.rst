@@ -266,7 +266,16 @@ covered by the receiver's benches in signoff/dentx_rx.toml.
      - The duty-cycle budget at 100 mV left out the random offset and the
        RC shape of the link's edges.
      - the 100 mV distortion row fails on mismatch samples
-     - @F13FIX@
+     - No built-in offset, so the offset left is random. Its own bench, rxdcd
+       (400 MHz squares of 100 mV at 0.3 and 1.5 V, 8 samples at every
+       corner), showed the review's case still open: the decision devices'
+       threshold mismatch reaches the pads almost one to one, and the
+       thresholds' sigma was 6 to 8 mV against 2 to 3 mV from the input
+       pairs alone. Three recorded attempts (the design failures) brought the
+       worst sample from 634.8 to 221.4 ps; in run G 9 of 80 samples exceed
+       150 ps (worst 198.3 ps at 0.3 V, sf_cold, and 221.4 ps at 1.5 V,
+       ss_cold). Without mismatch the row holds at every corner (38.8 ps at
+       most). The two mismatch rows stand in signoff/pending.
      - rows rx_dcd_100_0p3_mismatch and rx_dcd_100_1p5_mismatch (rxdcd
        bench, 8 samples at every corner); rows rx_dcd_100_* without mismatch
 

@@ -96,7 +96,7 @@ The codes span 2 to 13 of 0 to 15, so two codes of range are left at both ends. 
 
 The common-mode excursion at a transition (edge bench) is 35.4 mV at tt and at most 49.4 mV (ff_hot). Block rows of the project's own (serialiser lane timing, predriver skew and crossing levels, bias OTA margin, tail steps and compression) are in signoff/dentx.toml and all met in run E.
 
-Five faults are planted, each a patch in tests/faults/ that signoff applies to a copy of the project:
+Six faults are planted, each a patch in tests/faults/ that signoff applies to a copy of the project:
 
 | Fault | Kind | Row it must fail | Result |
 |---|---|---|---|
@@ -105,6 +105,7 @@ Five faults are planted, each a patch in tests/faults/ that signoff applies to a
 | PRBS7 taps slipped to x^7 + x^5 + 1 | logic | logic_bench | caught: 424 failed checks |
 | two trim segments' gate buses swapped in the drawing script | layout | tail LVS | caught (signoff/tail.toml) |
 | bias OTA tail switch gated by EN instead of its complement | circuit, driver disable | iddq | caught: 43.8 uA against 1 uA at tt |
+| receiver comparator's hysteresis switches with their gates crossed | circuit, receiver (signoff/dentx_rx.toml) | rx_hyst_nominal | caught: hysteresis -8.98 to -4.96 mV against at least 10 mV at every corner (run G) |
 
 How the cmfb fault came to be caught at the three corners where the pads latch at VSS is in doc/failures.md.
 
@@ -127,6 +128,92 @@ layout/core.py draws the three blocks; `make plots` renders them to doc/layout_h
 The metal from the pads through the switches to the tail and from the tail to VSS is sized for 5.6 mA, the largest trimmed tail current (code 15 at ff_hot, extracted tail bench), at half the current-density limits of the kit's standard-cell technology file. The path from VDD through the top source and the PMOS switches to the pads carries a pad shorted to VSS, which the limit holds under 18.6 mA, and is checked at the 24 mA row limit against the full limits of that file (2.8 mA/um on met1 and met2, 6.8 mA/um on met3, 0.29 mA per via1 and 0.48 mA per via2), so the top source's columns are 0.5 um of met1. The planted layout fault (two trim segments' gate buses swapped in the drawing script) fails the tail's LVS.
 
 Each block's shortest bench was also run at eight crossings outside the locked corners, and cmloop, biasloop and tail with 8 mismatch samples at tt and ss_cold (`make crossings`, 2026-12-23). doc/crossings.md holds the results: no row and no mismatch sample missed. That run predates the driver-disable devices and the short-circuit limit, and the crossings have not been run again since. The H-bridge switch leakage, a reported row, reaches 127 uA at ff_hot_lowv, where the leak bench holds the pad at 1.9 V above a 1.7 V supply and the PMOS drain junctions conduct.
+
+## Receiver pad dentx_rx
+
+dentx_rx is the link's matching receiver pad. Each input carries the transmitter's drawn clamp and a gate-to-VDD PMOS clamp (gdpmos), and an on-chip termination of two matched 52.5 ohm halves of res_high_po with the centre tap on a 2 pF MIM capacitor to VSS. A comparator with complementary input pairs receives a common mode from 0.3 to 1.5 V, and an idle detector forces RXOUT high when the input carries no data. A copy of the transmitter's bias forces VREF across a res_high_po, so every current in the receiver follows the same reference.
+
+```
+              VDD            VDD
+               |              |
+            [gdpmos]       [gdpmos]
+               |              |
+  INP --------+--[term]--+--[term]--+-------- INN
+               |          |          |
+            [clamp]    [MIM]      [clamp]
+               |          |          |
+              VSS        VSS        VSS
+  INP, INN --> [rxamp] -------+--> RXOUT
+  INP, INN --> [failsafe] ----+    (forces RXOUT high while the input idles)
+  VREF, EN --> [rxbias] --> bias of rxamp and failsafe
+```
+
+| Cell | Function |
+|---|---|
+| gdpmos | pfet_01v8, 200 um in 40 fingers of 5 um at L = 0.5 um, gate, source and body at VDD, drain on the pad |
+| term | each half six res_high_po of 5.73 by 4.28 um in parallel (105 ohm nominal across the pads), the centre tap on two 1 pF MIM squares |
+| rxbias | the transmitter's bias loop (OTA, 28.8 kohm res_high_po, lvt reference PMOS) with a 15.2 kohm nulling resistor for the receiver's load on BGATE; BGATE and an NMOS diode BN feed every current source; EN low cuts it |
+| rxamp | lvt NMOS pair (48/0.5) folded through PMOS sources set by a quarter-size replica, and lvt PMOS pair (80/0.5), summed into a decision stage of L = 0.45 um lvt diodes and a 0.8 cross-coupled pair; the hysteresis is a current ratio, an extra 0.25 diode that dout switches onto the losing node; a mirror to CMOS, and RXOUT = EN and (dout or FS) |
+| failsafe | two res_high_po dividers a pad halve the input, a current of VREF/72 into one tap of each pair of legs sets a window of about 50 mV at the pads as a resistor ratio times VREF, two lvt PMOS window comparators, a timer of about 20 ns and a Schmitt trigger to FS |
+
+cells/dentx_rx.spice joins the blocks with estimated wire loads, and dentx_rx_open has the reference loop's joint (BOUT and BGATE) as ports for the loop bench.
+
+| Port | Direction | Use |
+|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V, the transmitter's supply |
+| INP, INN | input | the link, common mode 0.3 to 1.5 V, 100 to 600 mV differential, terminated on chip |
+| VREF | input | 1.2 V, the transmitter's reference |
+| EN | input | static, high to receive; low cuts the bias and holds RXOUT low |
+| RXOUT | output | CMOS bit stream at 800 Mb/s, high when INP is above INN, and high while the input idles |
+
+No built-in offset sets the failsafe (the design review rejected it), so an idle input is recognised by the window detector alone. Its window is a resistor ratio times VREF, and the comparator's hysteresis a ratio of currents, so neither scales with the comparator's gain. An undriven input floats to a few tens of millivolts through the dividers, where the window comparators still work.
+
+### Results
+
+Every figure below comes from one `signoff run signoff/dentx_rx.toml` (run G, 2026-12-23, on commit e569036, 8 cores, 7 min 41 s of wall time and 57.9 CPU minutes), with the drawn clamps extracted and the other receiver blocks from their SPICE netlists. The link and failsafe benches run the whole transmitter as well, with its drawn H-bridge, tail and clamps extracted. signoff labels such a mixed run "on the schematic". The corners are the transmitter's five, and the threshold rows ran 8 fixed-seed mismatch samples at each corner.
+
+| Row | Limit | tt | Worst (corner) |
+|---|---|---|---|
+| link, PRBS7 bit errors over 127 bits | 0 | 0 | 0 at every corner |
+| link, shortest RXOUT pulse | at least 1000 ps | 1212.2 ps | 1199.3 ps (ss_cold) |
+| link, received eye height at the pins | reported | 848.0 mV | 829.5 mV (ss_hot) |
+| supply current at 800 Mb/s, receiver alone | at most 3 mA at tt | 1.18 mA | 1.34 mA (ff_hot) |
+| rising threshold, common modes 0.3, 0.9, 1.5 V, 8 samples | within +-100 mV | 3.38 to 17.9 mV | 21.6 mV (ff_hot) |
+| falling threshold, same | within +-100 mV | -13.9 to -1.59 mV | -16.3 mV (ss_hot) |
+| hysteresis, same, lowest | 10 to 60 mV | 15.5 to 19.6 mV | 15.1 mV (ss_cold) |
+| hysteresis, same, highest | 10 to 60 mV | 15.5 to 19.6 mV | 22.5 mV (ff_hot) |
+| duty-cycle distortion, VID 400 mV, common modes 0.3, 0.9, 1.5 V | at most 60 ps | 0.473 to 7.97 ps | 36.7 ps (sf_cold) |
+| duty-cycle distortion, VID 100 mV, same | at most 150 ps | 0.810 to 7.14 ps | 38.8 ps (sf_cold) |
+| duty-cycle distortion, VID 100 mV, 0.3 and 1.5 V, 8 samples | at most 150 ps | 7.26 to 168.2 ps | 221.4 ps (ss_cold) |
+| propagation delay, longest over the six squares | at most 1500 ps | 1029.0 ps | 1224.0 ps (ss_hot) |
+| PRBS7 bit errors at VID 100 mV, 0.3 and 1.5 V | 0 | 0 | 0 at every corner |
+| RXOUT rise, 20 to 80%, into 20 fF | at most 150 ps | 48.6 ps | 61.6 ps (ss_hot) |
+| RXOUT fall, 80 to 20%, into 20 fF | at most 150 ps | 34.1 ps | 43.6 ps (ss_hot) |
+| failsafe, inputs undriven: RXOUT crossings over 1 us | 0 | 0 | 0 at every corner |
+| failsafe, inputs shorted: RXOUT crossings over 1 us | 0 | 0 | 0 at every corner |
+| failsafe, lowest RXOUT in both cases, share of VDD | at least 0.9 | 1.00 | 1.000 at every corner |
+| failsafe, transmitter disabled: EN falling to RXOUT held high | at most 100 ns | 42.7 ns | 59.8 ns (ss_cold) |
+| termination, common modes 0.3, 0.9, 1.5 V, lowest | 90 to 132 ohm | 105.0 ohm | 94.6 ohm (ff_hot) |
+| termination, highest | 90 to 132 ohm | 105.0 ohm | 125.0 ohm (ss_hot) |
+| clamp and gdpmos leakage a pad, pad at 0 V | at most 2 uA at ff_hot | 7.5e-06 uA | 0.00014 uA (ff_hot) |
+| clamp and gdpmos leakage a pad, pad at 1.9 V | at most 2 uA at ff_hot | 9.4e-05 uA | 0.013 uA (ss_hot) |
+| IDDQ, EN low | at most 1 uA at tt | 0.0025 uA | 2.64 uA (ff_hot) |
+| enable time, EN rising to RXOUT following | at most 2000 ns | 106.9 ns | 157.1 ns (ss_cold) |
+| RXOUT with EN low, share of VDD | at most 0.1 | 3e-09 | 8.1e-07 (ff_hot) |
+| reference loop phase margin (Tian's method) | at least 55 deg | 86.9 deg | 78.5 deg (ff_hot) |
+| start-up from a VDD ramp | at most 2000 ns | 52.0 ns | 102.6 ns (sf_cold) |
+
+The duty-cycle distortion is the difference between the falling and the rising propagation delay, which is how much a one-bit RXOUT pulse differs from its input's. Each input is driven through 50 ohm with an RC-shaped edge of 170 ps (20 to 80%), scaled so that the pads see the stated VID across the nominal 105 ohm.
+
+Findings of the review and what covers them:
+
+- The termination (finding 11) reads 94.6 ohm at ff_hot and 125.0 ohm at ss_hot, inside 90 to 132 ohm. At the low-resistor cold crossing it is 87.7 ohm (doc/crossings.md), the miss that the review expected; a termination trim would be needed to hold 90 ohm there.
+- There is no built-in offset (finding 12); failsafe comes from the idle detector, and the hysteresis is judged at 0.3, 0.9 and 1.5 V with mismatch.
+- The duty-cycle distortion at 100 mV with mismatch (finding 13) has its own bench, rxdcd. With 8 mismatch samples at every corner it reads up to 198.3 ps at 0.3 V (sf_cold) and 221.4 ps at 1.5 V (ss_cold), 9 of the 80 values over 150 ps, after three recorded attempts (doc/failures.md). The two rows stand in signoff/pending, which is why `signoff run signoff/dentx_rx.toml` ends in SIGNOFF OPEN. The offset comes mostly from the decision devices, which reach the pads almost one to one, and making them larger slows the decision stage past a half period at the cold corners.
+
+The receiver's shortest benches (rxth with 8 samples, rxac, rxloop, rxterm, rxleak) were also run at fs_cold, fs_hot and the low-resistor cold crossing (`make crossings PART=receiver`, 2026-12-23). Only the termination missed, at the low-resistor cold crossing, as above.
+
+With VDD at 0 V the gdpmos drain diodes conduct from the pads into the supply, so the receiver is not power-off tolerant.
 
 ## Use
 

@@ -177,3 +177,103 @@ The core is drawn by layout/core.py and passes the kit's DRC and LVS (signoff/hb
 ![Eye at ss_hot, the lowest eye](eye_ss_hot.png)
 
 The plots are drawn by doc/plots.py (`make datasheet-plots`) from the eye and model runs of run C, and the layout pictures by layout/png.py (`make plots`).
+
+# dentx_rx receiver pad
+
+dentx_rx receives the transmitter's 800 Mb/s link. It terminates the pair on chip in 105 ohm with an AC-grounded centre tap, protects each input with the transmitter's grounded-gate NMOS clamp and a gate-to-VDD PMOS clamp, and turns the differential input into a CMOS bit stream on RXOUT. Complementary lvt input pairs let it receive any common mode from 0.3 to 1.5 V, and an idle detector holds RXOUT high while the input carries no data.
+
+## Block diagram
+
+```
+              VDD            VDD
+               |              |
+            [gdpmos]       [gdpmos]
+               |              |
+  INP --------+--[term]--+--[term]--+-------- INN
+               |          |          |
+            [clamp]    [MIM]      [clamp]
+               |          |          |
+              VSS        VSS        VSS
+  INP, INN --> [rxamp] -------+--> RXOUT
+  INP, INN --> [failsafe] ----+    (forces RXOUT high while the input idles)
+  VREF, EN --> [rxbias] --> bias of rxamp and failsafe
+```
+
+The bias is a copy of the transmitter's: VREF across a res_high_po sets a reference current of about 40 uA, which every current source of the comparator and the idle detector copies. In the comparator, the NMOS pair works above a common mode of about 0.85 V and the PMOS pair below it, and their currents are summed into one decision stage. The hysteresis is a ratio of currents: the comparator's output switches a small extra diode onto the losing decision node, so the input-referred hysteresis does not depend on the matching of the decision devices. RXOUT is EN and (comparator or FS).
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V | the transmitter's supply |
+| INP, INN | input | common mode 0.3 to 1.5 V, 100 to 600 mV differential | the link, terminated on chip |
+| VREF | input | 1.2 V, high impedance | the transmitter's reference |
+| EN | input | CMOS, static | high to receive; low cuts the bias and holds RXOUT low |
+| RXOUT | output | CMOS, 20 fF | received bit stream, high when INP is above INN |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.7 | 1.8 | 1.9 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| VREF | | 1.2 | | V |
+| Input common mode | 0.3 | 0.9 | 1.5 | V |
+| Input differential (VID) | 100 | 400 | 600 | mV |
+| Data rate | | 800 | | Mb/s |
+| RXOUT load | | 20 | | fF |
+
+## Electrical characteristics
+
+Every figure comes from one `signoff run signoff/dentx_rx.toml` (run G of 2026-12-23 on commit e569036), at the transmitter's five corners, with the drawn clamps extracted and the other receiver blocks from their SPICE netlists. Min and max are taken over the five corners, and typ is the tt corner. The threshold rows ran 8 fixed-seed mismatch samples at each corner. Each input is driven through 50 ohm with RC-shaped edges of 170 ps (20 to 80%), and VID is the value across the nominal 105 ohm termination.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Termination | INP to INN, common mode 0.3, 0.9 and 1.5 V | 94.6 | 105.0 | 125.0 | ohm | clamps extracted |
+| Rising threshold | common mode 0.3, 0.9 and 1.5 V, 8 samples | 3.04 | 3.38 to 17.9 | 21.6 | mV | clamps extracted |
+| Falling threshold | same | -16.3 | -13.9 to -1.59 | -0.933 | mV | clamps extracted |
+| Hysteresis | same | 15.1 | 15.5 to 19.6 | 22.5 | mV | clamps extracted |
+| Propagation delay | 400 MHz square, VID 100 and 400 mV, common mode 0.3, 0.9 and 1.5 V, longest | 901.1 | 1029.0 | 1224.0 | ps | clamps extracted |
+| Duty-cycle distortion | VID 400 mV, same common modes | 0.473 | 0.473 to 7.97 | 36.7 | ps | clamps extracted |
+| Duty-cycle distortion | VID 100 mV, same common modes | 0.810 | 0.810 to 7.14 | 38.8 | ps | clamps extracted |
+| Duty-cycle distortion | VID 100 mV, common mode 0.3 and 1.5 V, 8 samples | 1.06 | 7.26 to 168.2 | 221.4 | ps | clamps extracted |
+| RXOUT rise time, 20 to 80% | 20 fF | 46.8 | 48.6 | 61.6 | ps | clamps extracted |
+| RXOUT fall time, 80 to 20% | 20 fF | 33.8 | 34.1 | 43.6 | ps | clamps extracted |
+| Bit errors | 127 bits of PRBS7, VID 100 mV, common mode 0.3 and 1.5 V | 0 | 0 | 0 |  | clamps extracted |
+| Link bit errors | dentx_tx at code 8 to dentx_rx, 2 pF a side, 127 bits of PRBS7 | 0 | 0 | 0 |  | transmitter core and clamps extracted |
+| Shortest RXOUT pulse | same link | 1199.3 | 1212.2 | 1230.5 | ps | transmitter core and clamps extracted |
+| Received eye height | VID at the receiver's pins, same link | 829.5 | 848.0 | 867.0 | mV | transmitter core and clamps extracted |
+| Supply current | receiver alone, 800 Mb/s, same link | 0.995 | 1.18 | 1.34 | mA | clamps extracted |
+| Failsafe, RXOUT crossings | inputs undriven, or shorted and undriven, over 1 us | 0 | 0 | 0 |  | clamps extracted |
+| Failsafe time | transmitter's EN falling at a static zero to RXOUT held high | 35.9 | 42.7 | 59.8 | ns | transmitter core and clamps extracted |
+| Enable time | EN rising to RXOUT following a 400 MHz square of 400 mV | 74.4 | 106.9 | 157.1 | ns | clamps extracted |
+| IDDQ | EN low, inputs at 0.9 V | 0.00011 | 0.0025 | 2.64 | uA | clamps extracted |
+| Protection leakage | clamp and gdpmos, one pad at 0 V | 4.2e-06 | 7.5e-06 | 0.00014 | uA | clamp extracted |
+| Protection leakage | one pad at 1.9 V | 7.6e-05 | 9.4e-05 | 0.013 | uA | clamp extracted |
+| Reference loop phase margin | Tian's method | 78.5 | 86.9 | 92.3 | deg | clamps extracted |
+| Reference current | at the loop bench's operating point | 34.9 | 41.7 | 45.8 | uA | clamps extracted |
+| Start-up | VDD ramp of 100 ns to the reference settled and RXOUT low | 21.5 | 52.0 | 102.6 | ns | clamps extracted |
+
+The duty-cycle distortion is the falling less the rising propagation delay. Without mismatch it stays within its limits at every corner. With 8 mismatch samples at 100 mV it reaches 198.3 ps at 0.3 V and 221.4 ps at 1.5 V, over the 150 ps limit in 9 of 80 samples, so that row is unmet and listed as open. The offset of the decision stage, not the input pairs, sets it.
+
+## Failsafe
+
+The idle detector compares the input with a window of about 50 mV at the pads (38 to 53 mV over the corners without mismatch), made by a current of VREF/72 in a res_high_po divider leg, so it is a resistor ratio times VREF. When |VID| has stayed inside the window for about 15 to 30 ns, FS goes high and RXOUT reads high; the first larger input releases it within about 1.2 to 1.7 ns. Data keeps |VID| at 100 mV or more and crosses the window only during its edges, so FS stays low on data. RXOUT therefore reads high with the inputs undriven, shorted together, or driven by a disabled transmitter.
+
+The dividers load each pad with about 43 kohm to VSS (about 35 uA at a 1.5 V common mode). An undriven input settles a few tens of millivolts above VSS through them, where the window comparators still work.
+
+## Power-off
+
+With VDD at 0 V the drain diodes of the gdpmos clamps conduct from the pads into the supply, so a driven link feeds an unpowered receiver's VDD. The receiver is not power-off tolerant, and the board must not drive its inputs while its supply is off.
+
+## Tester procedure
+
+1. Apply VDD and VREF = 1.2 V, set EN high and wait 2 us.
+2. Drive INP and INN from the tester with PRBS7 at 800 Mb/s and VID = 100 mV, at common modes of 0.3 and 1.5 V, and compare RXOUT with the pattern. The thresholds themselves are not read through the pins: a slow ramp inside the idle window trips the idle detector, which holds RXOUT high, so the threshold bench reads them on the comparator's inner output instead.
+3. Send PRBS7 from a dentx_tx in its PRBS7 mode over the link and compare RXOUT with the pattern.
+4. Leave the inputs undriven and check that RXOUT reads high.
+5. Set EN low and read the supply current (IDDQ, at most 1 uA at typical) and RXOUT, which must read low.
+
+![Link at the corner with the shortest RXOUT pulse](rx_link.png)
+
+The plot is drawn by doc/plots.py (`make datasheet-plots`, or `python3 doc/plots.py --receiver` for this one alone) from the link bench of run G.

@@ -166,7 +166,8 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 ## Receiver: hysteresis spread under mismatch
 - Seen: the hysteresis of the cross-coupled decision stage has a sigma of 7 to 10 mV from the threshold mismatch between each decision diode and its cross-coupled partner. A cross ratio of 1.25 left one sample at 8.2 mV (ss_hot, 0.3 V), and 1.31 one at 70 mV (ff_hot, 0.3 V).
-- Fix: a ratio of 1.27, at which every sample of the threshold bench lies within 10 to 60 mV, though with little margin at both ends.
+- First fix: a ratio of 1.27, at which every sample of the threshold bench lay within 10 to 60 mV (12.8 to 54.2 mV), with little margin at both ends.
+- Fix: the hysteresis is a ratio of currents. The cross-coupled pair is below one (now 0.8 of the diode), so it adds gain without latching, and dout switches a small extra diode onto the losing decision node through a long, narrow NMOS. Both trips happen with the decision nodes at equal voltages, so the devices' mismatch moves both thresholds together and leaves the hysteresis with a sigma of about 1 mV.
 
 ## Receiver: reference loop margin with the comparator's and idle detector's tails
 - Seen: the receiver's reference loop, a copy of the transmitter's, fell from 78.7 to 59.7 degrees at ff_hot once the comparator's and idle detector's current sources hung on BGATE (about 2 pF of gate, against the 0.3 pF first estimated).
@@ -192,3 +193,11 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 ## Receiver: control-language file names
 - Seen: `wrdata sq_400_$tag.txt` and `echo "rise_$tag_mv = ..."` failed, because ngspice reads `$tag.txt` and `$tag_mv` as the names of variables that do not exist.
 - Fix: the receiver benches write each case out in full, with literal file and figure names.
+
+## Receiver: duty-cycle distortion at 100 mV under mismatch (open)
+- Seen: without mismatch the 100 mV duty-cycle distortion stays within 150 ps at every corner, but the rxdcd bench (400 MHz squares of 100 mV at common modes of 0.3 and 1.5 V, 8 fixed-seed samples at every corner) puts samples far above it. With an offset of o, one crossing of the RC-shaped 100 mV edge moves later and the other earlier, and a threshold near the top of the swing also leaves little overdrive, so the delay grows fast.
+- Attempt 1, the first comparator (cross-coupled hysteresis, ratio 1.27): up to 634.8 ps (ss_hot, 0.3 V), 27 of 80 values over 150 ps.
+- Attempt 2, hysteresis as a ratio of currents (a 0.6 diode switched onto the losing node, cross pair at 0.9): up to 317.3 ps (ff_hot, 0.3 V), 19 of 80 over. The hysteresis spread fell to about 1 mV, but the thresholds' sigma stayed near 7 mV.
+- Cause: the decision devices at L = 0.15 um (about 4.6 mV sigma each) reach the pads almost one to one, because the input pairs' gm is close to the decision diodes'. The input pairs alone would give 2 to 3 mV. The decision nodes also settle slowly at cold corners and 1.5 V, which adds to the distortion where the offset is small.
+- Attempt 3: decision devices at L = 0.45 um at the same width, cross pair at 0.8 of the diode and the hysteresis device at 0.25, with the hysteresis at 15 to 22 mV: up to 221 ps (ss_cold, 1.5 V), 9 of 80 over. Twice the width as well as the length (threshold sigma 4.4 mV) slowed the stage past a half period and reached 610 ps; L = 0.7 um helped at the hot corners but reached 268 ps at sf_cold and 1.5 V; L = 1 um took the PMOS pair out of saturation at ff_hot.
+- Left open: the rows stay in signoff/pending with their best figures. More gain ahead of the decision stage, or a preamplifier that keeps the decision nodes' capacitance low, is the next step.
