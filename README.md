@@ -239,6 +239,8 @@ In run E (`.ci/run` under `time` on a clean clone of 7e7f7d9 with an empty HOME,
 
 In dentx the spec check took 648 s and the five planted faults 362 s of wall time, so no signoff item comes near 40 minutes. Run F (the same on 1f0deef, after the iddq and ioz benches came to share their tester pins in benches/disabled.inc) gave every figure of run E to at least four digits, every configuration SIGNOFF PASS, and took 18 min 6 s of wall time and 105.6 CPU minutes. The long transient benches cap their time step (20 ps for edge and eye, 50 ps under the sequencer, 10 ps for the jitter slope, 1 ns for start-up) instead of stepping at the print step, and the trim search reads the static one alone with a 1 ns cap until the code is found, then both states at that code. Before that, run C took 49 minutes on 8 cores and a spec-only run 215 CPU minutes.
 
+The receiver's configuration (signoff/dentx_rx.toml) took 7 min 41 s of wall time and 57.9 CPU minutes on its own in run G (8 cores), which brings the estimate for the whole of `make test` to about 26 minutes of wall time and 164 CPU minutes. A `.ci/run` on a clean clone of a1acca1 with an empty HOME was started on 2026-12-23, but its transmitter spec check took 2164 s of wall time against 648 s in run E on the same unchanged benches, and the run had not finished when this was written, so the whole run's time with the receiver is not yet measured.
+
 One bench at one corner while designing: `make bench BENCH=edge CORNER=ss_hot`, or for the receiver `make bench CONFIG=signoff/dentx_rx.toml BENCH=link CORNER=ss_hot`. The sequencer's bench and reset test alone: `sh benches/seqbench.sh`; its flow alone: `sh flow/run.sh` (about a minute, in build/flow/).
 
 Draw the core (hbridge, tail, clamp) into build/gds/, which every signoff run needs: `make layout`. Compile the sequencer for the whole-circuit bench (build/cosim/): `make cosim`. Both are part of `make test`.
