@@ -21,7 +21,7 @@ XMCMTAIL cmfb_tail vbt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 p
 .control
 set num_threads=1
 save v(vcmref) v(vbn) v(vbc) v(vbt) v(bgate)
-+ @m.xbias.xmref.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xbias.xmref.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xptat.xcore.xmpout.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xbias.xminref.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xminref.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xbias.xmloado.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xbias.xmloado.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 tran 2n 3u
@@ -42,5 +42,22 @@ echo "vbc_v = $&vbc_v"
 echo "vbt_v = $&vbt_v"
 echo "bout_v = $&bout_v"
 echo "ota_margin_v = $&ota_margin_v"
+
+* TEMPERATURE CORRECTION
+* The ratio comes from two more runs at 27 and 125 C, whatever the corner's own temperature.
+let ptat_ua = 1e6*abs(@m.xbias.xptat.xcore.xmpout.msky130_fd_pr__pfet_01v8_lvt[id][last])
+echo "ptat_ua = $&ptat_ua"
+option temp=27
+tran 2n 3u
+let last = length(time) - 1
+let ptat_27 = abs(@m.xbias.xptat.xcore.xmpout.msky130_fd_pr__pfet_01v8_lvt[id][last])
+* A vector lives in its own plot, so the 27 C value crosses to the next run as a variable.
+set ptat_27 = "$&ptat_27"
+option temp=125
+tran 2n 3u
+let last = length(time) - 1
+let ptat_125 = abs(@m.xbias.xptat.xcore.xmpout.msky130_fd_pr__pfet_01v8_lvt[id][last])
+let ptat_ratio = ptat_125 / $ptat_27
+echo "ptat_ratio = $&ptat_ratio"
 .endc
 .end

@@ -26,7 +26,7 @@ Rtrim3 VDD TRIM3 1k
 
 .control
 set num_threads=1
-save v(padp) v(padn)
+save v(padp) v(padn) @m.xdut.xbias.xptat.xcore.xmpout.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 0.5n 2700n
 let vdiff = v(padp) - v(padn)
 let vcm = (v(padp) + v(padn)) / 2
@@ -44,6 +44,11 @@ if vos_last > vod_last
 end
 let vod_final_mv = vod_final * 1e3
 
+* TEMPERATURE CORRECTION BEFORE EN FALLS
+let iptat = abs(@m.xdut.xbias.xptat.xcore.xmpout.msky130_fd_pr__pfet_01v8_lvt[id])
+meas tran iptat_final avg iptat from=2450n to=2550n
+let ptat_ua = iptat_final * 1e6
+
 * DISABLE
 meas tran off_at when vdiff=0.05 fall=last from=2550n
 let disable_ns = (off_at - 2550n) * 1e9
@@ -54,5 +59,6 @@ echo "enable_ns = $&enable_ns"
 echo "disable_ns = $&disable_ns"
 echo "vod_final_mv = $&vod_final_mv"
 echo "vod_off_mv = $&vod_off_mv"
+echo "ptat_ua = $&ptat_ua"
 .endc
 .end

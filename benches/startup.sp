@@ -24,7 +24,7 @@ Rtrim3 VDD TRIM3 1k
 
 .control
 set num_threads=1
-save v(padp) v(padn)
+save v(padp) v(padn) @m.xdut.xcore.xbias.xptat.xcore.xmpout.msky130_fd_pr__pfet_01v8_lvt[id]
 * Without a 1 ns cap the 0.1 ns print step would hold all 3 us to 0.1 ns steps. The settling
 * times are crossings of a slow tail, which the written points follow closely at 1 ns.
 tran 0.1n 3000n 0 1n
@@ -42,5 +42,11 @@ end
 echo "settle_ns = $&settle_ns"
 let vod_final_mv = vod_final * 1e3
 echo "vod_final_mv = $&vod_final_mv"
+
+* TEMPERATURE CORRECTION AT THE END
+let iptat = abs(@m.xdut.xcore.xbias.xptat.xcore.xmpout.msky130_fd_pr__pfet_01v8_lvt[id])
+meas tran iptat_final avg iptat from=2900n to=3000n
+let ptat_ua = iptat_final * 1e6
+echo "ptat_ua = $&ptat_ua"
 .endc
 .end

@@ -11,13 +11,14 @@ from dentx.trim import search, read_figures  # noqa: E402
 
 UI_NS = 1.25
 CLOCK_NS = 2 * UI_NS
-SETTLE_ONE_NS = 300.0
+ONE_NS = 40.0
 SETTLE_ZERO_NS = 150.0
 AVERAGE_NS = 20.0
 TARGET_MV = 400.0
 MAX_STEP_NS = 1.0
-SETTLE_MV = 0.2  # largest change of the static-one VOD between the last two 20 ns windows
+SETTLE_MV = 0.2  # largest change of a static VOD between the last two 20 ns windows
 TIMEOUT_S = 1800
+NODESET = ROOT / "benches" / "static_one.nodeset"
 
 
 def clock_burst(start_ns, cycles, vdd):
@@ -31,21 +32,31 @@ def clock_burst(start_ns, cycles, vdd):
     return points
 
 
-def deck(code, vdd, zero=True, max_step_ns=None):
-    """Static one, then static zero unless zero is False, at one trim code."""
-    switch_ns = SETTLE_ONE_NS
-    stop_ns = SETTLE_ONE_NS + SETTLE_ZERO_NS if zero else SETTLE_ONE_NS
-    clock = clock_burst(0.0, 4, vdd)[1:]
+def pwl(points):
+    return " ".join(f"{time:.4f}n {value:.4f}" for time, value in points)
+
+
+def tester_lines(code):
+    """Trim pins tied through 1k to VDD or VSS, EN high, so they follow a supply that moves."""
+    lines = ["Ren VDD EN 1k"]
+    for k in range(4):
+        lines.append(f"Rtrim{k} {'VDD' if (code >> k) & 1 else 'VSS'} TRIM{k} 1k")
+    return lines
+
+
+def deck(code, vdd, zero=True, max_step_ns=None, header=None):
+    """Static one from its operating point, then static zero unless zero is False, at one trim code."""
+    stop_ns = ONE_NS + SETTLE_ZERO_NS if zero else ONE_NS
+
+    # The operating point starts in the static one, so the clock only runs to load the zero.
+    clock = [(0.0, 0.0), (stop_ns, 0.0)]
     if zero:
-        clock += clock_burst(switch_ns, 4, vdd)[1:]
-    clock_pwl = " ".join(f"{t:.4f}n {v:.4f}" for t, v in [(0.0, 0.0)] + clock)
-    if zero:
-        lane_change = switch_ns + CLOCK_NS + 0.2
-        lane_pwl = f"0 {vdd} {lane_change:.4f}n {vdd} {lane_change + 0.05:.4f}n 0"
+        clock = [(0.0, 0.0)] + clock_burst(ONE_NS, 4, vdd)[1:]
+        lane_change = ONE_NS + CLOCK_NS + 0.2
+        lanes = [(0.0, vdd), (lane_change, vdd), (lane_change + 0.05, 0.0)]
     else:
-        lane_pwl = f"0 {vdd} {stop_ns:.4f}n {vdd}"
-    bits = [(code >> k) & 1 for k in range(4)]
-    header = os.environ["SIGNOFF_HEADER"]
+        lanes = [(0.0, vdd), (stop_ns, vdd)]
+    header = header or os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     lines = [
         f"* trim code {code}",
@@ -53,22 +64,21 @@ def deck(code, vdd, zero=True, max_step_ns=None):
         f".include {netlist}",
         f".include {ROOT / 'cells' / 'dentx_tx.spice'}",
         f".include {ROOT / 'benches' / 'load.inc'}",
-        "Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN VDD VSS dentx_tx",
+        f".include {NODESET}",
+        "Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VDD VSS dentx_tx_open",
         "Vdd VDD 0 {vdd}",
         "Vss VSS 0 0",
-        "Ren VDD EN 1k",
-        f"Vclk CLKSRC 0 PWL({clock_pwl})",
+        f"Vclk CLKSRC 0 PWL({pwl(clock)})",
         "Rclk CLKSRC CLK 50",
-        f"Vlane LANESRC 0 PWL({lane_pwl})",
+        f"Vlane LANESRC 0 PWL({pwl(lanes)})",
         "Rlanea LANESRC LANE_A 50",
         "Rlaneb LANESRC LANE_B 50",
     ]
-    for k, bit in enumerate(bits):
-        lines += [f"Vtrim{k} TRIMSRC{k} 0 {bit * vdd}", f"Rtrim{k} TRIMSRC{k} TRIM{k} 1k"]
+    lines += tester_lines(code)
 
     # A static read may take long steps once the lanes are latched and the clock has stopped.
     tran = f"tran 0.1n {stop_ns}n" + (f" 0 {max_step_ns}n" if max_step_ns else "")
-    one_from, one_to = switch_ns - AVERAGE_NS, switch_ns
+    one_from, one_to = ONE_NS - AVERAGE_NS, ONE_NS
     lines += [
         ".control",
         "set num_threads=1",

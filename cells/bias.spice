@@ -15,26 +15,30 @@ XMLOADO BOUT ota_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1
 
 * COMPENSATION
 * The Miller network sits on the gate side, so a break between BOUT and BGATE opens every loop through the OTA.
-XRNULL top comp VSS sky130_fd_pr__res_high_po w=1.41 l=32                                          $ 7.6 kohm, above 1/gm of XMREF (3.7 to 5.5 kohm), so the zero is in the left half-plane
+XRNULL top comp VSS sky130_fd_pr__res_high_po w=1.41 l=32                                          $ 7.6 kohm, above 1/gm of XMREF at every corner, so the zero is in the left half-plane
 XCMILLER comp BGATE sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                            $ about 1.5 pF
 
 * REFERENCE AND STRING
 XMREF top BGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16   $ long L so the copies match despite their lower drains
-XRSTR1 top VCMREF VSS sky130_fd_pr__res_high_po w=1.41 l=30                                        $ 7.2 kohm, one quarter
-XRSTR2 VCMREF string2 VSS sky130_fd_pr__res_high_po w=1.41 l=30                                    $ 7.2 kohm
-XRSTR3 string2 string3 VSS sky130_fd_pr__res_high_po w=1.41 l=30                                   $ 7.2 kohm
-XRSTR4 string3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=30                                       $ 7.2 kohm
+XRSTR1 top VCMREF VSS sky130_fd_pr__res_high_po w=1.41 l=37                                        $ 8.8 kohm, one quarter; the string carries 83% of the unit current at tt
+XRSTR2 VCMREF string2 VSS sky130_fd_pr__res_high_po w=1.41 l=37                                    $ 8.8 kohm
+XRSTR3 string2 string3 VSS sky130_fd_pr__res_high_po w=1.41 l=37                                   $ 8.8 kohm
+XRSTR4 string3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=37                                       $ 8.8 kohm
 
 * UNIT DIODE FOR VBN
 XMCOPYN VBN BGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16   $ copy of XMREF
 XMREPCAS VBN VBC unit_drain VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ one finger of the tail cascode
 XMUNIT unit_drain VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58       $ exactly one tail unit
 
+* TEMPERATURE CORRECTION
+* A PTAT current summed into the unit diode cancels the reference resistor's drift to first order; the string that makes VCMREF never sees it.
+XPTAT VBN VBT EN EN_B VDD VSS ptat
+
 * CASCODE BIAS
 * The diode source sits one string quarter above VSS, so the tail units get about 0.3 V of drain at any corner.
 XMCOPYC VBC BGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16   $ copy of XMREF
 XMCASD VBC VBC cascode_source VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ one finger of the tail cascode
-XRCAS cascode_source VSS VSS sky130_fd_pr__res_high_po w=1.41 l=30                                 $ same as a string quarter
+XRCAS cascode_source VSS VSS sky130_fd_pr__res_high_po w=1.41 l=37                                 $ same as a string quarter
 
 * DRIVER DISABLE
 * With EN low the resistor is cut and every bias node is pulled to its off rail, so no DC path is left.

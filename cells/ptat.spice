@@ -1,0 +1,43 @@
+.subckt ptat_open IOUT VBT EN EN_B LOOPA LOOPB VDD VSS
+
+* CORE
+* The OTA holds the emitter of XQONE and the top of XRPTAT at one voltage, so dVBE = VT ln 8 sits across XRPTAT.
+XQONE VSS VSS e_one sky130_fd_pr__pnp_05v5_W3p40L3p40                                     $ one unit
+XQEIGHT1 VSS VSS e_eight sky130_fd_pr__pnp_05v5_W3p40L3p40                                $ eight separate units, since mult only scales mismatch
+XQEIGHT2 VSS VSS e_eight sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQEIGHT3 VSS VSS e_eight sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQEIGHT4 VSS VSS e_eight sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQEIGHT5 VSS VSS e_eight sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQEIGHT6 VSS VSS e_eight sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQEIGHT7 VSS VSS e_eight sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQEIGHT8 VSS VSS e_eight sky130_fd_pr__pnp_05v5_W3p40L3p40
+XRPTAT r_top e_eight VSS sky130_fd_pr__res_high_po w=1.41 l=34                            $ 8.2 kohm, so about 6.9 uA at 27 C, 17% of the unit current
+XMPONE e_one LOOPB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16    $ only a PMOS above the emitter, so 0.8 V is left at 1.7 V and -40 C
+XMPEIGHT r_top LOOPB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ matches XMPONE; both drains sit at the emitter voltage
+
+* OTA
+XMTAIL ota_tail VBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ a quarter of the VBT diode, about 7 uA
+XMINEIGHT ota_mirror r_top ota_tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ 32 um2 for about 1 mV of offset against 54 mV; lvt for the 0.56 V input at 125 C
+XMINONE LOOPA e_one ota_tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16     $ matches XMINEIGHT
+XMLOADD ota_mirror ota_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ long and narrow, so its VSG nears the core PMOS and the output drains match; the diode is on the side of XRPTAT, so a high r_top raises LOOPA
+XMLOADO LOOPA ota_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ matches XMLOADD
+
+* OUTPUT
+XMPOUT IOUT LOOPB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16     $ 1:1 copy into the unit diode
+
+* START-UP
+* It acts in DC: a weak pull-up holds su high while e_one is low, and XMSTART then pulls the PMOS gates down.
+XMSUPULL su EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58     $ long and narrow, a fraction of a microampere
+XMSUSENSE su e_one VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ e_one of 0.56 V at 125 C still outruns the pull-up
+XMSTART LOOPB su VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ off with su near VSS in operation
+
+* DRIVER DISABLE
+* With EN low the PMOS gates go to VDD; VBT is already held at VSS by the bias cell, which stops the OTA.
+XMOFFPG LOOPB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ core and copy off
+XMOFFSU su EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58      $ start-up off; its pull-up is cut too
+
+.ends ptat_open
+
+.subckt ptat IOUT VBT EN EN_B VDD VSS
+Xcore IOUT VBT EN EN_B pg pg VDD VSS ptat_open
+.ends ptat
