@@ -12,10 +12,11 @@ Vclk CLKSRC 0 PULSE(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)
 Rclk CLKSRC CLK 50
 
 * tester pins, changed 0.6 ns after a falling edge
-* reset until 10.6 ns, static one, static zero from 170.6 ns, PRBS7 from 320.6 ns
+* reset until 10.6 ns, static one, static zero from 90.6 ns, PRBS7 from 170.6 ns
+* The bias starts settled from the operating point, so each static state needs only its flip's 60 ns.
 Vrst RST_N 0 PWL(0 0 10.6n 0 10.65n {vdd})
-Vmode1 MODE1 0 PWL(0 0 170.6n 0 170.65n {vdd})
-Vmode0 MODE0 0 PWL(0 {vdd} 170.6n {vdd} 170.65n 0 320.6n 0 320.65n {vdd})
+Vmode1 MODE1 0 PWL(0 0 90.6n 0 90.65n {vdd})
+Vmode0 MODE0 0 PWL(0 {vdd} 90.6n {vdd} 90.65n 0 170.6n 0 170.65n {vdd})
 Vdata DATA 0 0
 
 * SEQUENCER
@@ -49,13 +50,13 @@ save v(padp) v(padn)
 * A 50 ps cap in place of the 5 ps that the print step alone imposes leaves the edges to
 * the truncation-error control. The static levels are averages, and the eye height moves
 * by less than 0.1 mV.
-tran 5p 502n 0 50p
+tran 5p 352n 0 50p
 let vdiff = v(padp) - v(padn)
 let vcm = (v(padp) + v(padn)) / 2
-meas tran vdiff_one avg vdiff from=150n to=170n
-meas tran vos_one avg vcm from=150n to=170n
-meas tran vdiff_zero avg vdiff from=300n to=320n
-meas tran vos_zero avg vcm from=300n to=320n
+meas tran vdiff_one avg vdiff from=70n to=90n
+meas tran vos_one avg vcm from=70n to=90n
+meas tran vdiff_zero avg vdiff from=150n to=170n
+meas tran vos_zero avg vcm from=150n to=170n
 let vod_one_mv = vdiff_one * 1e3
 let vod_zero_mv = -vdiff_zero * 1e3
 echo "vod_one_mv = $&vod_one_mv"

@@ -15,7 +15,7 @@ PARTS = {
         "title": "Crossings",
         "config": "benches/crossings.toml",
         "rows": "signoff/dentx.toml",
-        "benches": ["ser2", "predrv", "bias", "tail", "cmloop", "biasloop", "edge", "startup", "leak"],
+        "benches": ["ser2", "predrv", "bias", "tail", "cmloop", "biasloop", "ptatloop", "edge", "startup", "leak"],
         "mismatch": {"cmloop": ["tt", "ss_cold"], "biasloop": ["tt", "ss_cold"], "tail": ["tt", "ss_cold"]},
     },
     "receiver": {

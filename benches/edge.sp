@@ -1,8 +1,9 @@
 * edge bench: long runs at code 8 for edges and common mode
 .include ../cells/dentx_tx.spice
 .include load.inc
+.include static_one.nodeset
 
-Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN VDD VSS dentx_tx
+Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VDD VSS dentx_tx_open
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Ren VDD EN 1k
@@ -11,10 +12,10 @@ Ren VDD EN 1k
 Vclk CLKSRC 0 PULSE(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)
 Rclk CLKSRC CLK 50
 
-* ones until 300 ns, then runs of 20 bits
+* ones from the static-one operating point until 40 ns, then runs of 20 bits
 * Both lanes carry the same value, changing 0.2 ns after a falling clock edge.
-Vlane LANESRC 0 PWL(0 {vdd} 300.20n {vdd} 300.25n 0 325.20n 0 325.25n {vdd} 350.20n {vdd} 350.25n 0
-+ 375.20n 0 375.25n {vdd} 400.20n {vdd} 400.25n 0)
+Vlane LANESRC 0 PWL(0 {vdd} 40.20n {vdd} 40.25n 0 65.20n 0 65.25n {vdd} 90.20n {vdd} 90.25n 0
++ 115.20n 0 115.25n {vdd} 140.20n {vdd} 140.25n 0)
 Rlanea LANESRC LANE_A 50
 Rlaneb LANESRC LANE_B 50
 
@@ -34,7 +35,7 @@ save v(padp) v(padn)
 * Without the fourth argument ngspice holds every step to 5 ps, long flat runs included.
 * A 20 ps cap leaves the edges to the truncation-error control and keeps the 20 to 80%
 * times that dentx.edge interpolates between the written points within a picosecond.
-tran 5p 425n 270n 20p
+tran 5p 165n 10n 20p
 wrdata edge.txt v(padp) v(padn)
 .endc
 .end

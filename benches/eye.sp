@@ -2,8 +2,11 @@
 .include ../cells/dentx_tx.spice
 .include load.inc
 .include prbs_lanes.inc
+.include static_one.nodeset
 
-Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN VDD VSS dentx_tx
+* The run starts from the static-one operating point, so the bias and both loops are settled
+* when the pattern begins, and the eye is read from 50 ns on.
+Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VDD VSS dentx_tx_open
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Ren VDD EN 1k
@@ -28,8 +31,8 @@ save v(padp) v(padn) i(vdd)
 * A 20 ps cap in place of the 5 ps that the print step alone imposes leaves the edges to
 * the truncation-error control and moves no crossing by more than one phase of the fold.
 * Keep it at 20 ps, because a 50 ps cap reads the sf_cold eye 0.012 UI narrow.
-tran 5p 462n 290n 20p
-meas tran idd avg i(vdd) from=300n to=458.75n
+tran 5p 212n 40n 20p
+meas tran idd avg i(vdd) from=50n to=208.75n
 let idd_ma = -idd * 1e3
 echo "idd_ma = $&idd_ma"
 wrdata eye.txt v(padp) v(padn)

@@ -29,14 +29,15 @@ SIZING_SAMPLES = 50
 DRAWS = 1000
 DRAW_SEED = 1
 
-# Trim bench, 8 fixed-seed samples at each corner in run A (2026-12-22), as the README's Results
-# section lists them: codes found and untrimmed error at code 8 in percent.
+# Trim bench, 8 fixed-seed samples at each corner in run H (2026-12-23, with the temperature
+# correction), as the README's Results section lists them: codes found and untrimmed error at code 8
+# in percent.
 TRIM_RUNS = {
-    "tt": ((5, 8), (0.7, 8.9)),
-    "ss_cold": ((8, 11), (-9.0, 0.2)),
-    "ss_hot": ((11, 14), (-14.8, -8.5)),
-    "ff_hot": ((3, 5), (11.2, 18.4)),
-    "sf_cold": ((8, 12), (-9.5, -0.1)),
+    "tt": ((5, 8), (0.9, 8.4)),
+    "ss_cold": ((9, 13), (-11.9, -3.5)),
+    "ss_hot": ((10, 12), (-10.8, -5.0)),
+    "ff_hot": ((1, 3), (16.6, 23.0)),
+    "sf_cold": ((9, 13), (-12.1, -3.7)),
 }
 TRIM_SAMPLES = 8
 RANGE_OF_8_SIGMA = 2.85  # mean range of 8 normal samples in sigma
@@ -325,7 +326,7 @@ def report(record_dir, output):
         f"(numpy's default generator, seed {first['draw_seed']}), and the tester's binary search ran on the model "
         f"for each draw. The untrimmed error is the static-one swing at code {model.UNTRIMMED_CODE} against 400 mV. "
         "The last column holds "
-        f"the {TRIM_SAMPLES} fixed-seed samples of the trim bench on the transistors in run A (2026-12-22), with the "
+        f"the {TRIM_SAMPLES} fixed-seed samples of the trim bench on the transistors in run H (2026-12-23), with the "
         f"sigma that their untrimmed range implies, because the range of {TRIM_SAMPLES} normal samples spans "
         f"{RANGE_OF_8_SIGMA} sigma on average.",
         "",

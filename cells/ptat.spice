@@ -27,9 +27,9 @@ XMPOUT IOUT LOOPB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.
 
 * START-UP
 * It acts in DC: a weak pull-up holds su high while e_one is low, and XMSTART then pulls the PMOS gates down.
-XMSUPULL su EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58     $ long and narrow, a fraction of a microampere
-XMSUSENSE su e_one VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ e_one of 0.56 V at 125 C still outruns the pull-up
-XMSTART LOOPB su VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ off with su near VSS in operation
+XMSUPULL su EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long and narrow, a fraction of a microampere; longer L leaves the model's bins at ss
+XMSUSENSE su e_one VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ wide, so e_one of 0.56 V at 125 C holds su near VSS against the pull-up at 1.9 V
+XMSTART LOOPB su VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ standard Vt and weak, so a few tens of mV on su draw nothing from the gates
 
 * DRIVER DISABLE
 * With EN low the PMOS gates go to VDD; VBT is already held at VSS by the bias cell, which stops the OTA.

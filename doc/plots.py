@@ -19,9 +19,12 @@ RUN = ROOT / "build" / "signoff" / "dentx"
 SPEC = RUN / "spec"
 RX_RUN = ROOT / "build" / "signoff" / "dentx_rx"
 UI_S = 1.25e-9
-EYE_START_S = 300e-9
+EYE_START_S = 50e-9
 CODE_LINE = re.compile(r"^# code (\d+): model ([-\d.]+) mV, transistors ([-\d.]+) mV$")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "sf_cold"]
+ONE_CODE_CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold"]
+ONE_CODE_SAMPLES = 8
+READING_LINE = re.compile(r"^# (-?\d+) C, (one|zero)_(low|high)$")
 
 
 def run_label(run=RUN, config="signoff/dentx.toml", netlist="core extracted"):
@@ -121,6 +124,60 @@ def link(label):
     save(figure, "rx_link.png", label)
 
 
+def one_code_readings(log):
+    """(27 C swing, {(temp, state, supply): swing}) from one sample of the one-code bench."""
+    lines = [line.strip() for line in log.read_text().splitlines()]
+    swing_27 = [float(line.split("=")[1]) for line in lines if line.startswith("vod_27c_mv =")]
+    readings = {}
+    for label, value in zip(lines, lines[1:]):
+        match = READING_LINE.match(label)
+        if match and value.startswith("vod_mv ="):
+            temp, state, supply = match.groups()
+            readings[(int(temp), state, supply)] = float(value.split("=")[1])
+    if len(swing_27) != 1 or len(readings) != 8:
+        raise ValueError(f"{log}: expected one 27 C swing and eight readings")
+    return swing_27[0], readings
+
+
+def one_code(label):
+    """Swing from -40 to 125 C at the code found at 27 C, at tt and at the process with the largest drift."""
+    samples = {}
+    for corner in ONE_CODE_CORNERS:
+        samples[corner] = [
+            one_code_readings(SPEC / "onecode" / f"{corner}_sample_{sample}" / "command.log")
+            for sample in range(1, ONE_CODE_SAMPLES + 1)
+        ]
+
+    def largest_drift(corner):
+        return max(abs(value / swing - 1) for swing, readings in samples[corner] for value in readings.values())
+
+    worst = max(ONE_CODE_CORNERS[1:], key=largest_drift)
+    figure, panels = plt.subplots(1, 2, figsize=(7, 3.6), sharey=True)
+    for axes, corner in zip(panels, ["tt", worst]):
+        for swing, readings in samples[corner]:
+            for supply, style in (("low", "-"), ("high", "--")):
+                for state, color in (("one", "tab:blue"), ("zero", "tab:orange")):
+                    axes.plot(
+                        [-40, 27, 125],
+                        [readings[(-40, state, supply)], swing, readings[(125, state, supply)]],
+                        style, color=color, linewidth=0.7, marker="o", markersize=2,
+                    )
+        axes.axhspan(380, 420, color="0.92", zorder=0)
+        axes.set_xticks([-40, 27, 125])
+        axes.set_xlabel("temperature (C)")
+        axes.set_title(f"{corner}, 8 samples", fontsize=9)
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("|VOD| (mV)")
+    panels[0].plot([], [], "-", color="tab:blue", label="one, 1.7 V")
+    panels[0].plot([], [], "--", color="tab:blue", label="one, 1.9 V")
+    panels[0].plot([], [], "-", color="tab:orange", label="zero, 1.7 V")
+    panels[0].plot([], [], "--", color="tab:orange", label="zero, 1.9 V")
+    panels[0].legend(fontsize=7, loc="lower center")
+    figure.suptitle(f"swing at the code found at 27 C and 1.8 V (27 C point: static one, 1.8 V)\n{label}", fontsize=9)
+    figure.tight_layout()
+    save(figure, "one_code.png", label)
+
+
 def main():
     if sys.argv[1:] == ["--receiver"]:
         link(run_label(RX_RUN, "signoff/dentx_rx.toml", "clamps and transmitter core extracted"))
@@ -131,6 +188,7 @@ def main():
     if worst != "tt":
         eye(worst, label)
     vod_against_code(label)
+    one_code(label)
 
 
 if __name__ == "__main__":

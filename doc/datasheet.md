@@ -142,9 +142,9 @@ The sequencer is synthesised and routed by the kit's stock OpenROAD flow on sky1
 
 The load board terminates PADP and PADN in 100 ohm across them, as the receiver does, and reads each pad with a high-impedance voltmeter. VOD is V(PADP) - V(PADN) and VOS is their mean. Every wait below is 2 us, the start-up limit of the pad. Start-up itself settles within 300 ns at the slowest corner (startup bench), and a mode change reaches the lanes after four clock cycles (10 ns). The settling after a single trim change was not simulated on its own, so the 2 us wait also covers it.
 
-1. Apply VDD, VREF = 1.2 V and the 400 MHz clock to CLK and clk, and set EN high. Set TRIM3 to TRIM0 to 1000 (code 8), hold rst_n low for at least one clock cycle, and set mode to 01 (static one).
+1. Hold the part at 27 C (wafer test) and apply VDD = 1.8 V, VREF = 1.2 V and the 400 MHz clock to CLK and clk, and set EN high. Set TRIM3 to TRIM0 to 1000 (code 8), hold rst_n low for at least one clock cycle, and set mode to 01 (static one).
 2. Release rst_n and wait. Read VOD and VOS in the static one. VOD at code 8 is the untrimmed swing, and its error from 400 mV is logged.
-3. Search the trim code from the top bit down. For each of TRIM3, TRIM2, TRIM1 and TRIM0, set the bit, wait, read VOD and keep the bit if VOD is at most 400 mV. Then read the code one above the result and keep whichever of the two is nearer to 400 mV. The search takes at most five reads, the first of which is the code 8 read of step 2 (benches/trim.py runs the same search on the transistors).
+3. Search the trim code from the top bit down. For each of TRIM3, TRIM2, TRIM1 and TRIM0, set the bit, wait, read VOD and keep the bit if VOD is at most 403 mV. Then read the code one above the result and keep whichever of the two is nearer to 403 mV. The search takes at most five reads, the first of which is the code 8 read of step 2 (benches/onecode.py runs the same search on the transistors at 27 C and 1.8 V). The target sits 3 mV above 400 mV because the swing at a fixed code falls by about 0.8% at both ends of the temperature range (section Swing over temperature), so a part trimmed at 27 C stays centred from -40 to 125 C.
 4. Hold the code found. Read VOD and VOS again in the static one, then set mode to 10 (static zero), wait, and read both in the static zero. The part passes if |VOD| is 380 to 420 mV and VOS 0.84 to 0.96 V in both states.
 5. Set mode to 11 (PRBS7) and measure the eye at 800 Mb/s with the tester's sampler or an oscilloscope: at least 600 mV of differential height and 0.7 UI of width, and no bit error against x^7 + x^6 + 1. The pattern starts from the all-ones seed each time the mode is entered.
 6. Store the code in the chip (fuses or a register outside this block), and set mode to 00 (mission) for the chip's own data.

@@ -201,3 +201,23 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - Cause: the decision devices at L = 0.15 um (about 4.6 mV sigma each) reach the pads almost one to one, because the input pairs' gm is close to the decision diodes'. The input pairs alone would give 2 to 3 mV. The decision nodes also settle slowly at cold corners and 1.5 V, which adds to the distortion where the offset is small.
 - Attempt 3: decision devices at L = 0.45 um at the same width, cross pair at 0.8 of the diode and the hysteresis device at 0.25, with the hysteresis at 15 to 22 mV: up to 221 ps (ss_cold, 1.5 V), 9 of 80 over. Twice the width as well as the length (threshold sigma 4.4 mV) slowed the stage past a half period and reached 610 ps; L = 0.7 um helped at the hot corners but reached 268 ps at sf_cold and 1.5 V; L = 1 um took the PMOS pair out of saturation at ff_hot.
 - Left open: the rows stay in signoff/pending with their best figures. More gain ahead of the decision stage, or a preamplifier that keeps the decision nodes' capacitance low, is the next step.
+
+## Temperature correction: self-biased PTAT core
+- Seen: the first core was a self-biased pair (NMOS pair on the two emitters, PMOS mirror above). At 1.7 V and -40 C the stack of VEB, VGS and VSG left the NMOS beside the resistor at 0.1 V of drain, and its current moved 7% between 1.7 and 1.9 V at 27 C (12% at -40 C), which is about 1% of the swing through a 16% share.
+- Fix: an OTA holds the two emitter-side nodes equal, so only one PMOS stands above each emitter and both PMOS drains sit at the same voltage. The current moves 0.3% from 1.7 to 1.9 V at 27 C, and the loop meets 55 degrees with no compensation capacitor.
+
+## Temperature correction: start-up pull-up outside the model's bins
+- Seen: a pfet_01v8 of 0.42 by 20 um stopped the ss operating point with "Pclm is not positive" from the kit's model, and one of 0.42 by 4 um was strong enough at ss and 125 C that the sensing device (gate at 0.56 V) could not pull it down, so the start-up kept pulling the core's PMOS gates and the correction read 10.9 uA instead of 7.2 uA.
+- Fix: 0.5 by 10 um, which the model accepts at every corner and which the sensing device overcomes at 125 C.
+
+## Temperature correction: ratio row over two runs
+- Seen: the bias bench's ratio of the correction current at 125 C to 27 C was written as a division of two vectors from two transients, and ngspice voided the run, because each transient opens a new plot and the first vector is not visible from the second.
+- Fix: the 27 C value crosses to the second run as a control-language variable.
+
+## Trim search decks from the operating point
+- Seen: the first decks that started from the static-one operating point named the latches through dentx_tx (one level more than the nodeset file), so ngspice ignored the node set and stopped on its syntax.
+- Fix: the trim, model and one-code decks instantiate dentx_tx_open with its loops closed, as the loop and enable benches do.
+
+## Temperature correction: start-up not released at 125 C and 1.9 V
+- Seen: in the first one-code run, ss_cold sample 3 failed its settling check at 125 C after the supply ramp. Its start-up node sat at 0.51 V at 1.9 V (0.08 V at 1.7 V), because at 125 C the sensing device sees only 0.56 V on e_one and its threshold had drawn high, so the start-up device kept pulling the core's PMOS gates. The correction current rose 11% from 1.7 to 1.9 V and settled slowly against the OTA.
+- Fix: the sensing device four times wider, the pull-up narrower, and the start-up device of standard threshold and half the strength. The same sample then holds its start-up node at 8 to 13 mV, its correction current moves 0.45% from 1.7 to 1.9 V, and the zero after the ramp settles to 0.02 mV.
