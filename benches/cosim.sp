@@ -47,10 +47,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(padp) v(padn)
-* A 50 ps cap in place of the 5 ps that the print step alone imposes leaves the edges to
-* the truncation-error control. The static levels are averages, and the eye height moves
-* by less than 0.1 mV.
-tran 5p 352n 0 50p
+* A 100 ps cap in place of the 5 ps that the print step alone imposes leaves the edges to
+* the truncation-error control. The static levels are averages, and the eye height at tt
+* moved by 0.01 mV from a 50 ps cap.
+tran 5p 352n 0 100p
 let vdiff = v(padp) - v(padn)
 let vcm = (v(padp) + v(padn)) / 2
 meas tran vdiff_one avg vdiff from=70n to=90n

@@ -27,7 +27,9 @@ Rtrim3 VDD TRIM3 1k
 .control
 set num_threads=1
 save v(padp) v(padn) @m.xdut.xbias.xptat.xcore.xmpout.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 0.5n 2700n
+* A 1 ns cap in place of the 0.5 ns that the print step imposes; the EN edges are breakpoints,
+* so the disable transition still takes short steps.
+tran 0.5n 2700n 0 1n
 let vdiff = v(padp) - v(padn)
 let vcm = (v(padp) + v(padn)) / 2
 

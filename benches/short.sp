@@ -34,30 +34,32 @@ Rshorts PADP PADN 1g
 set num_threads=1
 save v(padp) v(padn) @m.xdut.xcore.xlimit.xmcfollow.msky130_fd_pr__nfet_01v8_lvt[id]
 
+* Each run reads only its last point, so the steps may grow to 5 ns once the state has settled.
+
 * NORMAL STATIC ONE
 * The limit's follower current must stay a small fraction of the cmfb OTA's 10 to 15 uA tail.
-tran 1n 300n
+tran 1n 300n 0 5n
 let last = length(time) - 1
 let limit_idle_ua = @m.xdut.xcore.xlimit.xmcfollow.msky130_fd_pr__nfet_01v8_lvt[id][last] * 1e6
 echo "limit_idle_ua = $&limit_idle_ua"
 
 * STATIC ONE
 alter rshortp = 0.1
-tran 1n 300n
+tran 1n 300n 0 5n
 let last = length(time) - 1
 let padp_vss_one_ma = v(padp)[last] / 0.1 * 1e3
 echo "padp_vss_one_ma = $&padp_vss_one_ma"
 alter rshortp = 1g
 
 alter rshortn = 0.1
-tran 1n 300n
+tran 1n 300n 0 5n
 let last = length(time) - 1
 let padn_vss_one_ma = v(padn)[last] / 0.1 * 1e3
 echo "padn_vss_one_ma = $&padn_vss_one_ma"
 alter rshortn = 1g
 
 alter rshorts = 0.1
-tran 1n 300n
+tran 1n 300n 0 5n
 let last = length(time) - 1
 let pads_one_ma = abs(v(padp)[last] - v(padn)[last]) / 0.1 * 1e3
 echo "pads_one_ma = $&pads_one_ma"
@@ -69,21 +71,21 @@ alter rshorts = 1g
 alter vlane dc = 0
 
 alter rshortp = 0.1
-tran 1n 1000n
+tran 1n 1000n 0 5n
 let last = length(time) - 1
 let padp_vss_zero_ma = v(padp)[last] / 0.1 * 1e3
 echo "padp_vss_zero_ma = $&padp_vss_zero_ma"
 alter rshortp = 1g
 
 alter rshortn = 0.1
-tran 1n 1000n
+tran 1n 1000n 0 5n
 let last = length(time) - 1
 let padn_vss_zero_ma = v(padn)[last] / 0.1 * 1e3
 echo "padn_vss_zero_ma = $&padn_vss_zero_ma"
 alter rshortn = 1g
 
 alter rshorts = 0.1
-tran 1n 1000n
+tran 1n 1000n 0 5n
 let last = length(time) - 1
 let pads_zero_ma = abs(v(padp)[last] - v(padn)[last]) / 0.1 * 1e3
 echo "pads_zero_ma = $&pads_zero_ma"

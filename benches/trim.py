@@ -11,12 +11,12 @@ from dentx.trim import search, read_figures  # noqa: E402
 
 UI_NS = 1.25
 CLOCK_NS = 2 * UI_NS
-ONE_NS = 40.0
-SETTLE_ZERO_NS = 150.0
-AVERAGE_NS = 20.0
+ONE_NS = 20.0
+SETTLE_ZERO_NS = 80.0
+AVERAGE_NS = 10.0
 TARGET_MV = 400.0
 MAX_STEP_NS = 1.0
-SETTLE_MV = 0.2  # largest change of a static VOD between the last two 20 ns windows
+SETTLE_MV = 0.2  # largest change of a static VOD between the last two 10 ns windows
 TIMEOUT_S = 1800
 NODESET = ROOT / "benches" / "static_one.nodeset"
 

@@ -300,3 +300,76 @@ writes the inner nodes.
   edges and a short overshoot of about 80 mV above VDD on rising edges, from
   the output stage's gate-drain coupling. Its shortest pulse was 1203 ps.
 
+
+Review of the one-code trim
+---------------------------
+
+The plan for one trim code over temperature was read by one reviewer by
+reading and hand calculation against the kit's resistor and pnp models, and
+the drift it starts from was measured by a review run of the trim bench at six
+temperature corners. The design took another correction than the plan's
+sketch in one respect: its core is an OTA loop rather than a self-biased pair,
+because the self-biased pair had no headroom at 1.7 V and -40 C (design
+failures).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 26 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - A correction core that never starts lowers the code-8 swing by its
+       share, which the per-corner search hides at tt but which needs more
+       than code 15 at ss and sf. Every static bench starts from an operating
+       point, so an edge-triggered start-up never acts, and a pnp ratio
+       written with the kit's mult parameter scales only the mismatch.
+     - trim rows at ss and sf fail; the one-code rows fail
+     - The ratio is eight separate pnp_05v5 instances against one. The
+       start-up acts in DC: a weak pull-up holds its node high while the
+       single pnp's emitter is low, and a device on that node then pulls the
+       core's PMOS gates down; once the core runs, the emitter holds the node
+       near VSS. The bias bench prints the correction current and its ratio
+       from 27 to 125 C, and the start-up, enable and loop benches print it
+       at their end. The planted fault (the pnp ratio reversed) leaves the
+       OTA no balance point and reads outside the current window.
+     - rows ptat_current at every corner, ptat_ratio at tt, ptat_startup,
+       ptat_enable and ptatloop_op at every corner; the specification's trim
+       rows at every corner; fault ptat_pnp_ratio_reversed
+   * - 16
+     - Code 8 centred on 400 mV at tt moves the high-resistor worst sample to
+       code 14 with half a step left, because the 76 to 121 unit range is
+       centred near 96 units.
+     - trim rows at sf_cold and ss_hot can run out of code
+     - The string that sets the reference current grew from 28.8 to 35.2
+       kohm, so with the correction code 8 gives 414 mV at tt and 27 C
+       (3.6% high). The codes that CI finds are written in rows.
+     - rows trim_code_range (every corner, 8 samples) and onecode_code
+       (four processes, 8 samples), both 1 to 14; the codes table in the
+       README
+   * - 17
+     - A one-code bench written as four temperature and supply points, each
+       repeating the 27 C search, costs 75 to 93 CPU minutes.
+     - the CPU budget fails
+     - One command bench a sample: one search at 27 C and 1.8 V, then one
+       transient at -40 C and one at 125 C, each reading the static one and
+       zero at 1.7 V, ramping the supply and reading both at 1.9 V. All its
+       decks start from the static-one operating point. The trim, model,
+       edge, eye and sequencer benches were also made to start from the
+       operating point instead of a 300 ns start-up, to give back CPU time.
+     - the CI run's recorded wall and CPU time (README)
+   * - 18
+     - Mismatch is a threshold shift, so a sample's current error scales with
+       gm/ID and changes with temperature; the 27 C trim removes only the
+       27 C part.
+     - the one-code window closes only on the CI samples
+     - The correction's own OTA pair and mirror are 32 um2 devices. The
+       search at 27 C aims at 403 mV, because at a fixed code the swing falls
+       by about 0.8% at both ends of the range at every process (nominal
+       transistors). The larger reference diode of the plan's remedy was not
+       needed for the rows; the drift row reports what is left.
+     - rows onecode_vod (8 samples at tt, ss_cold, ff_hot and sf_cold) and
+       the stretch row onecode_drift

@@ -321,11 +321,11 @@ def test_static_one_deck_of_the_trim_bench(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
     both = bench.static_deck(5, 1.8)
     one = bench.static_deck(5, 1.8, zero=False, max_step_ns=1.0)
-    assert "tran 0.1n 190.0n\n" in both and "vod_zero" in both and "vod_settle" not in both
-    assert "from=170.0n to=190.0n" in both and "Vlane LANESRC 0 PWL(0.0000n 1.8000 42.7000n 1.8000 42.7500n 0.0000)" in both
-    assert "tran 0.1n 40.0n 0 1.0n\n" in one and "vod_zero" not in one
-    assert "Vlane LANESRC 0 PWL(0.0000n 1.8000 40.0000n 1.8000)" in one
-    assert 'echo "vod_settle = $&avg_vod_settle"' in one and "from=0.0n to=20.0n" in one and "from=20.0n to=40.0n" in one
+    assert "tran 0.1n 100.0n\n" in both and "vod_zero" in both and "vod_settle" not in both
+    assert "from=90.0n to=100.0n" in both and "Vlane LANESRC 0 PWL(0.0000n 1.8000 22.7000n 1.8000 22.7500n 0.0000)" in both
+    assert "tran 0.1n 20.0n 0 1.0n\n" in one and "vod_zero" not in one
+    assert "Vlane LANESRC 0 PWL(0.0000n 1.8000 20.0000n 1.8000)" in one
+    assert 'echo "vod_settle = $&avg_vod_settle"' in one and "from=0.0n to=10.0n" in one and "from=10.0n to=20.0n" in one
     assert "static_one.nodeset" in one and "dentx_tx_open" in one
     assert "Rtrim0 VDD TRIM0 1k" in one and "Rtrim1 VSS TRIM1 1k" in one and "Rtrim2 VDD TRIM2 1k" in one
     assert "Rtrim3 VSS TRIM3 1k" in one

@@ -1,6 +1,6 @@
 # dentx
 
-dentx is a trimmable low-voltage differential transmitter pad for SKY130. A current-mode H-bridge steers a nominal 4 mA tail through the receiver's 100 ohm termination, which gives a 400 mV differential swing (VOD) at 800 Mb/s NRZ from a 1.7 to 1.9 V supply between -40 and 125 C. A 4-bit binary tail trim in 3% steps lets a production tester hold the swing within 5% at every corner, a common-mode loop holds the output at 0.9 V, and a grounded-gate NMOS clamp sits on each pad. Its matching receiver pad, dentx_rx, terminates the link on chip and turns it into a CMOS bit stream; its own section is below.
+dentx is a trimmable low-voltage differential transmitter pad for SKY130. A current-mode H-bridge steers a nominal 4 mA tail through the receiver's 100 ohm termination, which gives a 400 mV differential swing (VOD) at 800 Mb/s NRZ from a 1.7 to 1.9 V supply between -40 and 125 C. A 4-bit binary tail trim in 3% steps lets a production tester hold the swing within 5% at every corner, and a PTAT current summed into the tail's reference cancels the reference resistor's drift, so one code trimmed at 27 C holds the swing from -40 to 125 C; a common-mode loop holds the output at 0.9 V, and a grounded-gate NMOS clamp sits on each pad. Its matching receiver pad, dentx_rx, terminates the link on chip and turns it into a CMOS bit stream; its own section is below.
 
 Every block is hand-written SPICE on the kit's devices, one subcircuit a file in cells/. A test-mode sequencer in SystemVerilog (rtl/) feeds the serialiser's two lanes from a tester's mode pins (mission data, static one, static zero, PRBS7), and a Python model (dentx/model.py) gives the swing against trim code and mismatch from block simulations. doc/datasheet.md is the datasheet, with the tester procedure.
 
@@ -22,7 +22,8 @@ Every block is hand-written SPICE on the kit's devices, one subcircuit a file in
 | predrv | four gate drives from one NOR overlap pair; the PMOS pair crosses low and the NMOS pair crosses high, so one switch of each kind conducts through every transition |
 | hbridge | lvt top current source (800/0.5 um) on PGATE, 480 um PMOS and 120 um NMOS switches |
 | tail | cascoded NMOS tail of 6/0.5 um units: 76 fixed, 3, 6, 12 and 24 switched at the gate by TRIM[0..3] |
-| bias | OTA forcing VREF across a 28.8 kohm res_high_po string through an lvt PMOS (41.7 uA at tt), copies into the unit diode (VBN) and the cascode replica (VBC), VCMREF at three quarters of the string, resistor-biased OTA tails |
+| bias | OTA forcing VREF across a 35.2 kohm res_high_po string through an lvt PMOS (34.1 uA at tt), copies into the unit diode (VBN) and the cascode replica (VBC), VCMREF at three quarters of the string, resistor-biased OTA tails; the temperature correction (ptat) adds its current into the unit diode |
+| ptat | temperature correction: an OTA holds the emitter of one pnp_05v5 and the top of an 8.2 kohm res_high_po above eight separate units at one voltage, so VT ln 8 stands across the resistor; a PMOS copy gives 6.9 uA at tt into VBN, a start-up that acts in DC, cut by EN |
 | cmfb | 25 kohm res_high_po midpoint sense, lvt five-transistor OTA and a 3.1 pF Miller capacitor from the top node to PGATE |
 | clamp | grounded-gate nfet_01v8, 200 um in 40 fingers of 5 um, L = 0.5 um, in a p+ ring to VSS and an n-well ring to VDD |
 | ilimit | short-circuit limit: an lvt NMOS follower holds PGATE above the gate voltage of a 1/200 replica of the top source carrying 240 tail units, so a pad shorted to VSS draws at most 18.6 mA (ff_hot) |
@@ -114,6 +115,14 @@ How the cmfb fault came to be caught at the three corners where the pads latch a
 EN low turns the transmitter off for IDDQ and pad-leakage tests. The bias cuts its OTA tail resistor and pulls BGATE to VDD and VBN, VBC and VBT to VSS, so the reference, its copies and the tail stop. cmfb pulls PGATE to VDD, which turns off the top source, and the predriver holds both NOR outputs of its overlap generator high, the one state they never reach in use, so GPP and GPN sit high and GNP and GNN low and all four switches are off. Every disable device sits in a schematic block, so the drawn core is unchanged by the mode. The predriver PMOS that are off in disable have L = 0.18 um, because at L = 0.15 um they leaked 21.7 uA at ff_hot.
 
 ilimit keeps a short from drawing the common-mode loop's whole top-source range. A 1/200 replica of the top source carries 1.2 tail units from VBN, so its gate sits where PGATE would be at 240 units, twice the largest tail (code 15). An lvt NMOS follower, biased one gate-source drop above that voltage from BGATE, holds PGATE from falling much below it. In every normal state it passes under 0.25 uA into PGATE. In a short the top source's drain sits far below the replica's, so the limit reads about 1.4 times the 240 units. The metal check of that path is under Drawn core.
+
+## One trim code over temperature
+
+The reference current is VREF over a res_high_po string, whose body rises about 514 ppm/K, so at a fixed code the swing fell 5.4% from 27 to 125 C and rose 2.8% at -40 C, and a part trimmed once at wafer test left its window when hot. The bias now adds a PTAT current to the unit diode at VBN (cells/ptat.spice). An OTA holds the emitter of one pnp_05v5 and the top of an 8.2 kohm res_high_po above eight separate pnp_05v5 at one voltage, so VT ln 8 stands across the resistor, and a PMOS copy of the core's current goes into the unit diode. That current rises about 23% from 27 to 125 C and falls 20% at -40 C while VREF over the string falls 5.5% and rises 2.9%, so with the correction at 17% of the unit current at tt the sum is flat to first order. What is left is the curvature of the two terms, about -0.8% at both ends at every process on nominal transistors (static one at code 8). The string itself stays a res_high_po across VREF and still gives VCMREF at three quarters of VREF; it grew from 28.8 to 35.2 kohm, so code 8 sits 3.6% above 400 mV at tt and 27 C and the trim range stays centred over the processes.
+
+The core has a zero-current state, so its start-up acts in DC. A weak pull-up holds a node high while the single pnp's emitter is low, and a device on that node then pulls the core's PMOS gates down; once the core runs, the emitter holds the node near VSS. Every bench that starts from an operating point therefore starts the core too. EN low pulls the PMOS gates to VDD and cuts the pull-up, and the OTA's tail comes from VBT, which the bias already holds at VSS, so IDDQ is unchanged. The loop needs no compensation capacitor.
+
+The tester trims at 27 C and 1.8 V and aims the search at 403 mV (datasheet, Tester procedure). benches/onecode.py runs that search on the transistors, then one transient at -40 C and one at 125 C, each reading the static one and zero at 1.7 V, ramping the supply to 1.9 V and reading both again. The bench sets its own temperatures and supplies, so its corner gives only the process, the passives and the mismatch draw; it runs on tt, ss_cold, ff_hot and sf_cold, each standing for its process, with 8 samples.
 
 ## Drawn core
 
@@ -248,7 +257,7 @@ Draw the core (hbridge, tail, clamp) into build/gds/, which every signoff run ne
 Outside CI:
 - `make crossings` runs each block's shortest bench at the eight crossings outside the locked corners and writes doc/crossings.md (about an hour); `make crossings PART=receiver` runs only the receiver's benches at its three crossings (about five minutes) and keeps the transmitter's section of the report.
 - `make model-mismatch` runs the model bench at every corner with 50 mismatch samples of the bias and tail and 1,000 model draws, and writes doc/model_mismatch.md (about ten minutes).
-- `make datasheet-plots` draws doc/eye_*.png and doc/vod_code.png from the last `signoff run signoff/dentx.toml`, and `make plots` the layout pictures.
+- `make datasheet-plots` draws doc/eye_*.png, doc/vod_code.png and doc/one_code.png from the last `signoff run signoff/dentx.toml`, doc/rx_link.png from the last `signoff run signoff/dentx_rx.toml`, and `make plots` the layout pictures.
 
 ## Layout of the repository
 
@@ -256,7 +265,7 @@ Outside CI:
 |---|---|
 | cells/ | one subcircuit a file, and the top levels dentx_tx.spice and dentx_rx.spice |
 | rtl/ | the test-mode sequencer in SystemVerilog (dentx_seq.sv, prbs7.sv) |
-| benches/ | ngspice decks of the benches; trim.py is the tester's trim search and model.py the model against the transistors, both command benches; seq_tb.sv and seq_reset_tb.sv with seqbench.sh are the sequencer's bench and reset test, and cosim.sp with seq_cosim.sv runs the transmitter under the sequencer; the rx*.sp, link.sp and failsafe.sp decks are the receiver's, with rx_prbs.inc generated by gen_rx_prbs.py |
+| benches/ | ngspice decks of the benches; trim.py is the tester's trim search at each corner, onecode.py the search at 27 C read at -40 and 125 C, and model.py the model against the transistors, all command benches; seq_tb.sv and seq_reset_tb.sv with seqbench.sh are the sequencer's bench and reset test, and cosim.sp with seq_cosim.sv runs the transmitter under the sequencer; the rx*.sp, link.sp and failsafe.sp decks are the receiver's, with rx_prbs.inc generated by gen_rx_prbs.py |
 | flow/ | the sequencer through the stock OpenROAD flow (run.sh, config.mk, constraint.sdc, cts.tcl, report.tcl) |
 | dentx/ | measurement code of the benches (eye, edges, Tian's loop gain, trim search, jitter estimate, the receiver's delays, pulses and idle figures in rx.py) and the swing model (model.py) |
 | tests/ | pytest tests of the measurement code and the model, with their inputs in tests/cases/ and planted faults in tests/faults/ |

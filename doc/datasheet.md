@@ -134,6 +134,16 @@ The Python model (dentx/model.py) takes VOD at each code as the reference curren
 
 VOD is in mV, static one on the transistors without mismatch, and the step is the mean over the 15 codes. The typical corner sits 5.7% above 400 mV at code 8, so the trim range is not centred. With mismatch the model's record of 1,000 draws at every corner (doc/model_mismatch.md, `make model-mismatch`) finds codes 1 to 15 and holds every draw within 2.3% of 400 mV after trim. At ss_hot 24 of the 1,000 draws need code 15, the top of the range.
 
+## Swing over temperature
+
+A part is trimmed once, at 27 C and 1.8 V (Tester procedure), and then runs from -40 to 125 C on 1.7 to 1.9 V. The bias adds a PTAT current, VT ln 8 over a res_high_po from eight pnp_05v5 against one, to the current that sets the tail, so the reference resistor's drift (about +514 ppm/K) is cancelled to first order. At a fixed code the static-one swing on nominal transistors then falls by about 0.8% at both -40 and 125 C at every process, and the search aims at 403 mV to centre that curvature.
+
+The one-code bench (benches/onecode.py) runs the search at 27 C and 1.8 V on each of 8 fixed-seed mismatch samples at each process, then reads the static one and zero at 1.7 and 1.9 V at -40 and at 125 C with the code found.
+
+ONECODETABLE
+
+![Swing over temperature at the code found at 27 C](one_code.png)
+
 ## Sequencer timing
 
 The sequencer is synthesised and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/run.sh, 50 cells on a 45 by 45 um die). A mode change reaches the lanes after four rising clock edges, and PRBS7 starts from its seed when the mode is entered. The lanes settle 0.955 ns after the falling clk edge at ss_100C_1v60 with the 5% derate, against a budget of 1.0 ns that leaves 0.2 ns for the wire to the serialiser, which accepts lanes up to 1.2 ns late (ser2 bench, every corner). In run E the worst slack was 0.045 ns at the slow Liberty corner and 0.268 ns at the fast one, with no routing violation. The clock tree is skipped, so clk drives the block's flip-flops from its port, and the chip must place the block near the pad to keep the skew between clk and CLK small. The whole transmitter runs under the sequencer in ngspice (Icarus in d_cosim, lanes 1.0 ns after the falling edge) through reset, static one, static zero and PRBS7 with no bit error at every corner.
