@@ -1,5 +1,6 @@
 * bias cell with the tail at code 15 as its load
 .include ../cells/bias.spice
+.include ../cells/ptat.spice
 .include ../cells/tail.spice
 
 * SUPPLY AND REFERENCE

@@ -1,5 +1,6 @@
 * tail current against trim code at two tail voltages
 .include ../cells/bias.spice
+.include ../cells/ptat.spice
 .include ../cells/tail.spice
 
 .param bit0=0 bit1=0 bit2=0 bit3=0 vtail=0.6

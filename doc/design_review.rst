@@ -373,3 +373,14 @@ failures).
        needed for the rows; the drift row reports what is left.
      - rows onecode_vod (8 samples at tt, ss_cold, ff_hot and sf_cold) and
        the stretch row onecode_drift
+
+In run I (the CI run on a clean clone of f58c8d0, 2026-12-24) every one of
+these rows was met. The correction current read 4.91 to 9.89 uA over the five
+corners at the bias, start-up and enable benches, its ratio from 27 to 125 C
+1.227 at tt, and its loop 78.7 to 83.6 degrees with no compensation capacitor.
+The trim codes were 1 to 13 at the corners and 1 to 13 at 27 C on the four
+processes. Read at -40 and 125 C, 1.7 and 1.9 V, the 32 samples kept 392.4 to
+409.1 mV at the code found at 27 C, and the largest change from the 27 C
+value was -1.84% (ss, sample 2). Before the start-up was strengthened (design
+failures), one ss sample failed the one-code bench's settling check at 125 C,
+because its start-up had not let go at 1.9 V.

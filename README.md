@@ -44,68 +44,87 @@ cells/dentx_tx.spice connects the blocks, with estimated wire loads on the nets 
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/dentx.toml` of one CI run (`.ci/run` on a clean clone of commit 7e7f7d9 with an empty HOME, 2026-12-23, run E), with the drawn hbridge, tail and both clamps extracted (device sizes and junction areas from the layout, capacitance of their wiring; no wire resistance) and ser2, predrv, bias, cmfb and ilimit simulated from their SPICE netlists, joined by the estimated wire loads between blocks. signoff labels such a mixed run "on the schematic"; the Netlist column says which blocks each row simulates drawn. Mismatch rows ran 8 fixed-seed samples at each corner. The worst column is taken over tt, ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C), ff_hot (1.9 V, 125 C) and sf_cold (sf, 1.7 V, -40 C, high resistors and capacitors).
+Every figure below comes from the `signoff run signoff/dentx.toml` of one CI run (`.ci/run` on a clean clone of commit f58c8d0 with an empty HOME, 2026-12-24, run I), with the drawn hbridge, tail and both clamps extracted (device sizes and junction areas from the layout, capacitance of their wiring; no wire resistance) and ser2, predrv, bias, ptat, cmfb and ilimit simulated from their SPICE netlists, joined by the estimated wire loads between blocks. signoff labels such a mixed run "on the schematic"; the Netlist column says which blocks each row simulates drawn. Mismatch rows ran 8 fixed-seed samples at each corner. The worst column is taken over tt, ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C), ff_hot (1.9 V, 125 C) and sf_cold (sf, 1.7 V, -40 C, high resistors and capacitors).
 
 | Row | Limit | tt | Worst (corner) | Netlist |
 |---|---|---|---|---|
-| \|VOD\| after trim, static one | 380 to 420 mV | 396.6 to 406.4 mV | 394.3 mV (sf_cold) | core extracted |
-| \|VOD\| after trim, static zero | 380 to 420 mV | 396.6 to 406.4 mV | 394.2 mV (sf_cold) | core extracted |
-| VOS after trim, static one and zero | 0.84 to 0.96 V | 0.889 to 0.906 V | 0.887 V (ss_hot) | core extracted |
-| VOS at code 8, static one | 0.84 to 0.96 V | 0.897 V | 0.896 V (ss_hot) | core extracted |
+| \|VOD\| after trim, static one | 380 to 420 mV | 395.2 to 403.6 mV | 393.9 mV (ff_hot) | core extracted |
+| \|VOD\| after trim, static zero | 380 to 420 mV | 395.2 to 403.6 mV | 393.9 mV (ff_hot) | core extracted |
+| VOS after trim, static one and zero | 0.84 to 0.96 V | 0.888 to 0.905 V | 0.884 V (sf_cold) | core extracted |
+| VOS at code 8, static one | 0.84 to 0.96 V | 0.898 V | 0.897 V (ss_hot) | core extracted |
 | VOS at code 8, static zero | 0.84 to 0.96 V | 0.897 V | 0.896 V (ss_hot) | core extracted |
-| differential rise time, 20 to 80% | at most 300 ps | 170.7 ps | 183.9 ps (ff_hot) | core extracted |
-| differential fall time, 80 to 20% | at most 300 ps | 172.0 ps | 184.8 ps (ff_hot) | core extracted |
-| PRBS7 eye height at 800 Mb/s | at least 600 mV | 821.2 mV | 693.2 mV (ss_hot) | core extracted |
-| PRBS7 eye width at 800 Mb/s | at least 0.7 UI | 0.976 UI | 0.944 UI (sf_cold) | core extracted |
+| differential rise time, 20 to 80% | at most 300 ps | 170.6 ps | 182.7 ps (ss_hot) | core extracted |
+| differential fall time, 80 to 20% | at most 300 ps | 171.9 ps | 184.3 ps (ss_hot) | core extracted |
+| PRBS7 eye height at 800 Mb/s | at least 600 mV | 805.4 mV | 710.4 mV (ss_hot) | core extracted |
+| PRBS7 eye width at 800 Mb/s | at least 0.7 UI | 0.976 UI | 0.942 UI (sf_cold) | core extracted |
 | bit errors over 127 bits of PRBS7 | 0 | 0 | 0 | core extracted |
-| supply current at 800 Mb/s | at most 12 mA | 5.49 mA | tt only | core extracted |
-| common-mode loop phase margin | at least 55 deg | 84.1 deg | 64.2 deg (sf_cold) | core extracted |
-| reference loop phase margin | at least 55 deg | 90.3 deg | 77.2 deg (ff_hot) | core extracted |
-| start-up, VDD valid to settled | at most 2000 ns | 88.1 ns | 305.7 ns (ss_cold) | core extracted |
+| supply current at 800 Mb/s | at most 12 mA | 5.41 mA | tt only | core extracted |
+| common-mode loop phase margin | at least 55 deg | 83.9 deg | 59.3 deg (sf_cold) | core extracted |
+| reference loop phase margin | at least 55 deg | 84.5 deg | 71.0 deg (ff_hot) | core extracted |
+| start-up, VDD valid to settled | at most 2000 ns | 95.1 ns | 293.5 ns (ss_cold) | core extracted |
 | clamp leakage at 1.9 V | at most 2 uA | ff_hot only | 0.0055 uA (ff_hot) | clamp extracted |
 | switch off leakage at 1.9 V | reported | ff_hot only | 6.54 uA (ff_hot) | hbridge extracted |
-| model VOD against transistors, largest over the 16 codes | within 10 mV | 0.013 mV | 0.153 mV (ff_hot) | core extracted |
+| model VOD against transistors, largest over the 16 codes | within 10 mV | 0.013 mV | 0.158 mV (ff_hot) | core extracted |
 | trim code for 400 mV, model against transistors | equal | equal | equal at every corner | core extracted |
 | whole circuit under the sequencer, PRBS7 bit errors | 0 | 0 | 0 | core extracted |
-| VOS at code 8 under the sequencer, static one and zero | 0.84 to 0.96 V | 0.8985 V | 0.8975 V (ss_hot) | core extracted |
-| random jitter estimate from .noise | reported | 0.125 ps rms | 0.151 ps rms (sf_cold) | core extracted |
+| VOS at code 8 under the sequencer, static one and zero | 0.84 to 0.96 V | 0.8987 V | 0.8975 V (ss_hot) | core extracted |
+| random jitter estimate from .noise | reported | 0.132 ps rms | 0.162 ps rms (sf_cold) | core extracted |
 | sequencer bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | no corner (Icarus) | RTL |
 | sequencer flow, worst slack with 5% derate | at least 0 ns | | 0.045 ns (ss_100C_1v60), 0.268 ns (ff_n40C_1v95) | routed |
 | sequencer flow, routing violations | 0 | | 0 | routed |
-| IDDQ, EN low, clock stopped, pads open | at most 1 uA at tt, 10 uA at ff_hot | 0.0053 uA | 4.29 uA (ff_hot) | core extracted |
+| IDDQ, EN low, clock stopped, pads open | at most 1 uA at tt, 10 uA at ff_hot | 0.0054 uA | 4.32 uA (ff_hot) | core extracted |
 | pad current, EN low, both pads at 0 V | at most 10 uA a pad | 0.0038 uA | 7.14 uA (ff_hot) | core extracted |
 | pad current, EN low, both pads at VDD | at most 10 uA a pad | 0.00013 uA | 0.0087 uA (ff_hot) | core extracted |
-| enable time, EN rising to VOD within 5% and VOS within 60 mV | at most 2000 ns | 252.4 ns | 573.3 ns (ss_cold) | core extracted |
-| disable time, EN falling to \|VOD\| under 50 mV | at most 100 ns | 1.02 ns | 1.24 ns (ss_cold) | core extracted |
-| a pad shorted to VSS, static one and zero, code 15 | at most 24 mA | 14.54 mA | 18.49 mA (ff_hot) | core extracted |
-| pads shorted together, static one and zero, code 15 | at most 12 mA | 5.10 mA | 5.59 mA (ff_hot) | core extracted |
-| short-circuit limit's current into PGATE, normal static one, code 15 | reported | 0.047 uA | 0.215 uA (sf_cold) | core extracted |
+| enable time, EN rising to VOD within 5% and VOS within 60 mV | at most 2000 ns | 238.6 ns | 515.1 ns (ss_cold) | core extracted |
+| disable time, EN falling to \|VOD\| under 50 mV | at most 100 ns | 1.04 ns | 1.30 ns (ss_cold) | core extracted |
+| a pad shorted to VSS, static one and zero, code 15 | at most 24 mA | 14.75 mA | 19.27 mA (ff_hot) | core extracted |
+| pads shorted together, static one and zero, code 15 | at most 12 mA | 5.00 mA | 5.74 mA (ff_hot) | core extracted |
+| short-circuit limit's current into PGATE, normal static one, code 15 | reported | 0.037 uA | 0.172 uA (sf_cold) | core extracted |
+| \|VOD\| at the code found at 27 C and 1.8 V, read at -40 and 125 C, 1.7 and 1.9 V, static one and zero | 380 to 420 mV | 394.2 to 409.1 mV | 392.4 mV (sf_cold) | core extracted |
+| largest change of that \|VOD\| from its 27 C value | reported | -1.03 to -1.62% | -1.84% (ss_cold) | core extracted |
+| code found at 27 C (one-code bench), and at each corner (trim bench) | 1 to 14 | 6 to 8, and 5 to 8 | 1 (ff_hot), 13 (sf_cold, ss_cold) | core extracted |
+| correction current | 4 to 12 uA | 6.93 uA | 4.91 uA (ss_cold), 9.89 uA (ff_hot) | schematic |
+| correction current at 125 C over 27 C | 1.20 to 1.26 | 1.227 | tt only | schematic |
+| correction current at the end of start-up and enable, and at the loop bench's operating point | at least 3.4 uA | 6.93 uA | 4.91 uA (ss_cold) | core extracted |
+| correction loop phase margin | at least 55 deg | 81.7 deg | 78.7 deg (sf_cold) | schematic |
 
-"Core extracted" means hbridge, tail and both clamps from their layout and the other blocks from their SPICE netlists. With every block on its SPICE netlist, the sf_cold rows were run one bench at a time (`signoff sim ... --schematic`): trim, both loops and start-up on 2026-12-22 before drawing (trimmed VOD 394.7 to 405.3 mV, common-mode loop 64.8 degrees, reference loop 105.1 degrees, start-up 256.6 ns), edge and eye on 2026-12-23 with the netlists as drawn (rise and fall 160.7 ps, eye 739.1 mV and 0.94 UI), all met.
+"Core extracted" means hbridge, tail and both clamps from their layout and the other blocks from their SPICE netlists. With every block on its SPICE netlist, the sf_cold rows were run one bench at a time (`signoff sim ... --schematic`): trim, both loops and start-up on 2026-12-22 before drawing (trimmed VOD 394.7 to 405.3 mV, common-mode loop 64.8 degrees, reference loop 105.1 degrees, start-up 256.6 ns), edge and eye on 2026-12-23 with the netlists as drawn (rise and fall 160.7 ps, eye 739.1 mV and 0.94 UI), all met. Those runs predate the driver-disable devices and the temperature correction and were not repeated.
 
-The trim search (tester's procedure in benches/trim.py) found these codes in run E, 8 fixed-seed mismatch samples at each corner. The untrimmed error is the static-one swing at code 8 against 400 mV. The disable devices and the short-circuit limit added transistors before and between the existing ones, so each seed now draws a different mismatch sample than in run C, and the trim rows moved by up to 10.7 mV a sample. The same benches on the earlier circuit, with their step caps and the faster search, gave the same code and the same figures for all 40 samples (a `signoff run signoff/dentx.toml --only spec -j 3` of 2026-12-23).
+The trim search (tester's procedure in benches/trim.py, at each corner's own temperature and supply, aiming at 400 mV) found these codes in run I, 8 fixed-seed mismatch samples at each corner. The untrimmed error is the static-one swing at code 8 against 400 mV.
 
 | Corner | Codes found | Untrimmed error at code 8 | \|VOD\| after trim |
 |---|---|---|---|
-| tt | 5 to 7 | +2.9 to +10.4% | 396.6 to 406.4 mV |
-| ss_cold | 7 to 10 | -6.5 to +1.8% | 395.4 to 402.2 mV |
-| ss_hot | 11 to 13 | -13.0 to -7.3% | 395.9 to 404.2 mV |
-| ff_hot | 2 to 4 | +13.3 to +19.8% | 394.8 to 405.7 mV |
-| sf_cold | 7 to 11 | -6.9 to +1.5% | 394.2 to 404.7 mV |
+| tt | 5 to 8 | +0.9 to +8.4% | 395.2 to 403.6 mV |
+| ss_cold | 9 to 13 | -11.9 to -3.6% | 396.4 to 404.2 mV |
+| ss_hot | 10 to 12 | -10.8 to -5.0% | 395.7 to 405.1 mV |
+| ff_hot | 1 to 3 | +16.6 to +23.0% | 393.9 to 404.1 mV |
+| sf_cold | 9 to 13 | -12.1 to -3.7% | 395.7 to 403.1 mV |
 
-The codes span 2 to 13 of 0 to 15, so two codes of range are left at both ends. The typical corner sits about 6% above 400 mV at code 8, so the range is not centred; the trim still holds every sample within 1.6% of 400 mV.
+The codes span 1 to 13 of 0 to 15, inside the 1 to 14 that the codes row allows. With the temperature correction the hot and cold corners need about the same code, so the spread left is the process's: ff with low resistors sits at the bottom of the range and ss and sf with high resistors near the top. The model's 1,000 draws a corner (doc/model_mismatch.md) find codes 1 to 15 and hold every draw within 2.3% of 400 mV after trim.
+
+The one-code bench found these codes at 27 C and 1.8 V (target 403 mV) and read the swing at that code from -40 to 125 C in run I:
+
+| Process (corner) | Codes found at 27 C | \|VOD\| at 27 C, 1.8 V | \|VOD\| at -40 and 125 C, 1.7 and 1.9 V, one and zero | Largest change from 27 C |
+|---|---|---|---|---|
+| tt | 6 to 8 | 399.0 to 408.8 mV | 394.2 to 409.1 mV | -1.62% |
+| ss (ss_cold) | 10 to 12 | 398.6 to 408.1 mV | 393.2 to 407.9 mV | -1.84% |
+| ff (ff_hot) | 1 to 3 | 397.7 to 407.3 mV | 393.9 to 406.7 mV | -1.58% |
+| sf (sf_cold) | 10 to 13 | 398.1 to 407.5 mV | 392.4 to 407.2 mV | -1.80% |
+
+Every sample falls slightly at both ends: the curvature of the two currents gives about -0.8% on nominal transistors, the supply about 0.3% more between 1.7 and 1.9 V, and the rest is each sample's own mirror mismatch, whose share of the current changes with temperature (design review, finding 18). The larger reference diode that the plan named as a remedy was not needed.
 
 The common-mode excursion at a transition (edge bench) is 35.4 mV at tt and at most 49.4 mV (ff_hot). Block rows of the project's own (serialiser lane timing, predriver skew and crossing levels, bias OTA margin, tail steps and compression) are in signoff/dentx.toml and all met in run E.
 
-Six faults are planted, each a patch in tests/faults/ that signoff applies to a copy of the project:
+Seven faults are planted, each a patch in tests/faults/ that signoff applies to a copy of the project:
 
 | Fault | Kind | Row it must fail | Result |
 |---|---|---|---|
-| cmfb OTA inputs swapped | circuit | vos_one | caught: VOS -0.0001 to 1.396 V, outside 0.84 to 0.96 V at every corner |
-| TRIM1 and TRIM2 swapped where the top level meets the tail | circuit, moves the model's figure | model_vod | caught: 20.9 to 26.8 mV against 10 mV at every corner (run E) |
-| PRBS7 taps slipped to x^7 + x^5 + 1 | logic | logic_bench | caught: 424 failed checks |
+| cmfb OTA inputs swapped | circuit | vos_one | caught: VOS -0.0001 to 1.413 V, outside 0.84 to 0.96 V at every corner (run I) |
+| TRIM1 and TRIM2 swapped where the top level meets the tail | circuit, moves the model's figure | model_vod | caught: 21.3 to 27.3 mV against 10 mV at every corner (run I) |
+| PRBS7 taps slipped to x^7 + x^5 + 1 | logic | logic_bench | caught: 424 failed checks (run I) |
 | two trim segments' gate buses swapped in the drawing script | layout | tail LVS | caught (signoff/tail.toml) |
-| bias OTA tail switch gated by EN instead of its complement | circuit, driver disable | iddq | caught: 43.8 uA against 1 uA at tt |
+| bias OTA tail switch gated by EN instead of its complement | circuit, driver disable | iddq | caught: 43.8 uA against 1 uA at tt (run I) |
+| pnp ratio of the temperature correction reversed | circuit, one-code trim | ptat_current | caught: 0.0000 to 1.63 uA against 4 to 12 uA at every corner (run I) |
 | receiver comparator's hysteresis switches with their gates crossed | circuit, receiver (signoff/dentx_rx.toml) | rx_hyst_nominal | caught: hysteresis -8.98 to -4.96 mV against at least 10 mV at every corner (run G) |
 
 How the cmfb fault came to be caught at the three corners where the pads latch at VSS is in doc/failures.md.
@@ -136,7 +155,7 @@ layout/core.py draws the three blocks; `make plots` renders them to doc/layout_h
 
 The metal from the pads through the switches to the tail and from the tail to VSS is sized for 5.6 mA, the largest trimmed tail current (code 15 at ff_hot, extracted tail bench), at half the current-density limits of the kit's standard-cell technology file. The path from VDD through the top source and the PMOS switches to the pads carries a pad shorted to VSS, which the limit holds under 18.6 mA, and is checked at the 24 mA row limit against the full limits of that file (2.8 mA/um on met1 and met2, 6.8 mA/um on met3, 0.29 mA per via1 and 0.48 mA per via2), so the top source's columns are 0.5 um of met1. The planted layout fault (two trim segments' gate buses swapped in the drawing script) fails the tail's LVS.
 
-Each block's shortest bench was also run at eight crossings outside the locked corners, and cmloop, biasloop and tail with 8 mismatch samples at tt and ss_cold (`make crossings`, 2026-12-23). doc/crossings.md holds the results: no row and no mismatch sample missed. That run predates the driver-disable devices and the short-circuit limit, and the crossings have not been run again since. The H-bridge switch leakage, a reported row, reaches 127 uA at ff_hot_lowv, where the leak bench holds the pad at 1.9 V above a 1.7 V supply and the PMOS drain junctions conduct.
+Each block's shortest bench was also run at eight crossings outside the locked corners, and cmloop, biasloop and tail with 8 mismatch samples at tt and ss_cold (`make crossings PART=transmitter`, 2026-12-24, on the circuit with the driver-disable devices, the short-circuit limit and the temperature correction, commit b8762bc). doc/crossings.md holds the results: no row and no mismatch sample missed. The correction's loop (ptatloop) kept 79.3 to 84.1 degrees and its current stayed within 5.5 to 10.1 uA at the crossings. The H-bridge switch leakage, a reported row, reaches 127 uA at ff_hot_lowv, where the leak bench holds the pad at 1.9 V above a 1.7 V supply and the PMOS drain junctions conduct.
 
 ## Receiver pad dentx_rx
 

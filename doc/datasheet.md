@@ -14,7 +14,7 @@ What sets it apart from the usual open SerDes pad:
 ```
                                                      VDD
                                                       |
-  VREF ---> [bias] --VCMREF--> [cmfb] --PGATE--> +------------+
+  VREF -> [bias+ptat] -VCMREF-> [cmfb] -PGATE-> +------------+
                |                  ^              |  hbridge   |---+--- PADP --[clamp]-- VSS
                | VBN, VBC         |  sense       |  top source|   |
                v                  +--------------|  4 switches|---+--- PADN --[clamp]-- VSS
@@ -27,7 +27,7 @@ What sets it apart from the usual open SerDes pad:
   DATA_A, DATA_B ---> (mission lanes)
 ```
 
-A 1.2 V reference across an on-chip poly resistor sets a reference current of about 40 uA (41.7 uA at tt), which the tail copies 76 to 121 times according to the trim code (100 times at code 8). The H-bridge steers the tail current through the receiver's termination in one direction or the other. A common-mode loop senses the pad midpoint and moves the top current source until the output common mode (VOS) equals 0.9 V, tapped from the same reference string. The serialiser takes two half-rate lanes at 400 MHz and the predriver splits the serial bit into four gate drives, so that one PMOS and one NMOS switch conduct through every transition.
+A 1.2 V reference across an on-chip poly resistor sets a reference current (34.1 uA at tt), and a PTAT current from a pnp core inside the bias (6.9 uA at tt) is added to it, so that their sum, the unit current, is flat over temperature to first order. The tail copies the unit current 76 to 121 times according to the trim code (100 times at code 8). The H-bridge steers the tail current through the receiver's termination in one direction or the other. A common-mode loop senses the pad midpoint and moves the top current source until the output common mode (VOS) equals 0.9 V, tapped from the same reference string. The serialiser takes two half-rate lanes at 400 MHz and the predriver splits the serial bit into four gate drives, so that one PMOS and one NMOS switch conduct through every transition.
 
 ## Pins
 
@@ -72,7 +72,7 @@ A 1.2 V reference across an on-chip poly resistor sets a reference current of ab
 
 ## Electrical characteristics
 
-Every figure comes from one `signoff run signoff/dentx.toml`, part of the CI run of 2026-12-23 on a clean clone of commit 7e7f7d9 (run E), unless the Source column says otherwise. Min and max are taken over the five corners of the table below, and typ is the tt corner. "Extracted" means the drawn H-bridge, tail and clamps from their layout (devices, junctions and wiring capacitance) with ser2, predrv, bias, cmfb and ilimit from their SPICE netlists. Rows with mismatch ran 8 fixed-seed samples at each corner.
+Every figure comes from one `signoff run signoff/dentx.toml`, part of the CI run of 2026-12-24 on a clean clone of commit f58c8d0 (run I), unless the Source column says otherwise. Min and max are taken over the five corners of the table below, and typ is the tt corner. "Extracted" means the drawn H-bridge, tail and clamps from their layout (devices, junctions and wiring capacitance) with ser2, predrv, bias, ptat, cmfb and ilimit from their SPICE netlists. Rows with mismatch ran 8 fixed-seed samples at each corner.
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -84,55 +84,59 @@ Every figure comes from one `signoff run signoff/dentx.toml`, part of the CI run
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| \|VOD\| after trim | static one and zero, code from the search, 8 samples | 394.2 | 396.6 to 406.4 | 406.4 | mV | extracted |
-| VOD error before trim | static one at code 8 against 400 mV, 8 samples | -13.0 | +2.9 to +10.4 | +19.8 | % | extracted |
-| VOS after trim | static one and zero, 8 samples | 0.8870 | 0.8891 to 0.9056 | 0.9059 | V | extracted |
-| VOS at code 8 | static one and zero | 0.8958 | 0.8969 to 0.8973 | 0.8975 | V | extracted |
-| Rise time, 20 to 80% | differential, code 8 | 170.7 | 170.7 | 183.9 | ps | extracted |
-| Fall time, 80 to 20% | differential, code 8 | 172.0 | 172.0 | 184.8 | ps | extracted |
-| Common-mode excursion | at a transition, code 8 | 18.4 | 35.4 | 49.4 | mV | extracted |
-| Eye height | PRBS7 at 800 Mb/s, code 8 | 693.2 | 821.2 | 891.0 | mV | extracted |
-| Eye width | PRBS7 at 800 Mb/s, code 8 | 0.944 | 0.976 | 0.986 | UI | extracted |
+| \|VOD\| after trim | static one and zero, code from the search at the corner, 8 samples | 393.9 | 395.2 to 403.6 | 405.1 | mV | extracted |
+| VOD error before trim | static one at code 8 against 400 mV, 8 samples | -12.1 | +0.9 to +8.4 | +23.0 | % | extracted |
+| \|VOD\| from -40 to 125 C | code found at 27 C and 1.8 V, static one and zero at 1.7 and 1.9 V, four processes, 8 samples | 392.4 | 394.2 to 409.1 | 409.1 | mV | extracted |
+| VOS after trim | static one and zero, 8 samples | 0.8842 | 0.8876 to 0.9047 | 0.9051 | V | extracted |
+| VOS at code 8 | static one and zero | 0.8962 | 0.8974 to 0.8978 | 0.8981 | V | extracted |
+| Rise time, 20 to 80% | differential, code 8 | 170.6 | 170.6 | 182.7 | ps | extracted |
+| Fall time, 80 to 20% | differential, code 8 | 171.9 | 171.9 | 184.3 | ps | extracted |
+| Common-mode excursion | at a transition, code 8 | 17.4 | 34.4 | 50.4 | mV | extracted |
+| Eye height | PRBS7 at 800 Mb/s, code 8 | 710.4 | 805.4 | 915.0 | mV | extracted |
+| Eye width | PRBS7 at 800 Mb/s, code 8 | 0.942 | 0.976 | 0.984 | UI | extracted |
 | Bit errors | 127 bits of PRBS7, bench lanes and under the sequencer | | 0 | 0 | | extracted |
-| Random jitter, estimate | static one, output noise 480 kHz to 4 GHz over the slower edge's slope at the crossing | 0.124 | 0.125 | 0.151 | ps rms | extracted, from .noise |
-| Output noise | same band | 405 | 473 | 481 | uV rms | extracted, .noise |
-| Supply current | 800 Mb/s PRBS7, code 8 | | 5.49 | | mA | extracted, tt only |
-| Common-mode loop phase margin | Tian's method, static one | 64.2 | 84.1 | 86.4 | deg | extracted |
-| Reference loop phase margin | Tian's method, static one | 77.2 | 90.3 | 104.6 | deg | extracted |
-| Start-up | VDD ramp of 100 ns, to VOD within 5% and VOS within 60 mV | 27.8 | 88.1 | 305.7 | ns | extracted |
-| Reference current | | 34.9 | 41.7 | 45.8 | uA | schematic |
-| Tail current | code 8, TAIL at 0.6 V | 3.57 | 4.23 | 4.63 | mA | extracted |
+| Random jitter, estimate | static one, output noise 480 kHz to 4 GHz over the slower edge's slope at the crossing | 0.128 | 0.132 | 0.162 | ps rms | extracted, from .noise |
+| Output noise | same band | 430 | 489 | 514 | uV rms | extracted, .noise |
+| Supply current | 800 Mb/s PRBS7, code 8 | | 5.41 | | mA | extracted, tt only |
+| Common-mode loop phase margin | Tian's method, static one | 59.3 | 83.9 | 86.4 | deg | extracted |
+| Reference loop phase margin | Tian's method, static one | 71.0 | 84.5 | 100.5 | deg | extracted |
+| Temperature correction loop phase margin | Tian's method | 78.7 | 81.7 | 83.6 | deg | schematic |
+| Start-up | VDD ramp of 100 ns, to VOD within 5% and VOS within 60 mV | 89.7 | 95.1 | 293.5 | ns | extracted |
+| Reference current | VREF over the string | 28.5 | 34.1 | 37.4 | uA | schematic |
+| Temperature correction current | into the unit diode | 4.91 | 6.93 | 9.89 | uA | schematic |
+| Correction current, 125 C over 27 C | | | 1.227 | | | schematic, tt |
+| Tail current | code 8, TAIL at 0.6 V | 3.64 | 4.15 | 4.76 | mA | extracted |
 | Clamp leakage | pad at 1.9 V | | | 0.0055 | uA | extracted, ff_hot |
 | Switch off leakage | pad at 1.9 V, bridge alone with its switches off | | | 6.54 | uA | extracted, ff_hot |
-| IDDQ | EN low, clock stopped, pads open, code 8 | 0.00028 | 0.0053 | 4.29 | uA | extracted |
+| IDDQ | EN low, clock stopped, pads open, code 8 | 0.00029 | 0.0054 | 4.32 | uA | extracted |
 | Pad current, disabled | EN low, both pads at 0 V | 0.00011 | 0.0038 | 7.14 | uA | extracted |
 | Pad current, disabled | EN low, both pads at VDD | 0.00010 | 0.00013 | 0.0087 | uA | extracted |
-| Enable time | EN rising to VOD within 5% and VOS within 60 mV, static one | 131.6 | 252.4 | 573.3 | ns | extracted |
-| Disable time | EN falling to \|VOD\| under 50 mV | 0.89 | 1.02 | 1.24 | ns | extracted |
-| Short-circuit current, pad to VSS | code 15, static one and zero, either pad | 10.2 | 12.5 to 14.5 | 18.5 | mA | extracted |
-| Short-circuit current, pads together | code 15, static one and zero | 4.29 | 5.10 | 5.59 | mA | extracted |
+| Enable time | EN rising to VOD within 5% and VOS within 60 mV, static one | 131.7 | 238.6 | 515.1 | ns | extracted |
+| Disable time | EN falling to \|VOD\| under 50 mV | 0.92 | 1.04 | 1.30 | ns | extracted |
+| Short-circuit current, pad to VSS | code 15, static one and zero, either pad | 10.2 | 12.6 to 14.7 | 19.3 | mA | extracted |
+| Short-circuit current, pads together | code 15, static one and zero | 4.39 | 5.00 | 5.74 | mA | extracted |
 
 The short-circuit rows hold the TIA/EIA-644-A driver limits, at most 24 mA with a pad shorted to VSS and 12 mA with the pads shorted together. The larger pad current flows when the shorted pad is the one driven high. The disabled pad current at 0 V is the off PMOS switch with the whole supply across it, because the lvt top source holds TOP near VDD.
 
 The specification holds the clamp leakage at ff_hot, where it is 0.0055 uA against 2 uA. At the other corners it is lower (7.6e-05 uA at ss_cold). The switch off leakage is reported beside it. At the 1.7 V corners the leak bench holds the pad above the supply, so the PMOS drain junctions conduct and the switch leakage reaches 11.5 uA at ss_hot.
 
-The jitter figure is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the bench runs .noise at the static-one operating point and divides the integrated differential noise by the edge slope that a short transient in the same run gives. The noise comes mostly from the reference loop (its OTA input pair and the reference PMOS) and from the unit diode, which the tail mirrors a hundredfold, and the poly resistors contribute 88 to 117 uV of it. The estimate covers random noise only, not duty-cycle distortion, intersymbol interference or supply noise.
+The jitter figure is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the bench runs .noise at the static-one operating point and divides the integrated differential noise by the edge slope that a short transient in the same run gives. The noise comes mostly from the reference loop (its OTA input pair and the reference PMOS) and from the unit diode, which the tail mirrors a hundredfold, and the poly resistors contribute 92 to 130 uV of it. The estimate covers random noise only, not duty-cycle distortion, intersymbol interference or supply noise.
 
 ## Swing against trim code
 
-The Python model (dentx/model.py) takes VOD at each code as the reference current times the units that the code turns on, each at its segment's gain at the operating TAIL voltage, less the loss under the shared cascode, into the termination, the cmfb sense pair and the bridge's output conductance in parallel. Its parameters come from block simulations of the bias with the tail and of the H-bridge that the model bench runs at the same corner, on the same extracted netlists. In run E it agrees with the whole transmitter's static one at all 16 codes within 0.153 mV at every corner (limit 10 mV), and both give the same trim code.
+The Python model (dentx/model.py) takes VOD at each code as the reference current times the units that the code turns on, each at its segment's gain at the operating TAIL voltage, less the loss under the shared cascode, into the termination, the cmfb sense pair and the bridge's output conductance in parallel. Its parameters come from block simulations of the bias with the tail and of the H-bridge that the model bench runs at the same corner, on the same extracted netlists. The reference current in the model is the string's, and the units' gain over it takes in the temperature correction, which the tail bench runs with it. In run I it agrees with the whole transmitter's static one at all 16 codes within 0.158 mV at every corner (limit 10 mV), and both give the same trim code.
 
 ![VOD against trim code](vod_code.png)
 
 | Corner | Code 0 | Code 8 | Code 15 | Step | Code for 400 mV | Model error |
 |---|---|---|---|---|---|---|
-| tt | 323.8 | 422.6 | 507.7 | 12.3 | 6 | 0.007 |
-| ss_cold | 295.2 | 386.1 | 464.8 | 11.3 | 9 | 0.072 |
-| ss_hot | 273.3 | 356.2 | 427.2 | 10.3 | 12 | 0.131 |
-| ff_hot | 356.0 | 462.4 | 552.4 | 13.1 | 3 | 0.143 |
-| sf_cold | 294.1 | 384.6 | 463.0 | 11.3 | 9 | 0.079 |
+| tt | 317.7 | 414.4 | 497.5 | 12.0 | 7 | 0.013 |
+| ss_cold | 278.8 | 364.6 | 438.9 | 10.7 | 11 | 0.063 |
+| ss_hot | 280.6 | 365.0 | 436.9 | 10.4 | 11 | 0.131 |
+| ff_hot | 367.0 | 475.1 | 565.6 | 13.2 | 2 | 0.158 |
+| sf_cold | 278.1 | 363.7 | 437.8 | 10.6 | 11 | 0.068 |
 
-VOD is in mV, static one on the transistors without mismatch, and the step is the mean over the 15 codes. The typical corner sits 5.7% above 400 mV at code 8, so the trim range is not centred. With mismatch the model's record of 1,000 draws at every corner (doc/model_mismatch.md, `make model-mismatch`) finds codes 1 to 15 and holds every draw within 2.3% of 400 mV after trim. At ss_hot 24 of the 1,000 draws need code 15, the top of the range.
+VOD is in mV, static one on the transistors without mismatch, and the step is the mean over the 15 codes. Code 8 sits 3.6% above 400 mV at tt and 27 C, so that the fast corner with low resistors and the slow ones with high resistors are about equally far from the ends of the range. With mismatch the model's record of 1,000 draws at every corner (doc/model_mismatch.md, `make model-mismatch`) finds codes 1 to 15 and holds every draw within 2.3% of 400 mV after trim.
 
 ## Swing over temperature
 
@@ -140,13 +144,20 @@ A part is trimmed once, at 27 C and 1.8 V (Tester procedure), and then runs from
 
 The one-code bench (benches/onecode.py) runs the search at 27 C and 1.8 V on each of 8 fixed-seed mismatch samples at each process, then reads the static one and zero at 1.7 and 1.9 V at -40 and at 125 C with the code found.
 
-ONECODETABLE
+| Process (corner) | Codes found at 27 C | \|VOD\| at 27 C, 1.8 V | \|VOD\| at -40 and 125 C, 1.7 and 1.9 V | Largest change from 27 C |
+|---|---|---|---|---|
+| tt | 6 to 8 | 399.0 to 408.8 | 394.2 to 409.1 | -1.62% |
+| ss (ss_cold) | 10 to 12 | 398.6 to 408.1 | 393.2 to 407.9 | -1.84% |
+| ff (ff_hot) | 1 to 3 | 397.7 to 407.3 | 393.9 to 406.7 | -1.58% |
+| sf (sf_cold) | 10 to 13 | 398.1 to 407.5 | 392.4 to 407.2 | -1.80% |
+
+VOD is in mV, from run I. The spread at 27 C is the search's quantisation of about 3% a code. Every sample falls a little at both ends: on nominal transistors the curvature gives about -0.8% and the supply about 0.3% more from 1.7 to 1.9 V, and the rest is each sample's mirror mismatch, whose effect changes with temperature.
 
 ![Swing over temperature at the code found at 27 C](one_code.png)
 
 ## Sequencer timing
 
-The sequencer is synthesised and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/run.sh, 50 cells on a 45 by 45 um die). A mode change reaches the lanes after four rising clock edges, and PRBS7 starts from its seed when the mode is entered. The lanes settle 0.955 ns after the falling clk edge at ss_100C_1v60 with the 5% derate, against a budget of 1.0 ns that leaves 0.2 ns for the wire to the serialiser, which accepts lanes up to 1.2 ns late (ser2 bench, every corner). In run E the worst slack was 0.045 ns at the slow Liberty corner and 0.268 ns at the fast one, with no routing violation. The clock tree is skipped, so clk drives the block's flip-flops from its port, and the chip must place the block near the pad to keep the skew between clk and CLK small. The whole transmitter runs under the sequencer in ngspice (Icarus in d_cosim, lanes 1.0 ns after the falling edge) through reset, static one, static zero and PRBS7 with no bit error at every corner.
+The sequencer is synthesised and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/run.sh, 50 cells on a 45 by 45 um die). A mode change reaches the lanes after four rising clock edges, and PRBS7 starts from its seed when the mode is entered. The lanes settle 0.955 ns after the falling clk edge at ss_100C_1v60 with the 5% derate, against a budget of 1.0 ns that leaves 0.2 ns for the wire to the serialiser, which accepts lanes up to 1.2 ns late (ser2 bench, every corner). In run I the worst slack was 0.045 ns at the slow Liberty corner and 0.268 ns at the fast one, with no routing violation. The clock tree is skipped, so clk drives the block's flip-flops from its port, and the chip must place the block near the pad to keep the skew between clk and CLK small. The whole transmitter runs under the sequencer in ngspice (Icarus in d_cosim, lanes 1.0 ns after the falling edge) through reset, static one, static zero and PRBS7 with no bit error at every corner.
 
 ## Tester procedure
 
@@ -186,7 +197,7 @@ The core is drawn by layout/core.py and passes the kit's DRC and LVS (signoff/hb
 
 ![Eye at ss_hot, the lowest eye](eye_ss_hot.png)
 
-The plots are drawn by doc/plots.py (`make datasheet-plots`) from the eye and model runs of run C, and the layout pictures by layout/png.py (`make plots`).
+The plots are drawn by doc/plots.py (`make datasheet-plots`) from the eye, model and one-code runs of run I, and the layout pictures by layout/png.py (`make plots`).
 
 # dentx_rx receiver pad
 

@@ -221,3 +221,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 ## Temperature correction: start-up not released at 125 C and 1.9 V
 - Seen: in the first one-code run, ss_cold sample 3 failed its settling check at 125 C after the supply ramp. Its start-up node sat at 0.51 V at 1.9 V (0.08 V at 1.7 V), because at 125 C the sensing device sees only 0.56 V on e_one and its threshold had drawn high, so the start-up device kept pulling the core's PMOS gates. The correction current rose 11% from 1.7 to 1.9 V and settled slowly against the OTA.
 - Fix: the sensing device four times wider, the pull-up narrower, and the start-up device of standard threshold and half the strength. The same sample then holds its start-up node at 8 to 13 mV, its correction current moves 0.45% from 1.7 to 1.9 V, and the zero after the ramp settles to 0.02 mV.
+
+## Tail block configuration without the correction cell
+- Seen: in the CI run on f58c8d0 (run I) signoff/tail.toml failed its spec check, because its tail bench includes the bias cell, which now instantiates ptat, and that configuration's library holds only the tail.
+- Fix: the tail and bias benches include cells/ptat.spice beside cells/bias.spice; in signoff/dentx.toml, which supplies both cells, signoff drops the benches' own copies.
