@@ -374,7 +374,7 @@ failures).
      - rows onecode_vod (8 samples at tt, ss_cold, ff_hot and sf_cold) and
        the stretch row onecode_drift
 
-In run I (the CI run on a clean clone of f58c8d0, 2026-12-24) every one of
+In run J (the CI run on a clean clone of 318a93e, 2026-12-24) every one of
 these rows was met. The correction current read 4.91 to 9.89 uA over the five
 corners at the bias, start-up and enable benches, its ratio from 27 to 125 C
 1.227 at tt, and its loop 78.7 to 83.6 degrees with no compensation capacitor.
@@ -384,3 +384,10 @@ processes. Read at -40 and 125 C, 1.7 and 1.9 V, the 32 samples kept 392.4 to
 value was -1.84% (ss, sample 2). Before the start-up was strengthened (design
 failures), one ss sample failed the one-code bench's settling check at 125 C,
 because its start-up had not let go at 1.9 V.
+
+Finding 17 is not closed. The one-code bench took 33 CPU minutes in run J,
+about twice the plan's 15, and the whole of `make test` took 43 min 19 s of
+wall time and 269.5 CPU minutes against 30 minutes and 180 CPU minutes, even
+after the trim, model, edge, eye and sequencer benches were made to start from
+their operating points. The miss stands in signoff/pending, and the README
+lists the benches that cost the most.

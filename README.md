@@ -44,7 +44,7 @@ cells/dentx_tx.spice connects the blocks, with estimated wire loads on the nets 
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/dentx.toml` of one CI run (`.ci/run` on a clean clone of commit f58c8d0 with an empty HOME, 2026-12-24, run I), with the drawn hbridge, tail and both clamps extracted (device sizes and junction areas from the layout, capacitance of their wiring; no wire resistance) and ser2, predrv, bias, ptat, cmfb and ilimit simulated from their SPICE netlists, joined by the estimated wire loads between blocks. signoff labels such a mixed run "on the schematic"; the Netlist column says which blocks each row simulates drawn. Mismatch rows ran 8 fixed-seed samples at each corner. The worst column is taken over tt, ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C), ff_hot (1.9 V, 125 C) and sf_cold (sf, 1.7 V, -40 C, high resistors and capacitors).
+Every figure below comes from the `signoff run signoff/dentx.toml` of one CI run (`.ci/run` on a clean clone of commit 318a93e with an empty HOME, 2026-12-24, run J), with the drawn hbridge, tail and both clamps extracted (device sizes and junction areas from the layout, capacitance of their wiring; no wire resistance) and ser2, predrv, bias, ptat, cmfb and ilimit simulated from their SPICE netlists, joined by the estimated wire loads between blocks. signoff labels such a mixed run "on the schematic"; the Netlist column says which blocks each row simulates drawn. Mismatch rows ran 8 fixed-seed samples at each corner. The worst column is taken over tt, ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C), ff_hot (1.9 V, 125 C) and sf_cold (sf, 1.7 V, -40 C, high resistors and capacitors).
 
 | Row | Limit | tt | Worst (corner) | Netlist |
 |---|---|---|---|---|
@@ -90,7 +90,7 @@ Every figure below comes from the `signoff run signoff/dentx.toml` of one CI run
 
 "Core extracted" means hbridge, tail and both clamps from their layout and the other blocks from their SPICE netlists. With every block on its SPICE netlist, the sf_cold rows were run one bench at a time (`signoff sim ... --schematic`): trim, both loops and start-up on 2026-12-22 before drawing (trimmed VOD 394.7 to 405.3 mV, common-mode loop 64.8 degrees, reference loop 105.1 degrees, start-up 256.6 ns), edge and eye on 2026-12-23 with the netlists as drawn (rise and fall 160.7 ps, eye 739.1 mV and 0.94 UI), all met. Those runs predate the driver-disable devices and the temperature correction and were not repeated.
 
-The trim search (tester's procedure in benches/trim.py, at each corner's own temperature and supply, aiming at 400 mV) found these codes in run I, 8 fixed-seed mismatch samples at each corner. The untrimmed error is the static-one swing at code 8 against 400 mV.
+The trim search (tester's procedure in benches/trim.py, at each corner's own temperature and supply, aiming at 400 mV) found these codes in run J, 8 fixed-seed mismatch samples at each corner. The untrimmed error is the static-one swing at code 8 against 400 mV.
 
 | Corner | Codes found | Untrimmed error at code 8 | \|VOD\| after trim |
 |---|---|---|---|
@@ -102,7 +102,7 @@ The trim search (tester's procedure in benches/trim.py, at each corner's own tem
 
 The codes span 1 to 13 of 0 to 15, inside the 1 to 14 that the codes row allows. With the temperature correction the hot and cold corners need about the same code, so the spread left is the process's: ff with low resistors sits at the bottom of the range and ss and sf with high resistors near the top. The model's 1,000 draws a corner (doc/model_mismatch.md) find codes 1 to 15 and hold every draw within 2.3% of 400 mV after trim.
 
-The one-code bench found these codes at 27 C and 1.8 V (target 403 mV) and read the swing at that code from -40 to 125 C in run I:
+The one-code bench found these codes at 27 C and 1.8 V (target 403 mV) and read the swing at that code from -40 to 125 C in run J:
 
 | Process (corner) | Codes found at 27 C | \|VOD\| at 27 C, 1.8 V | \|VOD\| at -40 and 125 C, 1.7 and 1.9 V, one and zero | Largest change from 27 C |
 |---|---|---|---|---|
@@ -113,19 +113,19 @@ The one-code bench found these codes at 27 C and 1.8 V (target 403 mV) and read 
 
 Every sample falls slightly at both ends: the curvature of the two currents gives about -0.8% on nominal transistors, the supply about 0.3% more between 1.7 and 1.9 V, and the rest is each sample's own mirror mismatch, whose share of the current changes with temperature (design review, finding 18). The larger reference diode that the plan named as a remedy was not needed.
 
-The common-mode excursion at a transition (edge bench) is 35.4 mV at tt and at most 49.4 mV (ff_hot). Block rows of the project's own (serialiser lane timing, predriver skew and crossing levels, bias OTA margin, tail steps and compression) are in signoff/dentx.toml and all met in run E.
+The common-mode excursion at a transition (edge bench) is 34.4 mV at tt and at most 50.4 mV (ff_hot). Block rows of the project's own (serialiser lane timing, predriver skew and crossing levels, bias OTA margin, tail steps and compression) are in signoff/dentx.toml and all met in run J. With the temperature correction and the longer string the common-mode loop's margin at sf_cold fell from 64.2 degrees (run E) to 59.3 degrees, and the reference loop's worst from 77.2 to 71.0 degrees (ff_hot). Both stay above 55 degrees; the cause of each drop was not analysed further.
 
 Seven faults are planted, each a patch in tests/faults/ that signoff applies to a copy of the project:
 
 | Fault | Kind | Row it must fail | Result |
 |---|---|---|---|
-| cmfb OTA inputs swapped | circuit | vos_one | caught: VOS -0.0001 to 1.413 V, outside 0.84 to 0.96 V at every corner (run I) |
-| TRIM1 and TRIM2 swapped where the top level meets the tail | circuit, moves the model's figure | model_vod | caught: 21.3 to 27.3 mV against 10 mV at every corner (run I) |
-| PRBS7 taps slipped to x^7 + x^5 + 1 | logic | logic_bench | caught: 424 failed checks (run I) |
+| cmfb OTA inputs swapped | circuit | vos_one | caught: VOS -0.0001 to 1.413 V, outside 0.84 to 0.96 V at every corner (run J) |
+| TRIM1 and TRIM2 swapped where the top level meets the tail | circuit, moves the model's figure | model_vod | caught: 21.3 to 27.3 mV against 10 mV at every corner (run J) |
+| PRBS7 taps slipped to x^7 + x^5 + 1 | logic | logic_bench | caught: 424 failed checks (run J) |
 | two trim segments' gate buses swapped in the drawing script | layout | tail LVS | caught (signoff/tail.toml) |
-| bias OTA tail switch gated by EN instead of its complement | circuit, driver disable | iddq | caught: 43.8 uA against 1 uA at tt (run I) |
-| pnp ratio of the temperature correction reversed | circuit, one-code trim | ptat_current | caught: 0.0000 to 1.63 uA against 4 to 12 uA at every corner (run I) |
-| receiver comparator's hysteresis switches with their gates crossed | circuit, receiver (signoff/dentx_rx.toml) | rx_hyst_nominal | caught: hysteresis -8.98 to -4.96 mV against at least 10 mV at every corner (run G) |
+| bias OTA tail switch gated by EN instead of its complement | circuit, driver disable | iddq | caught: 43.8 uA against 1 uA at tt (run J) |
+| pnp ratio of the temperature correction reversed | circuit, one-code trim | ptat_current | caught: 0.0000 to 1.63 uA against 4 to 12 uA at every corner (run J) |
+| receiver comparator's hysteresis switches with their gates crossed | circuit, receiver (signoff/dentx_rx.toml) | rx_hyst_nominal | caught: hysteresis -8.98 to -4.96 mV against at least 10 mV at every corner (run J) |
 
 How the cmfb fault came to be caught at the three corners where the pads latch at VSS is in doc/failures.md.
 
@@ -145,7 +145,7 @@ The tester trims at 27 C and 1.8 V and aims the search at 403 mV (datasheet, Tes
 
 ## Drawn core
 
-layout/core.py draws the three blocks; `make plots` renders them to doc/layout_hbridge.png, doc/layout_tail.png and doc/layout_clamp.png. In run E (`signoff run` on signoff/hbridge.toml, signoff/tail.toml and signoff/clamp.toml within the CI run) each has no DRC error under the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, and meets its block row extracted at tt, ss_cold, ss_hot and ff_hot:
+layout/core.py draws the three blocks; `make plots` renders them to doc/layout_hbridge.png, doc/layout_tail.png and doc/layout_clamp.png. In run J (`signoff run` on signoff/hbridge.toml, signoff/tail.toml and signoff/clamp.toml within the CI run) each has no DRC error under the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, and meets its block row extracted at tt, ss_cold, ss_hot and ff_hot:
 
 | Block | Matching | Area | Block rows, extracted |
 |---|---|---|---|
@@ -155,7 +155,7 @@ layout/core.py draws the three blocks; `make plots` renders them to doc/layout_h
 
 The metal from the pads through the switches to the tail and from the tail to VSS is sized for 5.6 mA, the largest trimmed tail current (code 15 at ff_hot, extracted tail bench), at half the current-density limits of the kit's standard-cell technology file. The path from VDD through the top source and the PMOS switches to the pads carries a pad shorted to VSS, which the limit holds under 18.6 mA, and is checked at the 24 mA row limit against the full limits of that file (2.8 mA/um on met1 and met2, 6.8 mA/um on met3, 0.29 mA per via1 and 0.48 mA per via2), so the top source's columns are 0.5 um of met1. The planted layout fault (two trim segments' gate buses swapped in the drawing script) fails the tail's LVS.
 
-Each block's shortest bench was also run at eight crossings outside the locked corners, and cmloop, biasloop and tail with 8 mismatch samples at tt and ss_cold (`make crossings PART=transmitter`, 2026-12-24, on the circuit with the driver-disable devices, the short-circuit limit and the temperature correction, commit b8762bc). doc/crossings.md holds the results: no row and no mismatch sample missed. The correction's loop (ptatloop) kept 79.3 to 84.1 degrees and its current stayed within 5.5 to 10.1 uA at the crossings. The H-bridge switch leakage, a reported row, reaches 127 uA at ff_hot_lowv, where the leak bench holds the pad at 1.9 V above a 1.7 V supply and the PMOS drain junctions conduct.
+Each block's shortest bench was also run at eight crossings outside the locked corners, and cmloop, biasloop and tail with 8 mismatch samples at tt and ss_cold (`make crossings PART=transmitter`, 2026-12-24, on commit 3a484b2, whose cells are those of run J). doc/crossings.md holds the results: no row and no mismatch sample missed. The correction's loop (ptatloop) kept 79.3 to 84.1 degrees and its current stayed within 5.5 to 10.1 uA at the crossings. The H-bridge switch leakage, a reported row, reaches 127 uA at ff_hot_lowv, where the leak bench holds the pad at 1.9 V above a 1.7 V supply and the PMOS drain junctions conduct.
 
 ## Receiver pad dentx_rx
 
@@ -198,13 +198,13 @@ No built-in offset sets the failsafe (the design review rejected it), so an idle
 
 ### Results
 
-Every figure below comes from one `signoff run signoff/dentx_rx.toml` (run G, 2026-12-23, on commit e569036, 8 cores, 7 min 41 s of wall time and 57.9 CPU minutes), with the drawn clamps extracted and the other receiver blocks from their SPICE netlists. The link and failsafe benches run the whole transmitter as well, with its drawn H-bridge, tail and clamps extracted. signoff labels such a mixed run "on the schematic". The corners are the transmitter's five, and the threshold rows ran 8 fixed-seed mismatch samples at each corner.
+Every figure below comes from the `signoff run signoff/dentx_rx.toml` of CI run J (2026-12-24, clean clone of commit 318a93e, 8 cores, 7 min 4 s of wall time and 52.6 CPU minutes for this configuration), with the drawn clamps extracted and the other receiver blocks from their SPICE netlists. The link and failsafe benches run the whole transmitter as well, with its drawn H-bridge, tail and clamps extracted. signoff labels such a mixed run "on the schematic". The corners are the transmitter's five, and the threshold rows ran 8 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | tt | Worst (corner) |
 |---|---|---|---|
 | link, PRBS7 bit errors over 127 bits | 0 | 0 | 0 at every corner |
-| link, shortest RXOUT pulse | at least 1000 ps | 1212.2 ps | 1199.3 ps (ss_cold) |
-| link, received eye height at the pins | reported | 848.0 mV | 829.5 mV (ss_hot) |
+| link, shortest RXOUT pulse | at least 1000 ps | 1212.8 ps | 1197.8 ps (ss_cold) |
+| link, received eye height at the pins | reported | 832.0 mV | 820.3 mV (sf_cold) |
 | supply current at 800 Mb/s, receiver alone | at most 3 mA at tt | 1.18 mA | 1.34 mA (ff_hot) |
 | rising threshold, common modes 0.3, 0.9, 1.5 V, 8 samples | within +-100 mV | 3.38 to 17.9 mV | 21.6 mV (ff_hot) |
 | falling threshold, same | within +-100 mV | -13.9 to -1.59 mV | -16.3 mV (ss_hot) |
@@ -220,7 +220,7 @@ Every figure below comes from one `signoff run signoff/dentx_rx.toml` (run G, 20
 | failsafe, inputs undriven: RXOUT crossings over 1 us | 0 | 0 | 0 at every corner |
 | failsafe, inputs shorted: RXOUT crossings over 1 us | 0 | 0 | 0 at every corner |
 | failsafe, lowest RXOUT in both cases, share of VDD | at least 0.9 | 1.00 | 1.000 at every corner |
-| failsafe, transmitter disabled: EN falling to RXOUT held high | at most 100 ns | 42.7 ns | 59.8 ns (ss_cold) |
+| failsafe, transmitter disabled: EN falling to RXOUT held high | at most 100 ns | 44.3 ns | 59.2 ns (ss_hot) |
 | termination, common modes 0.3, 0.9, 1.5 V, lowest | 90 to 132 ohm | 105.0 ohm | 94.6 ohm (ff_hot) |
 | termination, highest | 90 to 132 ohm | 105.0 ohm | 125.0 ohm (ss_hot) |
 | clamp and gdpmos leakage a pad, pad at 0 V | at most 2 uA at ff_hot | 7.5e-06 uA | 0.00014 uA (ff_hot) |
@@ -255,19 +255,20 @@ Run the tests (pytest, then `signoff run` on each configuration in signoff/):
 
     make test
 
-In run E (`.ci/run` under `time` on a clean clone of 7e7f7d9 with an empty HOME, 8 cores, no other load) `make test` took 17 min 34 s of wall time and 102.3 minutes of CPU time (user 99.4, system 2.9), against the 30 minutes and 180 CPU minutes that CI aims at. .ci/run prints both for the whole run and for each configuration:
+In run J (`.ci/run` under `time` on a clean clone of 318a93e with an empty HOME and the locked limits beside it, 8 cores, no other load, 2026-12-24) every configuration ended in SIGNOFF PASS except signoff/dentx_rx.toml, which ended in SIGNOFF OPEN on the two rows in signoff/pending and nothing else. `make test` took 43 min 19 s of wall time and 269.5 minutes of CPU time (user 264.5, system 4.9). That misses the CI budget of 30 minutes of wall time on 8 cores and 180 CPU minutes, and the miss stands in signoff/pending. .ci/run prints the time of the whole run and of each configuration:
 
 | Configuration | Wall | CPU (user and system) |
 |---|---|---|
-| pytest | about 5 s | |
-| signoff/clamp.toml | 3.4 s | 5.7 s |
-| signoff/dentx.toml | 16 min 50 s | 100.0 min |
-| signoff/hbridge.toml | 4.6 s | 11.0 s |
-| signoff/tail.toml | 30.2 s | 115.2 s |
+| pytest | about 15 s | |
+| signoff/clamp.toml | 5.2 s | 8.6 s |
+| signoff/dentx.toml | 34 min 56 s | 212.7 min |
+| signoff/dentx_rx.toml | 7 min 4 s | 52.6 min |
+| signoff/hbridge.toml | 7.4 s | 18.8 s |
+| signoff/tail.toml | 55.7 s | 3.5 min |
 
-In dentx the spec check took 648 s and the five planted faults 362 s of wall time, so no signoff item comes near 40 minutes. Run F (the same on 1f0deef, after the iddq and ioz benches came to share their tester pins in benches/disabled.inc) gave every figure of run E to at least four digits, every configuration SIGNOFF PASS, and took 18 min 6 s of wall time and 105.6 CPU minutes. The long transient benches cap their time step (20 ps for edge and eye, 50 ps under the sequencer, 10 ps for the jitter slope, 1 ns for start-up) instead of stepping at the print step, and the trim search reads the static one alone with a 1 ns cap until the code is found, then both states at that code. Before that, run C took 49 minutes on 8 cores and a spec-only run 215 CPU minutes.
+In dentx the spec check took 1480 s and its five planted faults 615 s of wall time, so no signoff item comes near 40 minutes. The CPU time of its benches, read from the run folders' file times, was 35 min for the sequencer co-simulation, 33 for the one-code bench, 24 for eye, 22 for trim, 17 for edge, 13 for jitter, 11 for ser2 and under 8 for each of the rest. Run I, the same on f58c8d0, gave every figure of run J and took 44 min 44 s and 274.0 CPU minutes, but failed signoff/tail.toml, whose bench then lacked the correction cell (design failures).
 
-The receiver's configuration (signoff/dentx_rx.toml) took 7 min 41 s of wall time and 57.9 CPU minutes on its own in run G (8 cores), which brings the estimate for the whole of `make test` to about 26 minutes of wall time and 164 CPU minutes. A `.ci/run` on a clean clone of a1acca1 with an empty HOME was started on 2026-12-23, but its transmitter spec check took 2164 s of wall time against 648 s in run E on the same unchanged benches, and the run had not finished when this was written, so the whole run's time with the receiver is not yet measured.
+The transmitter alone had taken 16 min 50 s and 100.0 CPU minutes in run E (2026-12-23, on 7e7f7d9). Since then it gained the one-code bench (33 CPU minutes) and the correction, and to make room the trim, model, edge, eye and sequencer benches now start from the static-one operating point instead of a 300 ns start-up, the trim search reads 10 ns windows, and the short and enable benches take longer steps once settled. The same configurations ran slower on this machine than in run E where nothing changed: signoff/clamp.toml took 5.2 s and 8.6 CPU seconds against 3.4 s and 5.7 s, and signoff/hbridge.toml 7.4 s and 18.8 s against 4.6 s and 11.0 s, about 1.5 times as long. That ratio was not measured on the transmitter's benches, and the budget is not shown on this machine either way. The next savings to try are the sequencer co-simulation (a 400 MHz clock over 352 ns), the one-code bench's seven operating points a sample, and the ser2 bench's eleven runs at a 10 ps step.
 
 One bench at one corner while designing: `make bench BENCH=edge CORNER=ss_hot`, or for the receiver `make bench CONFIG=signoff/dentx_rx.toml BENCH=link CORNER=ss_hot`. The sequencer's bench and reset test alone: `sh benches/seqbench.sh`; its flow alone: `sh flow/run.sh` (about a minute, in build/flow/).
 

@@ -72,7 +72,7 @@ A 1.2 V reference across an on-chip poly resistor sets a reference current (34.1
 
 ## Electrical characteristics
 
-Every figure comes from one `signoff run signoff/dentx.toml`, part of the CI run of 2026-12-24 on a clean clone of commit f58c8d0 (run I), unless the Source column says otherwise. Min and max are taken over the five corners of the table below, and typ is the tt corner. "Extracted" means the drawn H-bridge, tail and clamps from their layout (devices, junctions and wiring capacitance) with ser2, predrv, bias, ptat, cmfb and ilimit from their SPICE netlists. Rows with mismatch ran 8 fixed-seed samples at each corner.
+Every figure comes from one `signoff run signoff/dentx.toml`, part of the CI run of 2026-12-24 on a clean clone of commit 318a93e (run J), unless the Source column says otherwise. Min and max are taken over the five corners of the table below, and typ is the tt corner. "Extracted" means the drawn H-bridge, tail and clamps from their layout (devices, junctions and wiring capacitance) with ser2, predrv, bias, ptat, cmfb and ilimit from their SPICE netlists. Rows with mismatch ran 8 fixed-seed samples at each corner.
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -124,7 +124,7 @@ The jitter figure is an estimate. ngspice has no periodic noise analysis and its
 
 ## Swing against trim code
 
-The Python model (dentx/model.py) takes VOD at each code as the reference current times the units that the code turns on, each at its segment's gain at the operating TAIL voltage, less the loss under the shared cascode, into the termination, the cmfb sense pair and the bridge's output conductance in parallel. Its parameters come from block simulations of the bias with the tail and of the H-bridge that the model bench runs at the same corner, on the same extracted netlists. The reference current in the model is the string's, and the units' gain over it takes in the temperature correction, which the tail bench runs with it. In run I it agrees with the whole transmitter's static one at all 16 codes within 0.158 mV at every corner (limit 10 mV), and both give the same trim code.
+The Python model (dentx/model.py) takes VOD at each code as the reference current times the units that the code turns on, each at its segment's gain at the operating TAIL voltage, less the loss under the shared cascode, into the termination, the cmfb sense pair and the bridge's output conductance in parallel. Its parameters come from block simulations of the bias with the tail and of the H-bridge that the model bench runs at the same corner, on the same extracted netlists. The reference current in the model is the string's, and the units' gain over it takes in the temperature correction, which the tail bench runs with it. In run J it agrees with the whole transmitter's static one at all 16 codes within 0.158 mV at every corner (limit 10 mV), and both give the same trim code.
 
 ![VOD against trim code](vod_code.png)
 
@@ -151,13 +151,13 @@ The one-code bench (benches/onecode.py) runs the search at 27 C and 1.8 V on eac
 | ff (ff_hot) | 1 to 3 | 397.7 to 407.3 | 393.9 to 406.7 | -1.58% |
 | sf (sf_cold) | 10 to 13 | 398.1 to 407.5 | 392.4 to 407.2 | -1.80% |
 
-VOD is in mV, from run I. The spread at 27 C is the search's quantisation of about 3% a code. Every sample falls a little at both ends: on nominal transistors the curvature gives about -0.8% and the supply about 0.3% more from 1.7 to 1.9 V, and the rest is each sample's mirror mismatch, whose effect changes with temperature.
+VOD is in mV, from run J. The spread at 27 C is the search's quantisation of about 3% a code. Every sample falls a little at both ends: on nominal transistors the curvature gives about -0.8% and the supply about 0.3% more from 1.7 to 1.9 V, and the rest is each sample's mirror mismatch, whose effect changes with temperature.
 
 ![Swing over temperature at the code found at 27 C](one_code.png)
 
 ## Sequencer timing
 
-The sequencer is synthesised and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/run.sh, 50 cells on a 45 by 45 um die). A mode change reaches the lanes after four rising clock edges, and PRBS7 starts from its seed when the mode is entered. The lanes settle 0.955 ns after the falling clk edge at ss_100C_1v60 with the 5% derate, against a budget of 1.0 ns that leaves 0.2 ns for the wire to the serialiser, which accepts lanes up to 1.2 ns late (ser2 bench, every corner). In run I the worst slack was 0.045 ns at the slow Liberty corner and 0.268 ns at the fast one, with no routing violation. The clock tree is skipped, so clk drives the block's flip-flops from its port, and the chip must place the block near the pad to keep the skew between clk and CLK small. The whole transmitter runs under the sequencer in ngspice (Icarus in d_cosim, lanes 1.0 ns after the falling edge) through reset, static one, static zero and PRBS7 with no bit error at every corner.
+The sequencer is synthesised and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/run.sh, 50 cells on a 45 by 45 um die). A mode change reaches the lanes after four rising clock edges, and PRBS7 starts from its seed when the mode is entered. The lanes settle 0.955 ns after the falling clk edge at ss_100C_1v60 with the 5% derate, against a budget of 1.0 ns that leaves 0.2 ns for the wire to the serialiser, which accepts lanes up to 1.2 ns late (ser2 bench, every corner). In run J the worst slack was 0.045 ns at the slow Liberty corner and 0.268 ns at the fast one, with no routing violation. The clock tree is skipped, so clk drives the block's flip-flops from its port, and the chip must place the block near the pad to keep the skew between clk and CLK small. The whole transmitter runs under the sequencer in ngspice (Icarus in d_cosim, lanes 1.0 ns after the falling edge) through reset, static one, static zero and PRBS7 with no bit error at every corner.
 
 ## Tester procedure
 
@@ -197,7 +197,7 @@ The core is drawn by layout/core.py and passes the kit's DRC and LVS (signoff/hb
 
 ![Eye at ss_hot, the lowest eye](eye_ss_hot.png)
 
-The plots are drawn by doc/plots.py (`make datasheet-plots`) from the eye, model and one-code runs of run I, and the layout pictures by layout/png.py (`make plots`).
+The plots are drawn by doc/plots.py (`make datasheet-plots`) from the eye, model and one-code runs of run J, and the layout pictures by layout/png.py (`make plots`).
 
 # dentx_rx receiver pad
 
@@ -246,7 +246,7 @@ The bias is a copy of the transmitter's: VREF across a res_high_po sets a refere
 
 ## Electrical characteristics
 
-Every figure comes from one `signoff run signoff/dentx_rx.toml` (run G of 2026-12-23 on commit e569036), at the transmitter's five corners, with the drawn clamps extracted and the other receiver blocks from their SPICE netlists. Min and max are taken over the five corners, and typ is the tt corner. The threshold rows ran 8 fixed-seed mismatch samples at each corner. Each input is driven through 50 ohm with RC-shaped edges of 170 ps (20 to 80%), and VID is the value across the nominal 105 ohm termination.
+Every figure comes from the `signoff run signoff/dentx_rx.toml` of CI run J (2026-12-24, commit 318a93e), at the transmitter's five corners, with the drawn clamps extracted and the other receiver blocks from their SPICE netlists. Min and max are taken over the five corners, and typ is the tt corner. The threshold rows ran 8 fixed-seed mismatch samples at each corner. Each input is driven through 50 ohm with RC-shaped edges of 170 ps (20 to 80%), and VID is the value across the nominal 105 ohm termination.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -262,11 +262,11 @@ Every figure comes from one `signoff run signoff/dentx_rx.toml` (run G of 2026-1
 | RXOUT fall time, 80 to 20% | 20 fF | 33.8 | 34.1 | 43.6 | ps | clamps extracted |
 | Bit errors | 127 bits of PRBS7, VID 100 mV, common mode 0.3 and 1.5 V | 0 | 0 | 0 |  | clamps extracted |
 | Link bit errors | dentx_tx at code 8 to dentx_rx, 2 pF a side, 127 bits of PRBS7 | 0 | 0 | 0 |  | transmitter core and clamps extracted |
-| Shortest RXOUT pulse | same link | 1199.3 | 1212.2 | 1230.5 | ps | transmitter core and clamps extracted |
-| Received eye height | VID at the receiver's pins, same link | 829.5 | 848.0 | 867.0 | mV | transmitter core and clamps extracted |
+| Shortest RXOUT pulse | same link | 1197.8 | 1212.8 | 1230.6 | ps | transmitter core and clamps extracted |
+| Received eye height | VID at the receiver's pins, same link | 820.3 | 832.0 | 859.6 | mV | transmitter core and clamps extracted |
 | Supply current | receiver alone, 800 Mb/s, same link | 0.995 | 1.18 | 1.34 | mA | clamps extracted |
 | Failsafe, RXOUT crossings | inputs undriven, or shorted and undriven, over 1 us | 0 | 0 | 0 |  | clamps extracted |
-| Failsafe time | transmitter's EN falling at a static zero to RXOUT held high | 35.9 | 42.7 | 59.8 | ns | transmitter core and clamps extracted |
+| Failsafe time | transmitter's EN falling at a static zero to RXOUT held high | 33.8 | 44.3 | 59.2 | ns | transmitter core and clamps extracted |
 | Enable time | EN rising to RXOUT following a 400 MHz square of 400 mV | 74.4 | 106.9 | 157.1 | ns | clamps extracted |
 | IDDQ | EN low, inputs at 0.9 V | 0.00011 | 0.0025 | 2.64 | uA | clamps extracted |
 | Protection leakage | clamp and gdpmos, one pad at 0 V | 4.2e-06 | 7.5e-06 | 0.00014 | uA | clamp extracted |
@@ -297,4 +297,4 @@ With VDD at 0 V the drain diodes of the gdpmos clamps conduct from the pads into
 
 ![Link at the corner with the shortest RXOUT pulse](rx_link.png)
 
-The plot is drawn by doc/plots.py (`make datasheet-plots`, or `python3 doc/plots.py --receiver` for this one alone) from the link bench of run G.
+The plot is drawn by doc/plots.py (`make datasheet-plots`, or `python3 doc/plots.py --receiver` for this one alone) from the link bench of run J.
