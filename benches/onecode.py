@@ -12,14 +12,13 @@ from trim import (  # noqa: E402
     AVERAGE_NS,
     CLOCK_NS,
     MAX_STEP_NS,
-    NODESET,
     SETTLE_MV,
     clock_burst,
     deck,
+    frame,
     pwl,
     run_deck,
     static_one_mv,
-    tester_lines,
 )
 
 TRIM_TEMP_C = 27.0
@@ -65,23 +64,7 @@ def span_deck(code, header):
     to_one = ZERO_HIGH_NS + CLOCK_NS + 0.2
     lanes = [(0.0, LOW_VDD), (to_zero, LOW_VDD), (to_zero + 0.05, 0.0), (to_one, 0.0), (to_one + 0.05, HIGH_VDD)]
     lanes.append((ONE_HIGH_NS, HIGH_VDD))
-    lines = [
-        f"* one code {code} at 1.7 and 1.9 V",
-        f".include {header}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'cells' / 'dentx_tx.spice'}",
-        f".include {ROOT / 'benches' / 'load.inc'}",
-        f".include {NODESET}",
-        "Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VDD VSS dentx_tx_open",
-        f"Vdd VDD 0 PWL({pwl(supply)})",
-        "Vss VSS 0 0",
-        f"Vclk CLKSRC 0 PWL({pwl(clock)})",
-        "Rclk CLKSRC CLK 50",
-        f"Vlane LANESRC 0 PWL({pwl(lanes)})",
-        "Rlanea LANESRC LANE_A 50",
-        "Rlaneb LANESRC LANE_B 50",
-    ]
-    lines += tester_lines(code)
+    lines = frame(f"* one code {code} at 1.7 and 1.9 V", header, f"PWL({pwl(supply)})", clock, lanes, code)
     lines += [
         ".control",
         "set num_threads=1",

@@ -44,6 +44,27 @@ def tester_lines(code):
     return lines
 
 
+def frame(title, header, supply, clock, lanes, code):
+    """Transmitter, load and tester pins of a static deck, from the static-one operating point."""
+    lines = [
+        title,
+        f".include {header}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'cells' / 'dentx_tx.spice'}",
+        f".include {ROOT / 'benches' / 'load.inc'}",
+        f".include {NODESET}",
+        "Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VDD VSS dentx_tx_open",
+        f"Vdd VDD 0 {supply}",
+        "Vss VSS 0 0",
+        f"Vclk CLKSRC 0 PWL({pwl(clock)})",
+        "Rclk CLKSRC CLK 50",
+        f"Vlane LANESRC 0 PWL({pwl(lanes)})",
+        "Rlanea LANESRC LANE_A 50",
+        "Rlaneb LANESRC LANE_B 50",
+    ]
+    return lines + tester_lines(code)
+
+
 def deck(code, vdd, zero=True, max_step_ns=None, header=None):
     """Static one from its operating point, then static zero unless zero is False, at one trim code."""
     stop_ns = ONE_NS + SETTLE_ZERO_NS if zero else ONE_NS
@@ -56,25 +77,7 @@ def deck(code, vdd, zero=True, max_step_ns=None, header=None):
         lanes = [(0.0, vdd), (lane_change, vdd), (lane_change + 0.05, 0.0)]
     else:
         lanes = [(0.0, vdd), (stop_ns, vdd)]
-    header = header or os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    lines = [
-        f"* trim code {code}",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'cells' / 'dentx_tx.spice'}",
-        f".include {ROOT / 'benches' / 'load.inc'}",
-        f".include {NODESET}",
-        "Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VDD VSS dentx_tx_open",
-        "Vdd VDD 0 {vdd}",
-        "Vss VSS 0 0",
-        f"Vclk CLKSRC 0 PWL({pwl(clock)})",
-        "Rclk CLKSRC CLK 50",
-        f"Vlane LANESRC 0 PWL({pwl(lanes)})",
-        "Rlanea LANESRC LANE_A 50",
-        "Rlaneb LANESRC LANE_B 50",
-    ]
-    lines += tester_lines(code)
+    lines = frame(f"* trim code {code}", header or os.environ["SIGNOFF_HEADER"], "{vdd}", clock, lanes, code)
 
     # A static read may take long steps once the lanes are latched and the clock has stopped.
     tran = f"tran 0.1n {stop_ns}n" + (f" 0 {max_step_ns}n" if max_step_ns else "")
