@@ -266,7 +266,7 @@ In run J (`.ci/run` under `time` on a clean clone of 318a93e with an empty HOME 
 | signoff/hbridge.toml | 7.4 s | 18.8 s |
 | signoff/tail.toml | 55.7 s | 3.5 min |
 
-In dentx the spec check took 1480 s and its five planted faults 615 s of wall time, so no signoff item comes near 40 minutes. The CPU time of its benches, read from the run folders' file times, was 35 min for the sequencer co-simulation, 33 for the one-code bench, 24 for eye, 22 for trim, 17 for edge, 13 for jitter, 11 for ser2 and under 8 for each of the rest. Run I, the same on f58c8d0, gave every figure of run J and took 44 min 44 s and 274.0 CPU minutes, but failed signoff/tail.toml, whose bench then lacked the correction cell (design failures).
+In dentx the spec check took 1480 s and its five planted faults 615 s of wall time, so no signoff item comes near 40 minutes. The CPU time of its benches, read from the run folders' file times, was 35 min for the sequencer co-simulation, 33 for the one-code bench, 24 for eye, 22 for trim, 17 for edge, 13 for jitter, 11 for ser2 and under 8 for each of the rest. Run K, the same on 3dd384d after the records were written, gave every figure of run J, the same verdicts, and took 43 min 9 s and 269.6 CPU minutes. Run I, the same on f58c8d0, gave every figure of run J and took 44 min 44 s and 274.0 CPU minutes, but failed signoff/tail.toml, whose bench then lacked the correction cell (design failures).
 
 The transmitter alone had taken 16 min 50 s and 100.0 CPU minutes in run E (2026-12-23, on 7e7f7d9). Since then it gained the one-code bench (33 CPU minutes) and the correction, and to make room the trim, model, edge, eye and sequencer benches now start from the static-one operating point instead of a 300 ns start-up, the trim search reads 10 ns windows, and the short and enable benches take longer steps once settled. The same configurations ran slower on this machine than in run E where nothing changed: signoff/clamp.toml took 5.2 s and 8.6 CPU seconds against 3.4 s and 5.7 s, and signoff/hbridge.toml 7.4 s and 18.8 s against 4.6 s and 11.0 s, about 1.5 times as long. That ratio was not measured on the transmitter's benches, and the budget is not shown on this machine either way. The next savings to try are the sequencer co-simulation (a 400 MHz clock over 352 ns), the one-code bench's seven operating points a sample, and the ser2 bench's eleven runs at a 10 ps step.
 
