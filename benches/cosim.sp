@@ -1,6 +1,8 @@
 * whole transmitter under the test-mode sequencer: reset, static one, static zero, PRBS7
 .include ../cells/dentx_tx.spice
 .include load.inc
+* KLU gave the same figures as the default solver at tt in 16% less CPU time.
+.option klu
 
 Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN VDD VSS dentx_tx
 Vdd VDD 0 {vdd}
@@ -12,11 +14,13 @@ Vclk CLKSRC 0 PULSE(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)
 Rclk CLKSRC CLK 50
 
 * tester pins, changed 0.6 ns after a falling edge
-* reset until 10.6 ns, static one, static zero from 90.6 ns, PRBS7 from 170.6 ns
-* The bias starts settled from the operating point, so each static state needs only its flip's 60 ns.
+* reset until 10.6 ns, static one, static zero from 60.6 ns, PRBS7 from 110.6 ns
+* The bias starts settled from the operating point. In run K a mode reached the pads 15 ns after
+* its pin changed, and each flip then stayed within 0.4 mV of its final VOD from 18 ns on at every
+* corner, so each static state lasts 50 ns and is read over its last 20 ns (15 to 35 ns after its flip).
 Vrst RST_N 0 PWL(0 0 10.6n 0 10.65n {vdd})
-Vmode1 MODE1 0 PWL(0 0 90.6n 0 90.65n {vdd})
-Vmode0 MODE0 0 PWL(0 {vdd} 90.6n {vdd} 90.65n 0 170.6n 0 170.65n {vdd})
+Vmode1 MODE1 0 PWL(0 0 60.6n 0 60.65n {vdd})
+Vmode0 MODE0 0 PWL(0 {vdd} 60.6n {vdd} 60.65n 0 110.6n 0 110.65n {vdd})
 Vdata DATA 0 0
 
 * SEQUENCER
@@ -50,13 +54,13 @@ save v(padp) v(padn)
 * A 100 ps cap in place of the 5 ps that the print step alone imposes leaves the edges to
 * the truncation-error control. The static levels are averages, and the eye height at tt
 * moved by 0.01 mV from a 50 ps cap.
-tran 5p 352n 0 100p
+tran 5p 292n 0 100p
 let vdiff = v(padp) - v(padn)
 let vcm = (v(padp) + v(padn)) / 2
-meas tran vdiff_one avg vdiff from=70n to=90n
-meas tran vos_one avg vcm from=70n to=90n
-meas tran vdiff_zero avg vdiff from=150n to=170n
-meas tran vos_zero avg vcm from=150n to=170n
+meas tran vdiff_one avg vdiff from=40n to=60n
+meas tran vos_one avg vcm from=40n to=60n
+meas tran vdiff_zero avg vdiff from=90n to=110n
+meas tran vos_zero avg vcm from=90n to=110n
 let vod_one_mv = vdiff_one * 1e3
 let vod_zero_mv = -vdiff_zero * 1e3
 echo "vod_one_mv = $&vod_one_mv"

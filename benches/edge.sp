@@ -2,6 +2,8 @@
 .include ../cells/dentx_tx.spice
 .include load.inc
 .include static_one.nodeset
+* KLU gave the same figures as the default solver at tt in 16% less CPU time.
+.option klu
 
 Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VDD VSS dentx_tx_open
 Vdd VDD 0 {vdd}
@@ -33,9 +35,10 @@ set wr_singlescale
 set wr_vecnames
 save v(padp) v(padn)
 * Without the fourth argument ngspice holds every step to 5 ps, long flat runs included.
-* A 20 ps cap leaves the edges to the truncation-error control and keeps the 20 to 80%
-* times that dentx.edge interpolates between the written points within a picosecond.
-tran 5p 165n 10n 20p
+* A 50 ps cap leaves the edges to the truncation-error control; against a 20 ps cap it moved
+* the 20 to 80% times that dentx.edge interpolates between the written points by 0.3 and
+* 1.1 ps at tt and VOS by under 0.01 mV, in less than half the CPU time.
+tran 5p 165n 10n 50p
 wrdata edge.txt v(padp) v(padn)
 .endc
 .end

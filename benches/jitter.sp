@@ -12,8 +12,10 @@ Ren VDD EN 1k
 Vclk CLKSRC 0 PULSE(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)
 Rclk CLKSRC CLK 50
 
-* lanes: static one at the operating point, zero from 20.2 ns, one again from 50.2 ns
-Vlane LANESRC 0 PWL(0 {vdd} 20.2n {vdd} 20.25n 0 50.2n 0 50.25n {vdd})
+* lanes: static one at the operating point, zero from 10.2 ns, one again from 25.2 ns
+* The run starts settled, and against a zero from 20.2 ns and a one from 50.2 ns (run K) these
+* times gave the same slopes to six digits at tt in half the transient.
+Vlane LANESRC 0 PWL(0 {vdd} 10.2n {vdd} 10.25n 0 25.2n 0 25.25n {vdd})
 Rlanea LANESRC LANE_A 50
 Rlaneb LANESRC LANE_B 50
 
@@ -44,7 +46,7 @@ setplot const
 * EDGE SLOPE AT THE CROSSING
 * The slope is taken over the middle 100 mV of each edge, where it is straight.
 * A 10 ps cap keeps the slope within 0.3% of the 5 ps run at half the steps.
-tran 5p 70n 0 10p
+tran 5p 35n 0 10p
 let vdiff = v(padp) - v(padn)
 meas tran fall_top when vdiff=0.05 fall=1
 meas tran fall_bottom when vdiff=-0.05 fall=1

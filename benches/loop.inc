@@ -25,6 +25,8 @@ set wr_vecnames
 op
 let op_vod_mv = (v(padp) - v(padn)) * 1e3
 echo "op_vod_mv = $&op_vod_mv"
+let op_vos_v = (v(padp) + v(padn)) / 2
+echo "op_vos_v = $&op_vos_v"
 ac dec 40 1k 10g
 let va = v(loopa)
 let vb = v(loopb)

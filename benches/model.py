@@ -17,8 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from dentx import model  # noqa: E402
 from dentx.trim import read_figures  # noqa: E402
-from trim import MAX_STEP_NS, TIMEOUT_S, run_deck, static_one_mv  # noqa: E402
-from trim import deck as static_deck  # noqa: E402
+from trim import TIMEOUT_S, Session, run_deck, static_deck, static_one  # noqa: E402
 
 WORKERS = 2
 SETTLE_TAIL_NS = 1000
@@ -146,6 +145,12 @@ def sample_header(text, seed):
     return "\n".join(lines) + "\n"
 
 
+def transistor_table(codes, vdd, run_dir):
+    """{code: static-one VOD in mV} of the whole transmitter, read in one session."""
+    with Session("model_codes", static_deck(vdd), run_dir) as session:
+        return {code: static_one(session, code, vdd) for code in codes}
+
+
 def run_decks(decks, run_dir):
     """Run decks, two ngspice at a time; return {name: stdout}, raising when any run fails."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -167,12 +172,15 @@ def main():
         "model_tail": tail_deck(header, netlist, model.TAIL_VOLTAGES_MV, model.TAIL_CODES, "bias and tail, TAIL forced"),
         "model_bridge": bridge_deck(header, netlist),
     }
-    decks.update({f"model_code{code}": static_deck(code, vdd, zero=False, max_step_ns=MAX_STEP_NS) for code in model.CODES})
-    outputs = run_decks(decks, run_dir)
+    # The whole transmitter's static one at every code runs in one session beside the block decks.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        codes = pool.submit(transistor_table, model.CODES, vdd, run_dir)
+        futures = {name: pool.submit(run_deck, name, text, run_dir, TIMEOUT_S) for name, text in decks.items()}
+    outputs = {name: future.result() for name, future in futures.items()}
 
     blocks = model.read_blocks(outputs["model_tail"], outputs["model_bridge"])
     model_mv = model.vod_table(blocks)
-    transistor_mv = {code: static_one_mv(outputs[f"model_code{code}"], code) for code in model.CODES}
+    transistor_mv = codes.result()
     comparison = model.compare(model_mv, transistor_mv)
 
     print(f"vod_error_mv = {comparison['vod_error_mv']:.3f}")

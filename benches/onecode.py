@@ -10,15 +10,17 @@ sys.path.insert(0, str(ROOT / "benches"))
 from dentx.trim import read_figures, search  # noqa: E402
 from trim import (  # noqa: E402
     AVERAGE_NS,
+    BURST_CYCLES,
     CLOCK_NS,
     MAX_STEP_NS,
     SETTLE_MV,
+    Session,
     clock_burst,
-    deck,
     frame,
     pwl,
-    run_deck,
-    static_one_mv,
+    static_deck,
+    static_one,
+    tester_lines,
 )
 
 TRIM_TEMP_C = 27.0
@@ -55,20 +57,26 @@ def header_at(header, temp_c, vdd):
 
 
 def span_deck(code, header):
-    """Both states at 1.7 and 1.9 V in one transient, at the temperature that header sets."""
+    """A session's circuit for both states at 1.7 and 1.9 V in one transient; the header sets the supply parameter."""
     ramp_to = ZERO_LOW_NS + RAMP_NS
     supply = [(0.0, LOW_VDD), (ZERO_LOW_NS, LOW_VDD), (ramp_to, HIGH_VDD), (ONE_HIGH_NS, HIGH_VDD)]
-    clock = [(0.0, 0.0)] + clock_burst(ONE_LOW_NS, 4, LOW_VDD)[1:] + clock_burst(ZERO_HIGH_NS, 4, HIGH_VDD)[1:]
+    clock = [(0.0, 0.0)] + clock_burst(ONE_LOW_NS, BURST_CYCLES, LOW_VDD)[1:] + clock_burst(ZERO_HIGH_NS, BURST_CYCLES, HIGH_VDD)[1:]
     clock.append((ONE_HIGH_NS, 0.0))
     to_zero = ONE_LOW_NS + CLOCK_NS + 0.2
     to_one = ZERO_HIGH_NS + CLOCK_NS + 0.2
     lanes = [(0.0, LOW_VDD), (to_zero, LOW_VDD), (to_zero + 0.05, 0.0), (to_one, 0.0), (to_one + 0.05, HIGH_VDD)]
     lanes.append((ONE_HIGH_NS, HIGH_VDD))
-    lines = frame(f"* one code {code} at 1.7 and 1.9 V", header, f"PWL({pwl(supply)})", clock, lanes, code)
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "save v(padp) v(padn)",
+    lines = frame(f"* one code {code} at 1.7 and 1.9 V", header, f"PWL({pwl(supply)})", clock, lanes)
+    lines += tester_lines(code)
+    lines += [".control", "set num_threads=1", "save v(padp) v(padn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def span_lines(temp_c):
+    """Control lines that run the span at one temperature and print each state's last two windows."""
+    lines = [
+        f"option temp={temp_c:g}",
+        "destroy all",
         f"tran 0.1n {ONE_HIGH_NS}n 0 {MAX_STEP_NS}n",
         "let vdiff = v(padp) - v(padn)",
     ]
@@ -78,13 +86,15 @@ def span_deck(code, header):
         lines.append(f"meas tran avg_{state}_settle avg vdiff from={end_ns - 2 * AVERAGE_NS}n to={end_ns - AVERAGE_NS}n")
         names += [state, f"{state}_settle"]
     lines += [f'echo "{name} = $&avg_{name}"' for name in names]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def read_span(output, temp_c):
     """{state: |VOD| in mV} of an end-temperature deck, refused when a state still moves or has the wrong sign."""
     names = [name for state, _ in STATES for name in (state, f"{state}_settle")]
+    temps = [float(found) for found in re.findall(r"Doing analysis at TEMP = (\S+)", output)]
+    if temps != [temp_c]:
+        raise ValueError(f"span for {temp_c:g} C ran at {temps or 'no stated temperature'}")
     figures = read_figures(output, names)
     swings = {}
     for state, _ in STATES:
@@ -115,26 +125,23 @@ def main():
     # SEARCH AT 27 C AND 1.8 V
     trim_header = run_dir / "header_27c.spice"
     trim_header.write_text(header_at(header, TRIM_TEMP_C, TRIM_VDD))
-
-    def measure(code):
-        text = deck(code, TRIM_VDD, zero=False, max_step_ns=MAX_STEP_NS, header=trim_header)
-        return static_one_mv(run_deck(f"onecode_search{code}", text, run_dir), code)
-
-    code, table = search(measure, target=TARGET_MV)
+    with Session("onecode_search", static_deck(TRIM_VDD, header=trim_header), run_dir) as session:
+        code, table = search(lambda trial: static_one(session, trial, TRIM_VDD), target=TARGET_MV)
     print(f"code = {code}")
     print(f"vod_27c_mv = {table[code]:.2f}")
 
     # BOTH ENDS OF THE TEMPERATURE RANGE AT THAT CODE
+    # One circuit at the low supply's parameter; each span sets its own temperature.
+    span_header = run_dir / "header_span.spice"
+    span_header.write_text(header_at(header, END_TEMPS_C[0], LOW_VDD))
     readings = []
-    for temp_c in END_TEMPS_C:
-        end_header = run_dir / f"header_{temp_c:g}c.spice"
-        end_header.write_text(header_at(header, temp_c, LOW_VDD))
-        output = run_deck(f"onecode_{temp_c:g}c", span_deck(code, end_header), run_dir)
-        swings = read_span(output, temp_c)
-        for state, value in swings.items():
-            print(f"# {temp_c:g} C, {state}")
-            print(f"vod_mv = {value:.2f}")
-        readings += swings.values()
+    with Session("onecode_span", span_deck(code, span_header), run_dir) as session:
+        for temp_c in END_TEMPS_C:
+            swings = read_span(session.command(span_lines(temp_c)), temp_c)
+            for state, value in swings.items():
+                print(f"# {temp_c:g} C, {state}")
+                print(f"vod_mv = {value:.2f}")
+            readings += swings.values()
     print(f"drift_pct = {drift_pct(readings, table[code]):.2f}")
 
 

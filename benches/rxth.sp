@@ -9,10 +9,13 @@ Rref VREFSRC VREF 1k
 Ren VDD EN 1k
 Cout RXOUT 0 20f
 
-* VID from -150 to +150 mV and back at 1 mV/ns, 50 ohm a side; the emf is 205/105 of VID
+* VID from -150 to +150 mV and back, 50 ohm a side; the emf is 205/105 of VID. The sweep is slow,
+* 1 mV/ns, across the whole window of plus and minus 100 mV where a threshold may pass, and takes
+* 5 ns over the 50 mV beyond it at each end. Against a sweep at 1 mV/ns throughout (run K) it moved
+* the thresholds of three samples (tt, ss_cold, ff_hot) by at most 0.18 mV, in 25 to 45% less time.
 .param cm = 0.9
 .param rx_gain = {205/105}
-Vsweep SWEEP 0 PWL(0 -0.15 20n -0.15 320n 0.15 340n 0.15 640n -0.15)
+Vsweep SWEEP 0 PWL(0 -0.15 20n -0.15 25n -0.1 225n 0.1 230n 0.15 250n 0.15 255n 0.1 455n -0.1 460n -0.15)
 Bdrivep PSRC 0 V = {cm} + {rx_gain}*v(SWEEP)/2
 Bdriven NSRC 0 V = {cm} - {rx_gain}*v(SWEEP)/2
 Rsourcep PSRC INP 50
@@ -25,14 +28,14 @@ save v(inp) v(inn) v(vdd) v(xdut.xcore.xamp.dout)
 * The comparator's own output is read, ahead of the idle detector's override.
 alterparam cm = 0.3
 reset
-tran 0.5n 640n 0 0.5n
+tran 0.5n 460n 0 0.5n
 meas tran supply avg v(vdd) from=0 to=10n
 let half = supply / 2
 let vid = v(inp) - v(inn)
 let t_rise = -1
 let t_fall = -1
-meas tran t_rise when v(xdut.xcore.xamp.dout)=$&half rise=1 from=20n to=340n
-meas tran t_fall when v(xdut.xcore.xamp.dout)=$&half fall=1 from=340n to=640n
+meas tran t_rise when v(xdut.xcore.xamp.dout)=$&half rise=1 from=20n to=250n
+meas tran t_fall when v(xdut.xcore.xamp.dout)=$&half fall=1 from=250n to=460n
 if (t_rise gt 0) and (t_fall gt 0)
   meas tran vid_rise find vid at=$&t_rise
   meas tran vid_fall find vid at=$&t_fall
@@ -48,14 +51,14 @@ end
 
 alterparam cm = 0.9
 reset
-tran 0.5n 640n 0 0.5n
+tran 0.5n 460n 0 0.5n
 meas tran supply avg v(vdd) from=0 to=10n
 let half = supply / 2
 let vid = v(inp) - v(inn)
 let t_rise = -1
 let t_fall = -1
-meas tran t_rise when v(xdut.xcore.xamp.dout)=$&half rise=1 from=20n to=340n
-meas tran t_fall when v(xdut.xcore.xamp.dout)=$&half fall=1 from=340n to=640n
+meas tran t_rise when v(xdut.xcore.xamp.dout)=$&half rise=1 from=20n to=250n
+meas tran t_fall when v(xdut.xcore.xamp.dout)=$&half fall=1 from=250n to=460n
 if (t_rise gt 0) and (t_fall gt 0)
   meas tran vid_rise find vid at=$&t_rise
   meas tran vid_fall find vid at=$&t_fall
@@ -71,14 +74,14 @@ end
 
 alterparam cm = 1.5
 reset
-tran 0.5n 640n 0 0.5n
+tran 0.5n 460n 0 0.5n
 meas tran supply avg v(vdd) from=0 to=10n
 let half = supply / 2
 let vid = v(inp) - v(inn)
 let t_rise = -1
 let t_fall = -1
-meas tran t_rise when v(xdut.xcore.xamp.dout)=$&half rise=1 from=20n to=340n
-meas tran t_fall when v(xdut.xcore.xamp.dout)=$&half fall=1 from=340n to=640n
+meas tran t_rise when v(xdut.xcore.xamp.dout)=$&half rise=1 from=20n to=250n
+meas tran t_fall when v(xdut.xcore.xamp.dout)=$&half fall=1 from=250n to=460n
 if (t_rise gt 0) and (t_fall gt 0)
   meas tran vid_rise find vid at=$&t_rise
   meas tran vid_fall find vid at=$&t_fall

@@ -59,7 +59,10 @@ let runs = 0
 foreach delay -0.3n 0.2n 0.7n 0.8n 0.9n 1.0n 1.1n 1.2n 1.3n 1.4n 1.5n
   alterparam lanedly = $delay
   reset
-  tran 10p 86n
+  * A 30 ps cap in place of the 10 ps that the print step imposes halves the CPU time; the output
+  * is still read on a 10 ps grid, and errors, glitches and the latest lane delay at tt, ss_cold
+  * and ff_hot were those of the 10 ps steps (run K).
+  tran 10p 86n 0 30p
   linearize v(din) v(vdd)
   let half = 0.5*mean(v(vdd))
   let errors_run = 0

@@ -1,6 +1,8 @@
 * short bench: pad shorts to VSS and between the pads at code 15, static one and zero
 .include ../cells/dentx_tx.spice
 .include load.inc
+* KLU gave the same figures as the default solver at tt in 5% less CPU time.
+.option klu
 
 Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN VDD VSS dentx_tx
 Vdd VDD 0 {vdd}

@@ -1,6 +1,8 @@
 * startup bench: VDD ramps from 0 in 100 ns with static data
 .include ../cells/dentx_tx.spice
 .include load.inc
+* KLU gave the same figures as the default solver at tt in 8% less CPU time.
+.option klu
 
 Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN VDD VSS dentx_tx
 Vdd VDD 0 PWL(0 0 100n {vdd})
@@ -25,9 +27,10 @@ Rtrim3 VDD TRIM3 1k
 .control
 set num_threads=1
 save v(padp) v(padn) @m.xdut.xcore.xbias.xptat.xcore.xmpout.msky130_fd_pr__pfet_01v8_lvt[id]
-* Without a 1 ns cap the 0.1 ns print step would hold all 3 us to 0.1 ns steps. The settling
-* times are crossings of a slow tail, which the written points follow closely at 1 ns.
-tran 0.1n 3000n 0 1n
+* Without a cap the 0.1 ns print step would hold all 3 us to 0.1 ns steps. The settling times
+* are crossings of a slow tail: against a 1 ns cap, a 5 ns cap read the start-up 5.1 ns sooner
+* (288.4 against 293.5 ns at ss_cold, both with KLU) in half the CPU time.
+tran 0.1n 3000n 0 5n
 let vdiff = v(padp) - v(padn)
 let vcm = (v(padp) + v(padn)) / 2
 meas tran vod_final avg vdiff from=2900n to=3000n

@@ -41,7 +41,9 @@ foreach voltage 0.6 0.5
     alterparam bit2 = $&b2
     alterparam bit3 = $&b3
     reset
-    tran 2n 1u
+    * Each run reads only its last point, so the steps may grow to 100 ns once the state has
+    * settled; against 2 ns steps the currents at tt were the same to six digits in a third of the time.
+    tran 2n 1u 0 100n
     let last = length(time) - 1
     if $voltage = 0.6
       let current[code] = -i(vtail)[last]

@@ -1,7 +1,11 @@
 import os
 import pathlib
+import queue
+import re
 import subprocess
 import sys
+import threading
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -17,6 +21,10 @@ AVERAGE_NS = 10.0
 TARGET_MV = 400.0
 MAX_STEP_NS = 1.0
 SETTLE_MV = 0.2  # largest change of a static VOD between the last two 10 ns windows
+# Clock cycles that load a new static state: the lanes change 0.2 ns after the first falling
+# edge, the next rising edge takes them in and the falling edge after it puts the second half
+# out. Two cycles read the same one-code figures to 0.001 mV as four, with fewer steps.
+BURST_CYCLES = 2
 TIMEOUT_S = 1800
 NODESET = ROOT / "benches" / "static_one.nodeset"
 
@@ -44,15 +52,27 @@ def tester_lines(code):
     return lines
 
 
-def frame(title, header, supply, clock, lanes, code):
-    """Transmitter, load and tester pins of a static deck, from the static-one operating point."""
-    lines = [
+def trim_sources():
+    """Trim pins through 1k from sources that a session sets to VDD or 0, EN high; for a fixed supply only."""
+    lines = ["Ren VDD EN 1k"]
+    for k in range(4):
+        lines += [f"Vtrim{k} TRIMSRC{k} 0 0", f"Rtrim{k} TRIMSRC{k} TRIM{k} 1k"]
+    return lines
+
+
+def frame(title, header, supply, clock, lanes):
+    """Transmitter and load of a static deck, from the static-one operating point; the caller adds the trim pins."""
+    return [
         title,
         f".include {header}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'cells' / 'dentx_tx.spice'}",
         f".include {ROOT / 'benches' / 'load.inc'}",
         f".include {NODESET}",
+        "* KLU gave the same figures as the default solver in less CPU time. The plain Newton",
+        "* start of the operating point failed in all 472 trim, one-code and model decks of run K,",
+        "* and gmin stepping found it, so noopiter goes straight to gmin stepping, 0.7 to 1.1 s sooner.",
+        ".option klu noopiter",
         "Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VDD VSS dentx_tx_open",
         f"Vdd VDD 0 {supply}",
         "Vss VSS 0 0",
@@ -62,31 +82,31 @@ def frame(title, header, supply, clock, lanes, code):
         "Rlanea LANESRC LANE_A 50",
         "Rlaneb LANESRC LANE_B 50",
     ]
-    return lines + tester_lines(code)
 
 
-def deck(code, vdd, zero=True, max_step_ns=None, header=None):
-    """Static one from its operating point, then static zero unless zero is False, at one trim code."""
+def static_deck(vdd, header=None):
+    """A session's circuit: static one from its operating point, static zero loaded after ONE_NS.
+
+    A read of the static one alone stops at ONE_NS, before the clock first rises, so one circuit
+    serves both reads."""
+    clock = [(0.0, 0.0)] + clock_burst(ONE_NS, BURST_CYCLES, vdd)[1:]
+    lane_change = ONE_NS + CLOCK_NS + 0.2
+    lanes = [(0.0, vdd), (lane_change, vdd), (lane_change + 0.05, 0.0)]
+    lines = frame("* trim: the transmitter at a code that the session sets", header or os.environ["SIGNOFF_HEADER"], "{vdd}", clock, lanes)
+    lines += trim_sources()
+    lines += [".control", "set num_threads=1", "save v(padp) v(padn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_lines(code, vdd, zero=True):
+    """Control lines that set the trim code, run the static one (and the zero unless zero is False) and print the averages."""
     stop_ns = ONE_NS + SETTLE_ZERO_NS if zero else ONE_NS
-
-    # The operating point starts in the static one, so the clock only runs to load the zero.
-    clock = [(0.0, 0.0), (stop_ns, 0.0)]
-    if zero:
-        clock = [(0.0, 0.0)] + clock_burst(ONE_NS, 4, vdd)[1:]
-        lane_change = ONE_NS + CLOCK_NS + 0.2
-        lanes = [(0.0, vdd), (lane_change, vdd), (lane_change + 0.05, 0.0)]
-    else:
-        lanes = [(0.0, vdd), (stop_ns, vdd)]
-    lines = frame(f"* trim code {code}", header or os.environ["SIGNOFF_HEADER"], "{vdd}", clock, lanes, code)
-
-    # A static read may take long steps once the lanes are latched and the clock has stopped.
-    tran = f"tran 0.1n {stop_ns}n" + (f" 0 {max_step_ns}n" if max_step_ns else "")
     one_from, one_to = ONE_NS - AVERAGE_NS, ONE_NS
+    lines = [f"alter @vtrim{k}[dc] = {vdd if (code >> k) & 1 else 0:g}" for k in range(4)]
+    # No plot of an earlier read survives, so a measure can only read this one.
     lines += [
-        ".control",
-        "set num_threads=1",
-        "save v(padp) v(padn)",
-        tran,
+        "destroy all",
+        f"tran 0.1n {stop_ns}n 0 {MAX_STEP_NS}n",
         "let vdiff = v(padp) - v(padn)",
         "let vcm = (v(padp) + v(padn)) / 2",
         f"meas tran avg_vod_one avg vdiff from={one_from}n to={one_to}n",
@@ -103,8 +123,7 @@ def deck(code, vdd, zero=True, max_step_ns=None, header=None):
         lines.append(f"meas tran avg_vod_settle avg vdiff from={one_from - AVERAGE_NS}n to={one_from}n")
         figures = ["vod_one", "vos_one", "vod_settle"]
     lines += [f'echo "{name} = $&avg_{name}"' for name in figures]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def run_deck(name, text, run_dir, timeout_s=TIMEOUT_S):
@@ -118,6 +137,101 @@ def run_deck(name, text, run_dir, timeout_s=TIMEOUT_S):
     return result.stdout
 
 
+# A line that ngspice prints when a command or an analysis fails.
+FAILURE = re.compile(r"(?i)^\s*error\b|aborted|^\s*doanalyses:|timestep too small|no such command|is not available")
+PROMPT = re.compile(r"^ngspice \d+ -> ")
+
+
+class Session:
+    """One ngspice in pipe mode on one circuit, read once.
+
+    The kit's models are parsed once for many analyses, and every analysis sees the same
+    mismatch sample. Each command waits for a mark that it echoes; an error line, a time-out
+    or an exit of ngspice raises, and the whole exchange is kept in NAME.log."""
+
+    def __init__(self, name, text, run_dir, timeout_s=TIMEOUT_S):
+        path = run_dir / f"{name}.sp"
+        path.write_text(text)
+        self.log_path = run_dir / f"{name}.log"
+        self.timeout_s = timeout_s
+        self.marks = 0
+        self.transcript = []
+        self.lines = queue.Queue()
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", str(path)],
+            cwd=run_dir,
+            stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+        )
+        threading.Thread(target=self._read, daemon=True).start()
+        try:
+            self.command([])
+        except BaseException:
+            self.close()
+            raise
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line.rstrip("\n"))
+        self.lines.put(None)
+
+    def command(self, lines):
+        """Send control lines and return what they print, raising on a failure line, a time-out or an exit."""
+        self.marks += 1
+        mark = f"session mark {self.marks}"
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in lines) + f"echo {mark}\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError):
+            raise RuntimeError(f"ngspice has ended, see {self.log_path.name}") from None
+        deadline = time.monotonic() + self.timeout_s
+        output = []
+        while True:
+            try:
+                line = self.lines.get(timeout=max(0.0, deadline - time.monotonic()))
+            except queue.Empty:
+                raise TimeoutError(f"ngspice gave no answer within {self.timeout_s} s, see {self.log_path.name}") from None
+            if line is None:
+                raise RuntimeError(f"ngspice ended in the middle of a command, see {self.log_path.name}")
+            self.transcript.append(line)
+            if line == mark:
+                break
+            output.append(line)
+        failures = [line for line in output if not PROMPT.match(line) and FAILURE.search(line)]
+        if failures:
+            raise RuntimeError(f"ngspice: {failures[0].strip()} (see {self.log_path.name})")
+        return "\n".join(line for line in output if not PROMPT.match(line)) + "\n"
+
+    def close(self):
+        """End ngspice and write the log; safe to call twice."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=60)
+            except (BrokenPipeError, ValueError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        while True:
+            try:
+                line = self.lines.get(timeout=5)
+            except queue.Empty:
+                break
+            if line is None:
+                break
+            self.transcript.append(line)
+        self.log_path.write_text("\n".join(self.transcript) + "\n")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+        return False
+
+
 def static_one_mv(output, code):
     """Static-one VOD in mV of a deck written with zero=False, refused when it still moves."""
     figures = read_figures(output, ["vod_one", "vod_settle"])
@@ -127,21 +241,24 @@ def static_one_mv(output, code):
     return figures["vod_one"] * 1e3
 
 
+def static_one(session, code, vdd):
+    """Static-one VOD in mV at one code, read in a session."""
+    return static_one_mv(session.command(read_lines(code, vdd, zero=False)), code)
+
+
 def main():
     run_dir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # SEARCH ON THE STATIC ONE
-    # The search reads only the static one, so its decks stop at the end of that phase.
-    def measure(code):
-        output = run_deck(f"trim_code{code}", deck(code, vdd, zero=False, max_step_ns=MAX_STEP_NS), run_dir)
-        return static_one_mv(output, code)
+    with Session("trim", static_deck(vdd), run_dir) as session:
+        # SEARCH ON THE STATIC ONE
+        # The search reads only the static one, so its runs stop at the end of that phase.
+        code, table = search(lambda trial: static_one(session, trial, vdd), target=TARGET_MV)
 
-    code, table = search(measure, target=TARGET_MV)
-
-    # BOTH STATES AT THE FOUND CODE
-    output = run_deck(f"trim_found_code{code}", deck(code, vdd, max_step_ns=MAX_STEP_NS), run_dir)
-    found = read_figures(output, ["vod_one", "vos_one", "vod_zero", "vos_zero"])
+        # BOTH STATES AT THE FOUND CODE
+        found = read_figures(session.command(read_lines(code, vdd)), ["vod_one", "vos_one", "vod_zero", "vos_zero"])
+    if found["vod_one"] <= 0 or found["vod_zero"] >= 0:
+        raise ValueError(f"static one {found['vod_one']} V and zero {found['vod_zero']} V are not the two states")
     untrimmed = table[UNTRIMMED_CODE]
     print(f"code = {code}")
     print(f"vod_one_mv = {abs(found['vod_one']) * 1e3:.2f}")

@@ -216,11 +216,13 @@ def test_empty_and_repeated_output():
 
 
 def test_settle_check_of_the_static_one():
-    assert bench.static_one_mv("vod_one = 0.4012\nvod_settle = 0.40125\n", 8) == pytest.approx(401.2)
+    import trim  # benches/trim.py, on the path that the model bench sets
+
+    assert trim.static_one_mv("vod_one = 0.4012\nvod_settle = 0.40125\n", 8) == pytest.approx(401.2)
     with pytest.raises(ValueError, match="still moves"):
-        bench.static_one_mv("vod_one = 0.4012\nvod_settle = 0.4008\n", 8)
+        trim.static_one_mv("vod_one = 0.4012\nvod_settle = 0.4008\n", 8)
     with pytest.raises(ValueError):
-        bench.static_one_mv("vod_one = 0.4012\n", 8)
+        trim.static_one_mv("vod_one = 0.4012\n", 8)
 
 
 # MISMATCH
@@ -316,16 +318,24 @@ def test_report_needs_every_corner(tmp_path):
         bench.report(tmp_path, tmp_path / "report.md")
 
 
-def test_static_one_deck_of_the_trim_bench(monkeypatch):
+def test_static_session_of_the_trim_bench(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
-    both = bench.static_deck(5, 1.8)
-    one = bench.static_deck(5, 1.8, zero=False, max_step_ns=1.0)
-    assert "tran 0.1n 100.0n\n" in both and "vod_zero" in both and "vod_settle" not in both
-    assert "from=90.0n to=100.0n" in both and "Vlane LANESRC 0 PWL(0.0000n 1.8000 22.7000n 1.8000 22.7500n 0.0000)" in both
+    deck = bench.static_deck(1.8)
+    assert "static_one.nodeset" in deck and "dentx_tx_open" in deck and ".option klu" in deck
+    assert "Vlane LANESRC 0 PWL(0.0000n 1.8000 22.7000n 1.8000 22.7500n 0.0000)" in deck
+    assert "Vclk CLKSRC 0 PWL(0.0000n 0.0000 21.2500n 0.0000 21.3000n 1.8000" in deck
+    assert "Vtrim0 TRIMSRC0 0 0" in deck and "Rtrim3 TRIMSRC3 TRIM3 1k" in deck and "Ren VDD EN 1k" in deck
+    assert "\ntran " not in deck
+
+    import trim  # benches/trim.py, on the path that the model bench sets
+
+    both = "\n".join(trim.read_lines(5, 1.8))
+    one = "\n".join(trim.read_lines(5, 1.8, zero=False))
+    for text in (both, one):
+        assert "alter @vtrim0[dc] = 1.8\nalter @vtrim1[dc] = 0\nalter @vtrim2[dc] = 1.8\nalter @vtrim3[dc] = 0\n" in text
+        assert text.index("destroy all") < text.index("tran ")
+    assert "tran 0.1n 100.0n 0 1.0n\n" in both and "vod_zero" in both and "vod_settle" not in both
+    assert "from=90.0n to=100.0n" in both
     assert "tran 0.1n 20.0n 0 1.0n\n" in one and "vod_zero" not in one
-    assert "Vlane LANESRC 0 PWL(0.0000n 1.8000 20.0000n 1.8000)" in one
     assert 'echo "vod_settle = $&avg_vod_settle"' in one and "from=0.0n to=10.0n" in one and "from=10.0n to=20.0n" in one
-    assert "static_one.nodeset" in one and "dentx_tx_open" in one
-    assert "Rtrim0 VDD TRIM0 1k" in one and "Rtrim1 VSS TRIM1 1k" in one and "Rtrim2 VDD TRIM2 1k" in one
-    assert "Rtrim3 VSS TRIM3 1k" in one

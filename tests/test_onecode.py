@@ -13,10 +13,10 @@ spec.loader.exec_module(onecode)
 HEADER = "* tt sample 1\n.option seed=1\n.temp 27\n.param vdd=1.8\n.param vref=1.2\n"
 
 
-def span_output(values, settle=None):
-    """Echoed lines of an end-temperature deck; values and settle in volts by state."""
+def span_output(values, settle=None, temp_c=125.0):
+    """Printed lines of an end-temperature run; values and settle in volts by state."""
     settle = settle or values
-    lines = []
+    lines = [f"Doing analysis at TEMP = {temp_c:f} and TNOM = 27.000000"]
     for state, _ in onecode.STATES:
         lines += [f"{state} = {values[state]}", f"{state}_settle = {settle[state]}"]
     return "\n".join(lines) + "\n"
@@ -64,7 +64,7 @@ def test_span_reads_each_state_in_millivolts():
 def test_span_that_still_moves_fails():
     settle = dict(GOOD, zero_high=-0.4023)
     with pytest.raises(ValueError, match="zero_high"):
-        onecode.read_span(span_output(GOOD, settle), -40)
+        onecode.read_span(span_output(GOOD, settle, -40.0), -40)
 
 
 @pytest.mark.parametrize("state", ["one_low", "zero_low", "zero_high", "one_high"])
@@ -85,6 +85,23 @@ def test_span_with_garbled_output_fails(garble):
         text = text.replace("one_high = 0.404", "one_high = nan")
     with pytest.raises(ValueError):
         onecode.read_span(text, 125)
+
+
+@pytest.mark.parametrize("temps", [[], [27.0], [125.0, 125.0]])
+def test_span_at_another_temperature_fails(temps):
+    text = span_output(GOOD).split("\n", 1)[1]
+    text = "".join(f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000\n" for temp in temps) + text
+    with pytest.raises(ValueError, match="ran at"):
+        onecode.read_span(text, 125)
+
+
+def test_span_lines_set_the_temperature_before_the_run():
+    lines = onecode.span_lines(-40.0)
+    assert lines[:3] == ["option temp=-40", "destroy all", f"tran 0.1n {onecode.ONE_HIGH_NS}n 0 1.0n"]
+    text = "\n".join(lines)
+    for state, end_ns in onecode.STATES:
+        assert f"avg_{state} avg vdiff from={end_ns - 10}n to={end_ns}n" in text
+        assert f'echo "{state}_settle = $&avg_{state}_settle"' in text
 
 
 # DRIFT
