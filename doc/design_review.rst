@@ -233,7 +233,8 @@ covered by the receiver's benches in signoff/dentx_rx.toml.
        prints both, and the README records them with the run.
      - the CI run's recorded wall and CPU time: 17 min 34 s and 102.3 CPU
        minutes in run E (clean clone, empty HOME, 8 cores), longest signoff
-       item 648 s
+       item 648 s; with the receiver and the one-code bench, 22 min 25 s and
+       159.7 CPU minutes for `make test` in run L, longest signoff item 839 s
    * - 11
      - Two 50 ohm halves at plus and minus 15% give 85 ohm at low resistors,
        and the poly's spread over corners and crossings (0.82 to 1.21) is wider
@@ -385,9 +386,13 @@ value was -1.84% (ss, sample 2). Before the start-up was strengthened (design
 failures), one ss sample failed the one-code bench's settling check at 125 C,
 because its start-up had not let go at 1.9 V.
 
-Finding 17 is not closed. The one-code bench took 33 CPU minutes in run J,
+Finding 17 was not closed in run J: the one-code bench took 33 CPU minutes,
 about twice the plan's 15, and the whole of `make test` took 43 min 19 s of
-wall time and 269.5 CPU minutes against 30 minutes and 180 CPU minutes, even
-after the trim, model, edge, eye and sequencer benches were made to start from
-their operating points. The miss stands in signoff/pending, and the README
-lists the benches that cost the most.
+wall time and 269.5 CPU minutes against 30 minutes and 180 CPU minutes. In
+run L (clean clone of a8c1e55, 2026-12-24) the trim, one-code and model
+benches keep one ngspice session a search, so the kit's models are read once a
+sample, the transmitter's decks use the KLU solver, and several benches run
+shorter or with wider step caps (README, Use). The one-code bench took about
+17.5 CPU minutes by its run folders' file times, and `make test` 22 min 25 s
+and 159.7 CPU minutes, inside the budget, with every one-code, trim and model
+figure as in run J.

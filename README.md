@@ -44,7 +44,7 @@ cells/dentx_tx.spice connects the blocks, with estimated wire loads on the nets 
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/dentx.toml` of one CI run (`.ci/run` on a clean clone of commit 318a93e with an empty HOME, 2026-12-24, run J), with the drawn hbridge, tail and both clamps extracted (device sizes and junction areas from the layout, capacitance of their wiring; no wire resistance) and ser2, predrv, bias, ptat, cmfb and ilimit simulated from their SPICE netlists, joined by the estimated wire loads between blocks. signoff labels such a mixed run "on the schematic"; the Netlist column says which blocks each row simulates drawn. Mismatch rows ran 8 fixed-seed samples at each corner. The worst column is taken over tt, ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C), ff_hot (1.9 V, 125 C) and sf_cold (sf, 1.7 V, -40 C, high resistors and capacitors).
+Every figure below comes from the `signoff run signoff/dentx.toml` of one CI run (`.ci/run` on a clean clone of commit a8c1e55 with an empty HOME, 2026-12-24, run L), with the drawn hbridge, tail and both clamps extracted (device sizes and junction areas from the layout, capacitance of their wiring; no wire resistance) and ser2, predrv, bias, ptat, cmfb and ilimit simulated from their SPICE netlists, joined by the estimated wire loads between blocks. signoff labels such a mixed run "on the schematic"; the Netlist column says which blocks each row simulates drawn. Mismatch rows ran 8 fixed-seed samples at each corner. The worst column is taken over tt, ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C), ff_hot (1.9 V, 125 C) and sf_cold (sf, 1.7 V, -40 C, high resistors and capacitors).
 
 | Row | Limit | tt | Worst (corner) | Netlist |
 |---|---|---|---|---|
@@ -53,21 +53,22 @@ Every figure below comes from the `signoff run signoff/dentx.toml` of one CI run
 | VOS after trim, static one and zero | 0.84 to 0.96 V | 0.888 to 0.905 V | 0.884 V (sf_cold) | core extracted |
 | VOS at code 8, static one | 0.84 to 0.96 V | 0.898 V | 0.897 V (ss_hot) | core extracted |
 | VOS at code 8, static zero | 0.84 to 0.96 V | 0.897 V | 0.896 V (ss_hot) | core extracted |
-| differential rise time, 20 to 80% | at most 300 ps | 170.6 ps | 182.7 ps (ss_hot) | core extracted |
-| differential fall time, 80 to 20% | at most 300 ps | 171.9 ps | 184.3 ps (ss_hot) | core extracted |
+| differential rise time, 20 to 80% | at most 300 ps | 171.0 ps | 182.0 ps (ss_hot) | core extracted |
+| differential fall time, 80 to 20% | at most 300 ps | 173.0 ps | 185.3 ps (ff_hot) | core extracted |
 | PRBS7 eye height at 800 Mb/s | at least 600 mV | 805.4 mV | 710.4 mV (ss_hot) | core extracted |
 | PRBS7 eye width at 800 Mb/s | at least 0.7 UI | 0.976 UI | 0.942 UI (sf_cold) | core extracted |
 | bit errors over 127 bits of PRBS7 | 0 | 0 | 0 | core extracted |
 | supply current at 800 Mb/s | at most 12 mA | 5.41 mA | tt only | core extracted |
 | common-mode loop phase margin | at least 55 deg | 83.9 deg | 59.3 deg (sf_cold) | core extracted |
 | reference loop phase margin | at least 55 deg | 84.5 deg | 71.0 deg (ff_hot) | core extracted |
-| start-up, VDD valid to settled | at most 2000 ns | 95.1 ns | 293.5 ns (ss_cold) | core extracted |
+| VOS at the operating point of both loop benches | 0.84 to 0.96 V | 0.899 V | 0.898 V (ss_hot) | core extracted |
+| start-up, VDD valid to settled | at most 2000 ns | 94.9 ns | 288.4 ns (ss_cold) | core extracted |
 | clamp leakage at 1.9 V | at most 2 uA | ff_hot only | 0.0055 uA (ff_hot) | clamp extracted |
 | switch off leakage at 1.9 V | reported | ff_hot only | 6.54 uA (ff_hot) | hbridge extracted |
 | model VOD against transistors, largest over the 16 codes | within 10 mV | 0.013 mV | 0.158 mV (ff_hot) | core extracted |
 | trim code for 400 mV, model against transistors | equal | equal | equal at every corner | core extracted |
 | whole circuit under the sequencer, PRBS7 bit errors | 0 | 0 | 0 | core extracted |
-| VOS at code 8 under the sequencer, static one and zero | 0.84 to 0.96 V | 0.8987 V | 0.8975 V (ss_hot) | core extracted |
+| VOS at code 8 under the sequencer, static one and zero | 0.84 to 0.96 V | 0.8978 V | 0.8968 V (ss_hot) | core extracted |
 | random jitter estimate from .noise | reported | 0.132 ps rms | 0.162 ps rms (sf_cold) | core extracted |
 | sequencer bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | no corner (Icarus) | RTL |
 | sequencer flow, worst slack with 5% derate | at least 0 ns | | 0.045 ns (ss_100C_1v60), 0.268 ns (ff_n40C_1v95) | routed |
@@ -75,7 +76,7 @@ Every figure below comes from the `signoff run signoff/dentx.toml` of one CI run
 | IDDQ, EN low, clock stopped, pads open | at most 1 uA at tt, 10 uA at ff_hot | 0.0054 uA | 4.32 uA (ff_hot) | core extracted |
 | pad current, EN low, both pads at 0 V | at most 10 uA a pad | 0.0038 uA | 7.14 uA (ff_hot) | core extracted |
 | pad current, EN low, both pads at VDD | at most 10 uA a pad | 0.00013 uA | 0.0087 uA (ff_hot) | core extracted |
-| enable time, EN rising to VOD within 5% and VOS within 60 mV | at most 2000 ns | 238.6 ns | 515.1 ns (ss_cold) | core extracted |
+| enable time, EN rising to VOD within 5% and VOS within 60 mV | at most 2000 ns | 238.9 ns | 512.9 ns (ss_cold) | core extracted |
 | disable time, EN falling to \|VOD\| under 50 mV | at most 100 ns | 1.04 ns | 1.30 ns (ss_cold) | core extracted |
 | a pad shorted to VSS, static one and zero, code 15 | at most 24 mA | 14.75 mA | 19.27 mA (ff_hot) | core extracted |
 | pads shorted together, static one and zero, code 15 | at most 12 mA | 5.00 mA | 5.74 mA (ff_hot) | core extracted |
@@ -90,7 +91,7 @@ Every figure below comes from the `signoff run signoff/dentx.toml` of one CI run
 
 "Core extracted" means hbridge, tail and both clamps from their layout and the other blocks from their SPICE netlists. With every block on its SPICE netlist, the sf_cold rows were run one bench at a time (`signoff sim ... --schematic`): trim, both loops and start-up on 2026-12-22 before drawing (trimmed VOD 394.7 to 405.3 mV, common-mode loop 64.8 degrees, reference loop 105.1 degrees, start-up 256.6 ns), edge and eye on 2026-12-23 with the netlists as drawn (rise and fall 160.7 ps, eye 739.1 mV and 0.94 UI), all met. Those runs predate the driver-disable devices and the temperature correction and were not repeated.
 
-The trim search (tester's procedure in benches/trim.py, at each corner's own temperature and supply, aiming at 400 mV) found these codes in run J, 8 fixed-seed mismatch samples at each corner. The untrimmed error is the static-one swing at code 8 against 400 mV.
+The trim search (tester's procedure in benches/trim.py, at each corner's own temperature and supply, aiming at 400 mV) found these codes in run L (the same codes and figures as in run J), 8 fixed-seed mismatch samples at each corner. The untrimmed error is the static-one swing at code 8 against 400 mV.
 
 | Corner | Codes found | Untrimmed error at code 8 | \|VOD\| after trim |
 |---|---|---|---|
@@ -102,7 +103,7 @@ The trim search (tester's procedure in benches/trim.py, at each corner's own tem
 
 The codes span 1 to 13 of 0 to 15, inside the 1 to 14 that the codes row allows. With the temperature correction the hot and cold corners need about the same code, so the spread left is the process's: ff with low resistors sits at the bottom of the range and ss and sf with high resistors near the top. The model's 1,000 draws a corner (doc/model_mismatch.md) find codes 1 to 15 and hold every draw within 2.3% of 400 mV after trim.
 
-The one-code bench found these codes at 27 C and 1.8 V (target 403 mV) and read the swing at that code from -40 to 125 C in run J:
+The one-code bench found these codes at 27 C and 1.8 V (target 403 mV) and read the swing at that code from -40 to 125 C in run L (the same codes and figures as in run J):
 
 | Process (corner) | Codes found at 27 C | \|VOD\| at 27 C, 1.8 V | \|VOD\| at -40 and 125 C, 1.7 and 1.9 V, one and zero | Largest change from 27 C |
 |---|---|---|---|---|
@@ -113,21 +114,21 @@ The one-code bench found these codes at 27 C and 1.8 V (target 403 mV) and read 
 
 Every sample falls slightly at both ends: the curvature of the two currents gives about -0.8% on nominal transistors, the supply about 0.3% more between 1.7 and 1.9 V, and the rest is each sample's own mirror mismatch, whose share of the current changes with temperature (design review, finding 18). The larger reference diode that the plan named as a remedy was not needed.
 
-The common-mode excursion at a transition (edge bench) is 34.4 mV at tt and at most 50.4 mV (ff_hot). Block rows of the project's own (serialiser lane timing, predriver skew and crossing levels, bias OTA margin, tail steps and compression) are in signoff/dentx.toml and all met in run J. With the temperature correction and the longer string the common-mode loop's margin at sf_cold fell from 64.2 degrees (run E) to 59.3 degrees, and the reference loop's worst from 77.2 to 71.0 degrees (ff_hot). Both stay above 55 degrees; the cause of each drop was not analysed further.
+The common-mode excursion at a transition (edge bench) is 34.7 mV at tt and at most 50.9 mV (ff_hot). Block rows of the project's own (serialiser lane timing, predriver skew and crossing levels, bias OTA margin, tail steps and compression) are in signoff/dentx.toml and all met in run L. With the temperature correction and the longer string the common-mode loop's margin at sf_cold fell from 64.2 degrees (run E) to 59.3 degrees, and the reference loop's worst from 77.2 to 71.0 degrees (ff_hot). Both stay above 55 degrees; the cause of each drop was not analysed further.
 
 Seven faults are planted, each a patch in tests/faults/ that signoff applies to a copy of the project:
 
 | Fault | Kind | Row it must fail | Result |
 |---|---|---|---|
-| cmfb OTA inputs swapped | circuit | vos_one | caught: VOS -0.0001 to 1.413 V, outside 0.84 to 0.96 V at every corner (run J) |
-| TRIM1 and TRIM2 swapped where the top level meets the tail | circuit, moves the model's figure | model_vod | caught: 21.3 to 27.3 mV against 10 mV at every corner (run J) |
-| PRBS7 taps slipped to x^7 + x^5 + 1 | logic | logic_bench | caught: 424 failed checks (run J) |
+| cmfb OTA inputs swapped | circuit | biasloop_op_vos | caught: VOS 0.0000 to 1.413 V at the reference loop bench's operating point, outside 0.84 to 0.96 V at every corner (run L) |
+| TRIM1 and TRIM2 swapped where the top level meets the tail | circuit, moves the model's figure | model_vod | caught: 21.3 to 27.3 mV against 10 mV at every corner (run L) |
+| PRBS7 taps slipped to x^7 + x^5 + 1 | logic | logic_bench | caught: 424 failed checks (run L) |
 | two trim segments' gate buses swapped in the drawing script | layout | tail LVS | caught (signoff/tail.toml) |
-| bias OTA tail switch gated by EN instead of its complement | circuit, driver disable | iddq | caught: 43.8 uA against 1 uA at tt (run J) |
-| pnp ratio of the temperature correction reversed | circuit, one-code trim | ptat_current | caught: 0.0000 to 1.63 uA against 4 to 12 uA at every corner (run J) |
-| receiver comparator's hysteresis switches with their gates crossed | circuit, receiver (signoff/dentx_rx.toml) | rx_hyst_nominal | caught: hysteresis -8.98 to -4.96 mV against at least 10 mV at every corner (run J) |
+| bias OTA tail switch gated by EN instead of its complement | circuit, driver disable | iddq | caught: 43.8 uA against 1 uA at tt (run L) |
+| pnp ratio of the temperature correction reversed | circuit, one-code trim | ptat_current | caught: 0.0000 to 1.63 uA against 4 to 12 uA at every corner (run L) |
+| receiver comparator's hysteresis switches with their gates crossed | circuit, receiver (signoff/dentx_rx.toml) | rx_hyst_nominal | caught: hysteresis -8.21 to -4.95 mV against at least 10 mV at every corner (run L) |
 
-How the cmfb fault came to be caught at the three corners where the pads latch at VSS is in doc/failures.md.
+How the cmfb fault came to be caught at the three corners where the pads latch at VSS is in doc/failures.md. Until run K it was aimed at the edge bench's vos_one, about 3 CPU minutes a corner; since run L it is aimed at the VOS of the reference loop bench's operating point, about 20 s a corner, which the same swap drives to 0.0000 V at four corners and 1.413 V at sf_cold. The edge bench was not rerun under the fault after that change.
 
 ## Driver disable and short-circuit limit
 
@@ -145,7 +146,7 @@ The tester trims at 27 C and 1.8 V and aims the search at 403 mV (datasheet, Tes
 
 ## Drawn core
 
-layout/core.py draws the three blocks; `make plots` renders them to doc/layout_hbridge.png, doc/layout_tail.png and doc/layout_clamp.png. In run J (`signoff run` on signoff/hbridge.toml, signoff/tail.toml and signoff/clamp.toml within the CI run) each has no DRC error under the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, and meets its block row extracted at tt, ss_cold, ss_hot and ff_hot:
+layout/core.py draws the three blocks; `make plots` renders them to doc/layout_hbridge.png, doc/layout_tail.png and doc/layout_clamp.png. In run L, as in run J (`signoff run` on signoff/hbridge.toml, signoff/tail.toml and signoff/clamp.toml within the CI run) each has no DRC error under the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, and meets its block row extracted at tt, ss_cold, ss_hot and ff_hot:
 
 | Block | Matching | Area | Block rows, extracted |
 |---|---|---|---|
@@ -198,7 +199,7 @@ No built-in offset sets the failsafe (the design review rejected it), so an idle
 
 ### Results
 
-Every figure below comes from the `signoff run signoff/dentx_rx.toml` of CI run J (2026-12-24, clean clone of commit 318a93e, 8 cores, 7 min 4 s of wall time and 52.6 CPU minutes for this configuration), with the drawn clamps extracted and the other receiver blocks from their SPICE netlists. The link and failsafe benches run the whole transmitter as well, with its drawn H-bridge, tail and clamps extracted. signoff labels such a mixed run "on the schematic". The corners are the transmitter's five, and the threshold rows ran 8 fixed-seed mismatch samples at each corner.
+Every figure below comes from the `signoff run signoff/dentx_rx.toml` of CI run L (2026-12-24, clean clone of commit a8c1e55, 8 cores, 5 min 43 s of wall time and 42.9 CPU minutes for this configuration), with the drawn clamps extracted and the other receiver blocks from their SPICE netlists. The link and failsafe benches run the whole transmitter as well, with its drawn H-bridge, tail and clamps extracted. signoff labels such a mixed run "on the schematic". The corners are the transmitter's five, and the threshold rows ran 8 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | tt | Worst (corner) |
 |---|---|---|---|
@@ -206,8 +207,8 @@ Every figure below comes from the `signoff run signoff/dentx_rx.toml` of CI run 
 | link, shortest RXOUT pulse | at least 1000 ps | 1212.8 ps | 1197.8 ps (ss_cold) |
 | link, received eye height at the pins | reported | 832.0 mV | 820.3 mV (sf_cold) |
 | supply current at 800 Mb/s, receiver alone | at most 3 mA at tt | 1.18 mA | 1.34 mA (ff_hot) |
-| rising threshold, common modes 0.3, 0.9, 1.5 V, 8 samples | within +-100 mV | 3.38 to 17.9 mV | 21.6 mV (ff_hot) |
-| falling threshold, same | within +-100 mV | -13.9 to -1.59 mV | -16.3 mV (ss_hot) |
+| rising threshold, common modes 0.3, 0.9, 1.5 V, 8 samples | within +-100 mV | 3.28 to 17.8 mV | 21.6 mV (ff_hot) |
+| falling threshold, same | within +-100 mV | -13.9 to -1.59 mV | -16.4 mV (ss_hot) |
 | hysteresis, same, lowest | 10 to 60 mV | 15.5 to 19.6 mV | 15.1 mV (ss_cold) |
 | hysteresis, same, highest | 10 to 60 mV | 15.5 to 19.6 mV | 22.5 mV (ff_hot) |
 | duty-cycle distortion, VID 400 mV, common modes 0.3, 0.9, 1.5 V | at most 60 ps | 0.473 to 7.97 ps | 36.7 ps (sf_cold) |
@@ -220,7 +221,7 @@ Every figure below comes from the `signoff run signoff/dentx_rx.toml` of CI run 
 | failsafe, inputs undriven: RXOUT crossings over 1 us | 0 | 0 | 0 at every corner |
 | failsafe, inputs shorted: RXOUT crossings over 1 us | 0 | 0 | 0 at every corner |
 | failsafe, lowest RXOUT in both cases, share of VDD | at least 0.9 | 1.00 | 1.000 at every corner |
-| failsafe, transmitter disabled: EN falling to RXOUT held high | at most 100 ns | 44.3 ns | 59.2 ns (ss_hot) |
+| failsafe, transmitter disabled: EN falling to RXOUT held high | at most 100 ns | 44.3 ns | 58.6 ns (ss_hot) |
 | termination, common modes 0.3, 0.9, 1.5 V, lowest | 90 to 132 ohm | 105.0 ohm | 94.6 ohm (ff_hot) |
 | termination, highest | 90 to 132 ohm | 105.0 ohm | 125.0 ohm (ss_hot) |
 | clamp and gdpmos leakage a pad, pad at 0 V | at most 2 uA at ff_hot | 7.5e-06 uA | 0.00014 uA (ff_hot) |
@@ -255,20 +256,28 @@ Run the tests (pytest, then `signoff run` on each configuration in signoff/):
 
     make test
 
-In run J (`.ci/run` under `time` on a clean clone of 318a93e with an empty HOME and the locked limits beside it, 8 cores, no other load, 2026-12-24) every configuration ended in SIGNOFF PASS except signoff/dentx_rx.toml, which ended in SIGNOFF OPEN on the two rows in signoff/pending and nothing else. `make test` took 43 min 19 s of wall time and 269.5 minutes of CPU time (user 264.5, system 4.9). That misses the CI budget of 30 minutes of wall time on 8 cores and 180 CPU minutes, and the miss stands in signoff/pending. .ci/run prints the time of the whole run and of each configuration:
+In run L (`.ci/run` under `time` on a clean clone of a8c1e55 with an empty HOME and the locked limits beside it, 8 cores, no other load, 2026-12-24) every configuration ended in SIGNOFF PASS except signoff/dentx_rx.toml, which ended in SIGNOFF OPEN on its two rows in signoff/pending and nothing else. `make test` took 22 min 25 s of wall time and 159.7 minutes of CPU time (user 156.7, system 3.0), and the whole of .ci/run 22 min 27 s and 159.8 CPU minutes: inside the CI budget of 30 minutes of wall time on 8 cores and 180 CPU minutes, with about 11% of the CPU budget to spare. .ci/run prints the time of the whole run and of each configuration:
 
 | Configuration | Wall | CPU (user and system) |
 |---|---|---|
-| pytest | about 15 s | |
-| signoff/clamp.toml | 5.2 s | 8.6 s |
-| signoff/dentx.toml | 34 min 56 s | 212.7 min |
-| signoff/dentx_rx.toml | 7 min 4 s | 52.6 min |
-| signoff/hbridge.toml | 7.4 s | 18.8 s |
-| signoff/tail.toml | 55.7 s | 3.5 min |
+| pytest | 21 s | |
+| signoff/clamp.toml | 7.7 s | 11.6 s |
+| signoff/dentx.toml | 15 min 35 s | 114.5 min |
+| signoff/dentx_rx.toml | 5 min 43 s | 42.9 min |
+| signoff/hbridge.toml | 7.7 s | 19.0 s |
+| signoff/tail.toml | 28.1 s | 1.6 min |
 
-In dentx the spec check took 1480 s and its five planted faults 615 s of wall time, so no signoff item comes near 40 minutes. The CPU time of its benches, read from the run folders' file times, was 35 min for the sequencer co-simulation, 33 for the one-code bench, 24 for eye, 22 for trim, 17 for edge, 13 for jitter, 11 for ser2 and under 8 for each of the rest. Run K, the same on 3dd384d after the records were written, gave every figure of run J, the same verdicts, and took 43 min 9 s and 269.6 CPU minutes. Run I, the same on f58c8d0, gave every figure of run J and took 44 min 44 s and 274.0 CPU minutes, but failed signoff/tail.toml, whose bench then lacked the correction cell (design failures).
+In dentx the spec check took 839 s and its five planted faults 95 s of wall time, so no signoff item comes near 40 minutes. The time of its benches, read from the run folders' file times (one ngspice a run, so about its CPU time), was 25.4 min for the sequencer co-simulation, 17.5 for the one-code bench, 15.3 for eye, 9.7 for trim and under 8 for each of the rest; in dentx_rx 14.5 for the link, 8.1 for rxth and under 7 for each of the rest.
 
-The transmitter alone had taken 16 min 50 s and 100.0 CPU minutes in run E (2026-12-23, on 7e7f7d9). Since then it gained the one-code bench (33 CPU minutes) and the correction, and to make room the trim, model, edge, eye and sequencer benches now start from the static-one operating point instead of a 300 ns start-up, the trim search reads 10 ns windows, and the short and enable benches take longer steps once settled. The same configurations ran slower on this machine than in run E where nothing changed: signoff/clamp.toml took 5.2 s and 8.6 CPU seconds against 3.4 s and 5.7 s, and signoff/hbridge.toml 7.4 s and 18.8 s against 4.6 s and 11.0 s, about 1.5 times as long. That ratio was not measured on the transmitter's benches, and the budget is not shown on this machine either way. The next savings to try are the sequencer co-simulation (a 400 MHz clock over 352 ns), the one-code bench's seven operating points a sample, and the ser2 bench's eleven runs at a 10 ps step.
+Run K (the same on 3dd384d, before this change) had taken 43 min 9 s and 269.6 CPU minutes. What brought it down, each checked against run K's figures at one or more corners before the CI run:
+
+- The transmitter's decks run ngspice's KLU solver (5 to 23% less CPU time, the same figures at tt); the receiver's own benches, smaller, ran slower with it and keep the default.
+- The trim, one-code and model benches keep one ngspice in pipe mode for each search (benches/trim.py, Session), so the kit's models are read once a sample instead of once a code, and the one-code bench runs both end temperatures in one more session; they start the operating point straight with gmin stepping (noopiter; in run K the plain Newton start had failed in each of their 472 decks before gmin stepping found the point), and load a static state with two clock cycles instead of four. Codes and figures were those of run K in every sample.
+- The sequencer co-simulation holds each static state 50 ns instead of 80, the eye bench reads its 128 bits from 15 ns instead of 50, and the jitter bench's transient is 35 ns instead of 70.
+- Wider step caps where the figures held: edge 50 ps (rise and fall moved by up to 2.1 ps, at ff_hot), start-up and enable 5 ns (start-up 5.1 ns and enable 2.2 ns sooner at ss_cold), ser2 30 ps and tail 100 ns (no change). The rxth sweep crosses the 50 mV beyond plus and minus 100 mV in 5 ns (thresholds moved by up to 0.27 mV).
+- The cmfb fault is aimed at the reference loop bench's operating point instead of the edge bench (Results, planted faults).
+
+Run L changed no verdict. Against run K the largest changes were the edge, start-up and enable times above, the common-mode excursion at a transition (0.8 mV, edge bench), the sequencer's VOS (1.3 mV lower, read 30 ns earlier after each flip), the receiver's thresholds (0.27 mV) and the failsafe time with the transmitter disabled (0.8 ns, from KLU); every trim, one-code, model, eye height and width, loop, short, IDDQ and pad-current figure was unchanged, and the rest moved by under 0.03%.
 
 One bench at one corner while designing: `make bench BENCH=edge CORNER=ss_hot`, or for the receiver `make bench CONFIG=signoff/dentx_rx.toml BENCH=link CORNER=ss_hot`. The sequencer's bench and reset test alone: `sh benches/seqbench.sh`; its flow alone: `sh flow/run.sh` (about a minute, in build/flow/).
 

@@ -72,7 +72,7 @@ A 1.2 V reference across an on-chip poly resistor sets a reference current (34.1
 
 ## Electrical characteristics
 
-Every figure comes from one `signoff run signoff/dentx.toml`, part of the CI run of 2026-12-24 on a clean clone of commit 318a93e (run J), unless the Source column says otherwise. Min and max are taken over the five corners of the table below, and typ is the tt corner. "Extracted" means the drawn H-bridge, tail and clamps from their layout (devices, junctions and wiring capacitance) with ser2, predrv, bias, ptat, cmfb and ilimit from their SPICE netlists. Rows with mismatch ran 8 fixed-seed samples at each corner.
+Every figure comes from one `signoff run signoff/dentx.toml`, part of the CI run of 2026-12-24 on a clean clone of commit a8c1e55 (run L), unless the Source column says otherwise. Min and max are taken over the five corners of the table below, and typ is the tt corner. "Extracted" means the drawn H-bridge, tail and clamps from their layout (devices, junctions and wiring capacitance) with ser2, predrv, bias, ptat, cmfb and ilimit from their SPICE netlists. Rows with mismatch ran 8 fixed-seed samples at each corner.
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -89,9 +89,9 @@ Every figure comes from one `signoff run signoff/dentx.toml`, part of the CI run
 | \|VOD\| from -40 to 125 C | code found at 27 C and 1.8 V, static one and zero at 1.7 and 1.9 V, four processes, 8 samples | 392.4 | 394.2 to 409.1 | 409.1 | mV | extracted |
 | VOS after trim | static one and zero, 8 samples | 0.8842 | 0.8876 to 0.9047 | 0.9051 | V | extracted |
 | VOS at code 8 | static one and zero | 0.8962 | 0.8974 to 0.8978 | 0.8981 | V | extracted |
-| Rise time, 20 to 80% | differential, code 8 | 170.6 | 170.6 | 182.7 | ps | extracted |
-| Fall time, 80 to 20% | differential, code 8 | 171.9 | 171.9 | 184.3 | ps | extracted |
-| Common-mode excursion | at a transition, code 8 | 17.4 | 34.4 | 50.4 | mV | extracted |
+| Rise time, 20 to 80% | differential, code 8 | 171.0 | 171.0 | 182.0 | ps | extracted |
+| Fall time, 80 to 20% | differential, code 8 | 173.0 | 173.0 | 185.3 | ps | extracted |
+| Common-mode excursion | at a transition, code 8 | 17.8 | 34.7 | 50.9 | mV | extracted |
 | Eye height | PRBS7 at 800 Mb/s, code 8 | 710.4 | 805.4 | 915.0 | mV | extracted |
 | Eye width | PRBS7 at 800 Mb/s, code 8 | 0.942 | 0.976 | 0.984 | UI | extracted |
 | Bit errors | 127 bits of PRBS7, bench lanes and under the sequencer | | 0 | 0 | | extracted |
@@ -101,7 +101,7 @@ Every figure comes from one `signoff run signoff/dentx.toml`, part of the CI run
 | Common-mode loop phase margin | Tian's method, static one | 59.3 | 83.9 | 86.4 | deg | extracted |
 | Reference loop phase margin | Tian's method, static one | 71.0 | 84.5 | 100.5 | deg | extracted |
 | Temperature correction loop phase margin | Tian's method | 78.7 | 81.7 | 83.6 | deg | schematic |
-| Start-up | VDD ramp of 100 ns, to VOD within 5% and VOS within 60 mV | 89.7 | 95.1 | 293.5 | ns | extracted |
+| Start-up | VDD ramp of 100 ns, to VOD within 5% and VOS within 60 mV | 85.4 | 94.9 | 288.4 | ns | extracted |
 | Reference current | VREF over the string | 28.5 | 34.1 | 37.4 | uA | schematic |
 | Temperature correction current | into the unit diode | 4.91 | 6.93 | 9.89 | uA | schematic |
 | Correction current, 125 C over 27 C | | | 1.227 | | | schematic, tt |
@@ -111,7 +111,7 @@ Every figure comes from one `signoff run signoff/dentx.toml`, part of the CI run
 | IDDQ | EN low, clock stopped, pads open, code 8 | 0.00029 | 0.0054 | 4.32 | uA | extracted |
 | Pad current, disabled | EN low, both pads at 0 V | 0.00011 | 0.0038 | 7.14 | uA | extracted |
 | Pad current, disabled | EN low, both pads at VDD | 0.00010 | 0.00013 | 0.0087 | uA | extracted |
-| Enable time | EN rising to VOD within 5% and VOS within 60 mV, static one | 131.7 | 238.6 | 515.1 | ns | extracted |
+| Enable time | EN rising to VOD within 5% and VOS within 60 mV, static one | 131.9 | 238.9 | 512.9 | ns | extracted |
 | Disable time | EN falling to \|VOD\| under 50 mV | 0.92 | 1.04 | 1.30 | ns | extracted |
 | Short-circuit current, pad to VSS | code 15, static one and zero, either pad | 10.2 | 12.6 to 14.7 | 19.3 | mA | extracted |
 | Short-circuit current, pads together | code 15, static one and zero | 4.39 | 5.00 | 5.74 | mA | extracted |
@@ -124,7 +124,7 @@ The jitter figure is an estimate. ngspice has no periodic noise analysis and its
 
 ## Swing against trim code
 
-The Python model (dentx/model.py) takes VOD at each code as the reference current times the units that the code turns on, each at its segment's gain at the operating TAIL voltage, less the loss under the shared cascode, into the termination, the cmfb sense pair and the bridge's output conductance in parallel. Its parameters come from block simulations of the bias with the tail and of the H-bridge that the model bench runs at the same corner, on the same extracted netlists. The reference current in the model is the string's, and the units' gain over it takes in the temperature correction, which the tail bench runs with it. In run J it agrees with the whole transmitter's static one at all 16 codes within 0.158 mV at every corner (limit 10 mV), and both give the same trim code.
+The Python model (dentx/model.py) takes VOD at each code as the reference current times the units that the code turns on, each at its segment's gain at the operating TAIL voltage, less the loss under the shared cascode, into the termination, the cmfb sense pair and the bridge's output conductance in parallel. Its parameters come from block simulations of the bias with the tail and of the H-bridge that the model bench runs at the same corner, on the same extracted netlists. The reference current in the model is the string's, and the units' gain over it takes in the temperature correction, which the tail bench runs with it. In run L, as in run J, it agrees with the whole transmitter's static one at all 16 codes within 0.158 mV at every corner (limit 10 mV), and both give the same trim code.
 
 ![VOD against trim code](vod_code.png)
 
@@ -151,13 +151,13 @@ The one-code bench (benches/onecode.py) runs the search at 27 C and 1.8 V on eac
 | ff (ff_hot) | 1 to 3 | 397.7 to 407.3 | 393.9 to 406.7 | -1.58% |
 | sf (sf_cold) | 10 to 13 | 398.1 to 407.5 | 392.4 to 407.2 | -1.80% |
 
-VOD is in mV, from run J. The spread at 27 C is the search's quantisation of about 3% a code. Every sample falls a little at both ends: on nominal transistors the curvature gives about -0.8% and the supply about 0.3% more from 1.7 to 1.9 V, and the rest is each sample's mirror mismatch, whose effect changes with temperature.
+VOD is in mV, from run L (the same as in run J). The spread at 27 C is the search's quantisation of about 3% a code. Every sample falls a little at both ends: on nominal transistors the curvature gives about -0.8% and the supply about 0.3% more from 1.7 to 1.9 V, and the rest is each sample's mirror mismatch, whose effect changes with temperature.
 
 ![Swing over temperature at the code found at 27 C](one_code.png)
 
 ## Sequencer timing
 
-The sequencer is synthesised and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/run.sh, 50 cells on a 45 by 45 um die). A mode change reaches the lanes after four rising clock edges, and PRBS7 starts from its seed when the mode is entered. The lanes settle 0.955 ns after the falling clk edge at ss_100C_1v60 with the 5% derate, against a budget of 1.0 ns that leaves 0.2 ns for the wire to the serialiser, which accepts lanes up to 1.2 ns late (ser2 bench, every corner). In run J the worst slack was 0.045 ns at the slow Liberty corner and 0.268 ns at the fast one, with no routing violation. The clock tree is skipped, so clk drives the block's flip-flops from its port, and the chip must place the block near the pad to keep the skew between clk and CLK small. The whole transmitter runs under the sequencer in ngspice (Icarus in d_cosim, lanes 1.0 ns after the falling edge) through reset, static one, static zero and PRBS7 with no bit error at every corner.
+The sequencer is synthesised and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/run.sh, 50 cells on a 45 by 45 um die). A mode change reaches the lanes after four rising clock edges, and PRBS7 starts from its seed when the mode is entered. The lanes settle 0.955 ns after the falling clk edge at ss_100C_1v60 with the 5% derate, against a budget of 1.0 ns that leaves 0.2 ns for the wire to the serialiser, which accepts lanes up to 1.2 ns late (ser2 bench, every corner). In run L, as in run J, the worst slack was 0.045 ns at the slow Liberty corner and 0.268 ns at the fast one, with no routing violation. The clock tree is skipped, so clk drives the block's flip-flops from its port, and the chip must place the block near the pad to keep the skew between clk and CLK small. The whole transmitter runs under the sequencer in ngspice (Icarus in d_cosim, lanes 1.0 ns after the falling edge) through reset, static one, static zero and PRBS7 with no bit error at every corner.
 
 ## Tester procedure
 
@@ -197,7 +197,7 @@ The core is drawn by layout/core.py and passes the kit's DRC and LVS (signoff/hb
 
 ![Eye at ss_hot, the lowest eye](eye_ss_hot.png)
 
-The plots are drawn by doc/plots.py (`make datasheet-plots`) from the eye, model and one-code runs of run J, and the layout pictures by layout/png.py (`make plots`).
+The plots are drawn by doc/plots.py (`make datasheet-plots`) from the eye, model and one-code runs of run J (whose eye, model and one-code figures run L repeated), and the layout pictures by layout/png.py (`make plots`).
 
 # dentx_rx receiver pad
 
@@ -246,13 +246,13 @@ The bias is a copy of the transmitter's: VREF across a res_high_po sets a refere
 
 ## Electrical characteristics
 
-Every figure comes from the `signoff run signoff/dentx_rx.toml` of CI run J (2026-12-24, commit 318a93e), at the transmitter's five corners, with the drawn clamps extracted and the other receiver blocks from their SPICE netlists. Min and max are taken over the five corners, and typ is the tt corner. The threshold rows ran 8 fixed-seed mismatch samples at each corner. Each input is driven through 50 ohm with RC-shaped edges of 170 ps (20 to 80%), and VID is the value across the nominal 105 ohm termination.
+Every figure comes from the `signoff run signoff/dentx_rx.toml` of CI run L (2026-12-24, commit a8c1e55), at the transmitter's five corners, with the drawn clamps extracted and the other receiver blocks from their SPICE netlists. Min and max are taken over the five corners, and typ is the tt corner. The threshold rows ran 8 fixed-seed mismatch samples at each corner. Each input is driven through 50 ohm with RC-shaped edges of 170 ps (20 to 80%), and VID is the value across the nominal 105 ohm termination.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Termination | INP to INN, common mode 0.3, 0.9 and 1.5 V | 94.6 | 105.0 | 125.0 | ohm | clamps extracted |
-| Rising threshold | common mode 0.3, 0.9 and 1.5 V, 8 samples | 3.04 | 3.38 to 17.9 | 21.6 | mV | clamps extracted |
-| Falling threshold | same | -16.3 | -13.9 to -1.59 | -0.933 | mV | clamps extracted |
+| Rising threshold | common mode 0.3, 0.9 and 1.5 V, 8 samples | 3.04 | 3.28 to 17.8 | 21.6 | mV | clamps extracted |
+| Falling threshold | same | -16.4 | -13.9 to -1.59 | -0.930 | mV | clamps extracted |
 | Hysteresis | same | 15.1 | 15.5 to 19.6 | 22.5 | mV | clamps extracted |
 | Propagation delay | 400 MHz square, VID 100 and 400 mV, common mode 0.3, 0.9 and 1.5 V, longest | 901.1 | 1029.0 | 1224.0 | ps | clamps extracted |
 | Duty-cycle distortion | VID 400 mV, same common modes | 0.473 | 0.473 to 7.97 | 36.7 | ps | clamps extracted |
@@ -266,7 +266,7 @@ Every figure comes from the `signoff run signoff/dentx_rx.toml` of CI run J (202
 | Received eye height | VID at the receiver's pins, same link | 820.3 | 832.0 | 859.6 | mV | transmitter core and clamps extracted |
 | Supply current | receiver alone, 800 Mb/s, same link | 0.995 | 1.18 | 1.34 | mA | clamps extracted |
 | Failsafe, RXOUT crossings | inputs undriven, or shorted and undriven, over 1 us | 0 | 0 | 0 |  | clamps extracted |
-| Failsafe time | transmitter's EN falling at a static zero to RXOUT held high | 33.8 | 44.3 | 59.2 | ns | transmitter core and clamps extracted |
+| Failsafe time | transmitter's EN falling at a static zero to RXOUT held high | 33.8 | 44.3 | 58.6 | ns | transmitter core and clamps extracted |
 | Enable time | EN rising to RXOUT following a 400 MHz square of 400 mV | 74.4 | 106.9 | 157.1 | ns | clamps extracted |
 | IDDQ | EN low, inputs at 0.9 V | 0.00011 | 0.0025 | 2.64 | uA | clamps extracted |
 | Protection leakage | clamp and gdpmos, one pad at 0 V | 4.2e-06 | 7.5e-06 | 0.00014 | uA | clamp extracted |
@@ -297,4 +297,4 @@ With VDD at 0 V the drain diodes of the gdpmos clamps conduct from the pads into
 
 ![Link at the corner with the shortest RXOUT pulse](rx_link.png)
 
-The plot is drawn by doc/plots.py (`make datasheet-plots`, or `python3 doc/plots.py --receiver` for this one alone) from the link bench of run J.
+The plot is drawn by doc/plots.py (`make datasheet-plots`, or `python3 doc/plots.py --receiver` for this one alone) from the link bench of run J (whose link figures run L repeated).

@@ -225,3 +225,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 ## Tail block configuration without the correction cell
 - Seen: in the CI run on f58c8d0 (run I) signoff/tail.toml failed its spec check, because its tail bench includes the bias cell, which now instantiates ptat, and that configuration's library holds only the tail.
 - Fix: the tail and bias benches include cells/ptat.spice beside cells/bias.spice; in signoff/dentx.toml, which supplies both cells, signoff drops the benches' own copies.
+
+## Eye bench read 41 bit errors after its start moved
+- Seen: while the CI time was cut, a `signoff sim` of the eye bench at tt read a height of -829 mV and 41 bit errors after the eye's start moved from 50 to 15 ns. The edit that changed "--start-ns 50" in signoff/dentx.toml also changed the "50" inside "--ui-ps 1250", so the post folded the trace at 1215 ps.
+- Fix: the unit interval back to 1250 ps before the commit; the same run's trace then gave 805.406 mV, 0.976 UI and no error, as before. The bench at one corner caught it before CI.
