@@ -37,7 +37,8 @@ save v(padp) v(padn)
 * Without the fourth argument ngspice holds every step to 5 ps, long flat runs included.
 * A 50 ps cap leaves the edges to the truncation-error control; against a 20 ps cap it moved
 * the 20 to 80% times that dentx.edge interpolates between the written points by 0.3 and
-* 1.1 ps at tt and VOS by under 0.01 mV, in less than half the CPU time.
+* 1.1 ps at tt (2.1 ps at most over the corners in CI run L) and VOS by under 0.01 mV. With
+* KLU the bench took 77 CPU seconds at tt against 140 before.
 tran 5p 165n 10n 50p
 wrdata edge.txt v(padp) v(padn)
 .endc

@@ -3,7 +3,7 @@
 .include load.inc
 .include prbs_lanes.inc
 .include static_one.nodeset
-* KLU gave the same figures as the default solver at tt in 17% less CPU time.
+* KLU gave the same figures as the default solver at tt.
 .option klu
 
 * The run starts from the static-one operating point, so the bias and both loops are settled
