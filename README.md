@@ -277,6 +277,8 @@ Run K (the same on 3dd384d, before this change) had taken 43 min 9 s and 269.6 C
 - Wider step caps where the figures held: edge 50 ps (rise and fall moved by up to 2.1 ps, at ff_hot), start-up and enable 5 ns (start-up 5.1 ns and enable 2.2 ns sooner at ss_cold), ser2 30 ps and tail 100 ns (no change). The rxth sweep crosses the 50 mV beyond plus and minus 100 mV in 5 ns (thresholds moved by up to 0.27 mV).
 - The cmfb fault is aimed at the reference loop bench's operating point instead of the edge bench (Results, planted faults).
 
+Run M, the same on c171f1e after these records were written (comments and records only since a8c1e55), gave every figure of run L and the same verdicts, and took 23 min 42 s and 166.5 CPU minutes (make test 23 min 40 s and 166.5): the same work costs a few percent more or less from run to run, so the margin is 7 to 11% of the CPU budget.
+
 Run L changed no verdict. Against run K the largest changes were the edge, start-up and enable times above, the common-mode excursion at a transition (0.8 mV, edge bench), the sequencer's VOS (1.3 mV lower, read 30 ns earlier after each flip), the receiver's thresholds (0.27 mV) and the failsafe time with the transmitter disabled (0.8 ns, from KLU); every trim, one-code, model, eye height and width, loop, short, IDDQ and pad-current figure was unchanged, and the rest moved by under 0.03%.
 
 One bench at one corner while designing: `make bench BENCH=edge CORNER=ss_hot`, or for the receiver `make bench CONFIG=signoff/dentx_rx.toml BENCH=link CORNER=ss_hot`. The sequencer's bench and reset test alone: `sh benches/seqbench.sh`; its flow alone: `sh flow/run.sh` (about a minute, in build/flow/).
