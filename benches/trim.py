@@ -233,7 +233,7 @@ class Session:
 
 
 def static_one_mv(output, code):
-    """Static-one VOD in mV of a deck written with zero=False, refused when it still moves."""
+    """Static-one VOD in mV from what read_lines(zero=False) prints, refused when it still moves."""
     figures = read_figures(output, ["vod_one", "vod_settle"])
     change = abs(figures["vod_one"] - figures["vod_settle"]) * 1e3
     if change > SETTLE_MV:
