@@ -22,8 +22,10 @@ PARTS = {
         "title": "Receiver crossings",
         "config": "benches/crossings_rx.toml",
         "rows": "signoff/dentx_rx.toml",
-        "benches": ["rxth", "rxac", "rxloop", "rxterm", "rxleak"],
-        "mismatch": {"rxth": ["fs_cold", "fs_hot"]},
+        "benches": ["rxth", "rxgain", "rxac", "rxdcd", "rxloop", "rxterm", "rxleak"],
+        "mismatch": {"rxth": ["fs_cold", "fs_hot"], "rxdcd": ["fs_cold", "fs_hot"]},
+        # every row of rxdcd has samples, so it has no run without mismatch
+        "mismatch_only": ["rxdcd"],
     },
 }
 SAMPLES = 8
@@ -89,7 +91,8 @@ def simulate(config, bench, corner, samples=0):
 
 def run_bench(part, bench, corners):
     config = part["config"]
-    results = {corner: simulate(config, bench, corner) for corner in corners}
+    nominal = [] if bench in part.get("mismatch_only", []) else corners
+    results = {corner: simulate(config, bench, corner) for corner in nominal}
     spread = {corner: simulate(config, bench, corner, SAMPLES) for corner in part["mismatch"].get(bench, [])}
     return bench, results, spread
 
@@ -159,9 +162,13 @@ def report(part, corners, results, spreads, date, limits):
 
     misses, netlists = [], set()
     for bench in part["benches"]:
+        lines += ["", f"## {bench}"]
+        if bench in part.get("mismatch_only", []):
+            lines += ["", "Run with mismatch only."]
         names = sorted({name for result in results[bench].values() for name in result.get("figures", {})})
-        lines += ["", f"## {bench}", "", "| Crossing | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
-        for corner in corners:
+        if results[bench]:
+            lines += ["", "| Crossing | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
+        for corner in (corners if results[bench] else []):
             result = results[bench][corner["name"]]
             values = [result.get("figures", {}).get(name, "") for name in names]
             lines.append(f"| {corner['name']} | " + " | ".join(values) + " |")

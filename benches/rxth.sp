@@ -9,12 +9,13 @@ Rref VREFSRC VREF 1k
 Ren VDD EN 1k
 Cout RXOUT 0 20f
 
-* VID from -150 to +150 mV and back, 50 ohm a side; the emf is 205/105 of VID. The sweep is slow,
+* VID from -150 to +150 mV and back, 50 ohm a side; the emf is 209.5/109.5 of VID, for the nominal
+* 109.5 ohm termination (205/105 before it was centred), so the pads see VID. The sweep is slow,
 * 1 mV/ns, across the whole window of plus and minus 100 mV where a threshold may pass, and takes
 * 5 ns over the 50 mV beyond it at each end. Against a sweep at 1 mV/ns throughout (run K) it moved
 * the thresholds of three samples (tt, ss_cold, ff_hot) by at most 0.18 mV, in 20 to 46% less time.
 .param cm = 0.9
-.param rx_gain = {205/105}
+.param rx_gain = {209.5/109.5}
 Vsweep SWEEP 0 PWL(0 -0.15 20n -0.15 25n -0.1 225n 0.1 230n 0.15 250n 0.15 255n 0.1 455n -0.1 460n -0.15)
 Bdrivep PSRC 0 V = {cm} + {rx_gain}*v(SWEEP)/2
 Bdriven NSRC 0 V = {cm} - {rx_gain}*v(SWEEP)/2

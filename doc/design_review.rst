@@ -240,14 +240,17 @@ covered by the receiver's benches in signoff/dentx_rx.toml.
        and the poly's spread over corners and crossings (0.82 to 1.21) is wider
        than the 90 to 132 ohm window allows.
      - the termination row fails
-     - Two 52.5 ohm halves (105 ohm nominal), each six res_high_po segments
-       of 5.73 by 4.28 um. The rxterm bench reads 94.6 ohm at ff_hot and
-       125.0 ohm at ss_hot, the same at 0.3, 0.9 and 1.5 V. At the
-       low-resistor cold crossing it reads 87.7 ohm, the miss the review
-       expected, which stays listed in doc/crossings.md; holding 90 ohm there
-       needs a termination trim, which is not built.
+     - Two halves of six res_high_po segments each. At 5.73 by 4.28 um
+       (105 ohm nominal) the rxterm bench read 94.6 ohm at ff_hot and
+       125.0 ohm at ss_hot in run L, and 87.7 ohm at the low-resistor cold
+       crossing, the miss the review expected. Segments of 5.73 by 4.52 um
+       centre the window (109.5 ohm nominal): 98.7 ohm at ff_hot, 130.5 ohm
+       at ss_hot and 91.4 ohm at the low-resistor cold point in run O, the
+       same at 0.3, 0.9 and 1.5 V, so no trim bit is needed (1.6% and 1.1%
+       to spare).
      - rows rx_term_0p3, rx_term_0p9 and rx_term_1p5 at every corner;
-       `make crossings PART=receiver` at ss_cold_lowr
+       rows rx_term_lowr_0p3, rx_term_lowr_0p9 and rx_term_lowr_1p5 in
+       signoff/dentx_rx_term.toml (finding 23)
    * - 12
      - A built-in failsafe offset and the hysteresis both sit behind the
        summing stage, whose gain halves between 0.9 V and the common-mode
@@ -256,10 +259,13 @@ covered by the receiver's benches in signoff/dentx_rx.toml.
      - failsafe and 100 mV reception fail at the common-mode ends
      - No built-in offset. An idle detector with a window of VREF/72 times a
        resistor ratio (about 50 mV at the pads) forces RXOUT high. The
-       comparator's hysteresis is a ratio of currents (an extra decision
-       diode switched by the output), so its input-referred size follows
-       I/gm and not the decision devices' matching: 21.2 to 37.6 mV over the
-       five corners, the three common modes and 8 mismatch samples.
+       comparator's hysteresis is a ratio of currents, so its input-referred
+       size follows I/gm and not the decision devices' matching. Made by an
+       extra decision diode switched by the output, it read 15.1 to 22.5 mV
+       over the five corners, the three common modes and 8 mismatch samples
+       in run L. Since the preamplifier (finding 19) it is a share of the
+       tail current switched onto the winning load and reads 13.4 to
+       20.8 mV in run O.
      - rows rx_rise, rx_fall and rx_hyst at 0.3, 0.9 and 1.5 V with 8
        samples; rows failsafe_open, failsafe_short and failsafe_tx_disabled;
        rx_prbs_0p3 and rx_prbs_1p5 (PRBS7 at 100 mV, no bit error)
@@ -276,7 +282,9 @@ covered by the receiver's benches in signoff/dentx_rx.toml.
        worst sample from 634.8 to 221.4 ps; in run G 9 of 80 samples exceed
        150 ps (worst 198.3 ps at 0.3 V, sf_cold, and 221.4 ps at 1.5 V,
        ss_cold). Without mismatch the row holds at every corner (38.8 ps at
-       most). The two mismatch rows stand in signoff/pending.
+       most). The two mismatch rows stood in signoff/pending until the
+       preamplifier (findings 19 and 20) met them: 54.9 ps at most in
+       run O, with signoff/pending holding no receiver row.
      - rows rx_dcd_100_0p3_mismatch and rx_dcd_100_1p5_mismatch (rxdcd
        bench, 8 samples at every corner); rows rx_dcd_100_* without mismatch
 
@@ -285,7 +293,9 @@ Waveforms read at the smallest margins
 
 The receiver's waveforms were plotted from the run folders of a
 `signoff run signoff/dentx_rx.toml` and a copy of the rxth deck that also
-writes the inner nodes.
+writes the inner nodes. They show the comparator before the preamplifier, whose
+decision stage took the pads' signal directly; the run that made them was not
+recorded, and the readings of the present circuit are in the next section.
 
 - rxth at a 1.5 V common mode and ss_cold (1.7 V): the PMOS pair's tail sits
   at VDD, so that pair is off and the NMOS pair alone drives the decision
@@ -392,7 +402,103 @@ wall time and 269.5 CPU minutes against 30 minutes and 180 CPU minutes. In
 run L (clean clone of a8c1e55, 2026-12-24) the trim, one-code and model
 benches keep one ngspice session a search, so the kit's models are read once a
 sample, the transmitter's decks use the KLU solver, and several benches run
-shorter or with wider step caps (README, Use). The one-code bench took about
+shorter or with wider step caps (the CI time note, run L). The one-code bench took about
 17.5 CPU minutes by its run folders' file times, and `make test` 22 min 25 s
 and 159.7 CPU minutes, inside the budget, with every one-code, trim and model
 figure as in run J.
+
+
+Review of the receiver's preamplifier and the rest of the transmitter drawn
+---------------------------------------------------------------------------
+
+The plan for the receiver's preamplifier, its centred termination and the
+drawing of the rest of the transmitter was read by one reviewer by reading and
+hand calculation. Findings 19, 20 and 23 fall on the receiver's sign-off and
+are covered below by run O (the CI run on a clean clone of this work's commit,
+README, Use). Findings 21 and 22 fall on the drawing of bias, ptat, cmfb and
+ilimit, and join this table with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 26 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - A resistor-loaded preamplifier's gain is gm/ID times the drop, so it
+       falls 1.33 times from 27 to 125 C and doubles at 0.9 V where both
+       pairs conduct. A hysteresis made in a separate decision stage and
+       sized where the gain is lowest then reads 5.7 to 9.4 mV at tt and
+       0.9 V.
+     - rx_hyst_nominal and rx_hyst_0p9 fail at tt and ff_hot
+     - The hysteresis is a share of the tail current (half a reference
+       current, 0.05 of the tail) that the output steers onto the winning
+       load, so its input-referred size is that share over the conducting
+       pair's gm/ID at every common mode. A current switch hands the PMOS
+       tail's current to the NMOS pair above 0.7 of VREF, so the loads carry
+       about the same current at 0.3, 0.9 and 1.5 V. In run O the gain's
+       highest over lowest is 1.09 to 1.64 over the corners, and the
+       hysteresis 13.4 to 20.8 mV over the corners, common modes and
+       samples (14.2 to 17.1 mV without mismatch at 0.9 V).
+     - rows rx_hyst_0p3, rx_hyst_0p9 and rx_hyst_1p5 (8 samples at every
+       corner), rx_hyst_nominal; the stretch row rx_preamp_gain_spread
+   * - 20
+     - The plan's 2 kohm and 160 mV drop need gm/ID of 25 /V, the
+       weak-inversion ceiling at 27 C; at 125 C the pairs give a gain of
+       about 3, and the decision stage's offset divided by 3 is over its
+       budget.
+     - the gain gate and the 100 mV distortion rows fail at ss_hot and
+       ff_hot
+     - Ten reference currents in the preamplifier's tail (417 uA at tt),
+       pairs of 240/0.5 um (PMOS) and 140/0.35 um (NMOS) near weak
+       inversion, loads of about 3.5 kohm with bleeds that take a fixed part
+       of the current out of each, so the outputs sit near 0.35 V while the
+       loads keep their full resistance. A decision pair of 40/0.35 um near
+       weak inversion divides the later stages' offsets. In run O the gain
+       is 4.84 at 0.3 V and ff_hot, the lowest of every corner and common
+       mode, and the worst 100 mV distortion with mismatch 54.9 ps (0.3 V,
+       ss_hot) and 51.4 ps (1.5 V, ff_hot); the delay is 1185.2 ps at most
+       (ss_hot), under 1500 ps.
+     - rows rx_preamp_gain_0p3, rx_preamp_gain_0p9 and rx_preamp_gain_1p5
+       (rxgain bench, every corner); rx_dcd_100_0p3_mismatch and
+       rx_dcd_100_1p5_mismatch; rx_delay
+   * - 23
+     - A sixth corner in signoff/dentx_rx.toml for the termination's
+       low-resistor cold point runs every row without a corner list there
+       too, about 6 CPU minutes more, with CI near its CPU budget.
+     - the CPU budget fails
+     - signoff/dentx_rx_term.toml runs the rxterm bench alone at
+       ss_cold_lowr (ss, 1.7 V, -40 C, low resistors and capacitors).
+     - rows rx_term_lowr_0p3, rx_term_lowr_0p9 and rx_term_lowr_1p5; the
+       CI run's recorded time
+
+Waveforms read at the smallest margins
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The waveforms of run O were read from its rxdcd run folders, and the
+preamplifier's outputs from a copy of the same deck without mismatch at ss_hot
+that also writes pre_p, pre_m and the later stages' nodes.
+
+- The rxdcd worst sample (ss_hot, sample 6, 0.3 V): VID at the pads swings
+  plus and minus 108 mV (the termination is 130.5 ohm at ss_hot) with the
+  shaped 170 ps edges. RXOUT swings from -0.02 to 1.79 V with clean edges and
+  answers a rising VID 1021 ps after its zero crossing and a falling VID
+  1072 ps after, so its high pulses are 1301 ps and its low pulses 1199 ps
+  against 1250 ps. The same sample's thresholds at 0.3 V are +4.9 and
+  -15.5 mV (rxth), centred 5.3 mV below zero where sample 1's centre is
+  1.0 mV below: the falling edge must travel further past zero before it
+  trips, and at the pads' slope of about 0.2 mV a picosecond that is the
+  distortion.
+- The preamplifier's outputs at ss_hot without mismatch: at 0.3 V pre_p and
+  pre_m each swing from 0.13 to 0.60 V, -0.47 to +0.44 V differential around
+  a common mode of 0.35 to 0.38 V, with 20 to 80% edges of about 620 ps; they
+  cross 400 ps after the pads' VID. At 1.5 V, where the NMOS pair alone
+  conducts through the fold, they swing from 0.09 to 0.58 V (-0.50 to
+  +0.45 V differential) with edges of about 580 ps and cross 540 ps after
+  the pads. Each half period of the square is one bit, and the outputs
+  still reach about four times the pads' swing before the next edge at both
+  common modes, so the decision stage is never left near its threshold; the
+  slow edges are what turn an offset into distortion.

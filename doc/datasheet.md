@@ -201,7 +201,7 @@ The plots are drawn by doc/plots.py (`make datasheet-plots`) from the eye, model
 
 # dentx_rx receiver pad
 
-dentx_rx receives the transmitter's 800 Mb/s link. It terminates the pair on chip in 105 ohm with an AC-grounded centre tap, protects each input with the transmitter's grounded-gate NMOS clamp and a gate-to-VDD PMOS clamp, and turns the differential input into a CMOS bit stream on RXOUT. Complementary lvt input pairs let it receive any common mode from 0.3 to 1.5 V, and an idle detector holds RXOUT high while the input carries no data.
+dentx_rx receives the transmitter's 800 Mb/s link. It terminates the pair on chip in 109.5 ohm with an AC-grounded centre tap, protects each input with the transmitter's grounded-gate NMOS clamp and a gate-to-VDD PMOS clamp, and turns the differential input into a CMOS bit stream on RXOUT. A preamplifier with complementary lvt input pairs lets it receive any common mode from 0.3 to 1.5 V with a gain of at least 4 ahead of the decision stage, and an idle detector holds RXOUT high while the input carries no data.
 
 ## Block diagram
 
@@ -220,7 +220,7 @@ dentx_rx receives the transmitter's 800 Mb/s link. It terminates the pair on chi
   VREF, EN --> [rxbias] --> bias of rxamp and failsafe
 ```
 
-The bias is a copy of the transmitter's: VREF across a res_high_po sets a reference current of about 40 uA, which every current source of the comparator and the idle detector copies. In the comparator, the NMOS pair works above a common mode of about 0.85 V and the PMOS pair below it, and their currents are summed into one decision stage. The hysteresis is a ratio of currents: the comparator's output switches a small extra diode onto the losing decision node, so the input-referred hysteresis does not depend on the matching of the decision devices. RXOUT is EN and (comparator or FS).
+The bias is a copy of the transmitter's: VREF across a res_high_po sets a reference current of about 40 uA, which every current source of the comparator and the idle detector copies. In the preamplifier, the NMOS pair works above a common mode of about 0.85 V and the PMOS pair below it: a current switch hands the PMOS pair's tail of ten reference currents to the NMOS pair, so the two resistor loads carry about the same current at every common mode. Bleeds take a fixed part of that current out of each load, which holds the outputs near 0.35 V for the decision stage's PMOS pair while the loads keep their full resistance for the signal. The hysteresis is a share of the tail current that the comparator's output steers onto the winning load, so its input-referred size is that share over the conducting pair's gm/ID, whatever the gain. The decision stage, diode-loaded with a weak cross-coupled pair, is mirrored to CMOS. RXOUT is EN and (comparator or FS).
 
 ## Pins
 
@@ -246,36 +246,40 @@ The bias is a copy of the transmitter's: VREF across a res_high_po sets a refere
 
 ## Electrical characteristics
 
-Every figure comes from the `signoff run signoff/dentx_rx.toml` of CI run L (2026-12-24, commit a8c1e55), at the transmitter's five corners, with the drawn clamps extracted and the other receiver blocks from their SPICE netlists. Min and max are taken over the five corners, and typ is the tt corner. The threshold rows ran 8 fixed-seed mismatch samples at each corner. Each input is driven through 50 ohm with RC-shaped edges of 170 ps (20 to 80%), and VID is the value across the nominal 105 ohm termination.
+Every figure comes from the `signoff run signoff/dentx_rx.toml` of CI run O (2026-12-24), at the transmitter's five corners, with the drawn clamps extracted and the other receiver blocks from their SPICE netlists; the termination at the low-resistor cold point comes from signoff/dentx_rx_term.toml in the same run. Min and max are taken over the five corners, and typ is the tt corner. The threshold and 8-sample distortion rows ran 8 fixed-seed mismatch samples at each corner. Each input is driven through 50 ohm with RC-shaped edges of 170 ps (20 to 80%), and VID is the value across the nominal 109.5 ohm termination.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Termination | INP to INN, common mode 0.3, 0.9 and 1.5 V | 94.6 | 105.0 | 125.0 | ohm | clamps extracted |
-| Rising threshold | common mode 0.3, 0.9 and 1.5 V, 8 samples | 3.04 | 3.28 to 17.8 | 21.6 | mV | clamps extracted |
-| Falling threshold | same | -16.4 | -13.9 to -1.59 | -0.930 | mV | clamps extracted |
-| Hysteresis | same | 15.1 | 15.5 to 19.6 | 22.5 | mV | clamps extracted |
-| Propagation delay | 400 MHz square, VID 100 and 400 mV, common mode 0.3, 0.9 and 1.5 V, longest | 901.1 | 1029.0 | 1224.0 | ps | clamps extracted |
-| Duty-cycle distortion | VID 400 mV, same common modes | 0.473 | 0.473 to 7.97 | 36.7 | ps | clamps extracted |
-| Duty-cycle distortion | VID 100 mV, same common modes | 0.810 | 0.810 to 7.14 | 38.8 | ps | clamps extracted |
-| Duty-cycle distortion | VID 100 mV, common mode 0.3 and 1.5 V, 8 samples | 1.06 | 7.26 to 168.2 | 221.4 | ps | clamps extracted |
-| RXOUT rise time, 20 to 80% | 20 fF | 46.8 | 48.6 | 61.6 | ps | clamps extracted |
-| RXOUT fall time, 80 to 20% | 20 fF | 33.8 | 34.1 | 43.6 | ps | clamps extracted |
+| Termination | INP to INN, common mode 0.3, 0.9 and 1.5 V | 98.7 | 109.5 | 130.5 | ohm | clamps extracted |
+| Termination, low-resistor cold point | ss, 1.7 V, -40 C, low resistors, common mode 0.3, 0.9 and 1.5 V | 91.4 | | 91.4 | ohm | clamps extracted |
+| Preamplifier gain | pads to the decision stage, common mode 0.3 V | 4.84 | 6.08 | 7.39 | | clamps extracted |
+| Preamplifier gain | common mode 0.9 V | 7.67 | 9.50 | 9.50 | | clamps extracted |
+| Preamplifier gain | common mode 1.5 V | 7.63 | 10.00 | 10.00 | | clamps extracted |
+| Rising threshold | common mode 0.3, 0.9 and 1.5 V, 8 samples | 4.58 | 4.67 to 10.5 | 13.4 | mV | clamps extracted |
+| Falling threshold | same | -15.5 | -12.7 to -5.07 | -5.07 | mV | clamps extracted |
+| Hysteresis | same | 13.4 | 13.4 to 17.8 | 20.8 | mV | clamps extracted |
+| Propagation delay | 400 MHz square, VID 100 and 400 mV, common mode 0.3, 0.9 and 1.5 V, longest | 913.9 | 941.8 | 1185.2 | ps | clamps extracted |
+| Duty-cycle distortion | VID 400 mV, same common modes | 2.21 | 13.1 to 19.3 | 28.2 | ps | clamps extracted |
+| Duty-cycle distortion | VID 100 mV, same common modes | 1.55 | 8.80 to 11.0 | 12.4 | ps | clamps extracted |
+| Duty-cycle distortion | VID 100 mV, common mode 0.3 and 1.5 V, 8 samples | 0.32 | 0.32 to 36.4 | 54.9 | ps | clamps extracted |
+| RXOUT rise time, 20 to 80% | 20 fF | 46.3 | 48.2 | 61.0 | ps | clamps extracted |
+| RXOUT fall time, 80 to 20% | 20 fF | 33.2 | 33.5 | 43.0 | ps | clamps extracted |
 | Bit errors | 127 bits of PRBS7, VID 100 mV, common mode 0.3 and 1.5 V | 0 | 0 | 0 |  | clamps extracted |
 | Link bit errors | dentx_tx at code 8 to dentx_rx, 2 pF a side, 127 bits of PRBS7 | 0 | 0 | 0 |  | transmitter core and clamps extracted |
-| Shortest RXOUT pulse | same link | 1197.8 | 1212.8 | 1230.6 | ps | transmitter core and clamps extracted |
-| Received eye height | VID at the receiver's pins, same link | 820.3 | 832.0 | 859.6 | mV | transmitter core and clamps extracted |
-| Supply current | receiver alone, 800 Mb/s, same link | 0.995 | 1.18 | 1.34 | mA | clamps extracted |
+| Shortest RXOUT pulse | same link | 1152.6 | 1180.0 | 1220.5 | ps | transmitter core and clamps extracted |
+| Received eye height | VID at the receiver's pins, same link | 846.9 | 857.5 | 886.7 | mV | transmitter core and clamps extracted |
+| Supply current | receiver alone, 800 Mb/s, same link | 1.70 | 2.08 | 2.44 | mA | clamps extracted |
 | Failsafe, RXOUT crossings | inputs undriven, or shorted and undriven, over 1 us | 0 | 0 | 0 |  | clamps extracted |
-| Failsafe time | transmitter's EN falling at a static zero to RXOUT held high | 33.8 | 44.3 | 58.6 | ns | transmitter core and clamps extracted |
-| Enable time | EN rising to RXOUT following a 400 MHz square of 400 mV | 74.4 | 106.9 | 157.1 | ns | clamps extracted |
-| IDDQ | EN low, inputs at 0.9 V | 0.00011 | 0.0025 | 2.64 | uA | clamps extracted |
+| Failsafe time | transmitter's EN falling at a static zero to RXOUT held high | 4.95 | 44.1 | 57.0 | ns | transmitter core and clamps extracted |
+| Enable time | EN rising to RXOUT following a 400 MHz square of 400 mV | 135.9 | 183.5 | 257.3 | ns | clamps extracted |
+| IDDQ | EN low, inputs at 0.9 V | 0.00016 | 0.0040 | 4.94 | uA | clamps extracted |
 | Protection leakage | clamp and gdpmos, one pad at 0 V | 4.2e-06 | 7.5e-06 | 0.00014 | uA | clamp extracted |
 | Protection leakage | one pad at 1.9 V | 7.6e-05 | 9.4e-05 | 0.013 | uA | clamp extracted |
-| Reference loop phase margin | Tian's method | 78.5 | 86.9 | 92.3 | deg | clamps extracted |
+| Reference loop phase margin | Tian's method | 66.6 | 72.9 | 81.1 | deg | clamps extracted |
 | Reference current | at the loop bench's operating point | 34.9 | 41.7 | 45.8 | uA | clamps extracted |
-| Start-up | VDD ramp of 100 ns to the reference settled and RXOUT low | 21.5 | 52.0 | 102.6 | ns | clamps extracted |
+| Start-up | VDD ramp of 100 ns to the reference settled and RXOUT low | 97.5 | 141.5 | 208.2 | ns | clamps extracted |
 
-The duty-cycle distortion is the falling less the rising propagation delay. Without mismatch it stays within its limits at every corner. With 8 mismatch samples at 100 mV it reaches 198.3 ps at 0.3 V and 221.4 ps at 1.5 V, over the 150 ps limit in 9 of 80 samples, so that row is unmet and listed as open. The offset of the decision stage, not the input pairs, sets it.
+The duty-cycle distortion is the falling less the rising propagation delay. With 8 mismatch samples at 100 mV it stays within 54.9 ps, against 150 ps. What is left comes from the offsets of every stage, which move both thresholds, and from the slow 100 mV edge at the pads, which crosses a threshold at about 0.2 mV a picosecond. The preamplifier's gain is the slope of its differential output between VID of +2 and -2 mV at the pads.
 
 ## Failsafe
 

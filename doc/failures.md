@@ -194,13 +194,13 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - Seen: `wrdata sq_400_$tag.txt` and `echo "rise_$tag_mv = ..."` failed, because ngspice reads `$tag.txt` and `$tag_mv` as the names of variables that do not exist.
 - Fix: the receiver benches write each case out in full, with literal file and figure names.
 
-## Receiver: duty-cycle distortion at 100 mV under mismatch (open)
+## Receiver: duty-cycle distortion at 100 mV under mismatch (closed by the preamplifier)
 - Seen: without mismatch the 100 mV duty-cycle distortion stays within 150 ps at every corner, but the rxdcd bench (400 MHz squares of 100 mV at common modes of 0.3 and 1.5 V, 8 fixed-seed samples at every corner) puts samples far above it. With an offset of o, one crossing of the RC-shaped 100 mV edge moves later and the other earlier, and a threshold near the top of the swing also leaves little overdrive, so the delay grows fast.
 - Attempt 1, the first comparator (cross-coupled hysteresis, ratio 1.27): up to 634.8 ps (ss_hot, 0.3 V), 27 of 80 values over 150 ps.
 - Attempt 2, hysteresis as a ratio of currents (a 0.6 diode switched onto the losing node, cross pair at 0.9): up to 317.3 ps (ff_hot, 0.3 V), 19 of 80 over. The hysteresis spread fell to about 1 mV, but the thresholds' sigma stayed near 7 mV.
 - Cause: the decision devices at L = 0.15 um (about 4.6 mV sigma each) reach the pads almost one to one, because the input pairs' gm is close to the decision diodes'. The input pairs alone would give 2 to 3 mV. The decision nodes also settle slowly at cold corners and 1.5 V, which adds to the distortion where the offset is small.
 - Attempt 3: decision devices at L = 0.45 um at the same width, cross pair at 0.8 of the diode and the hysteresis device at 0.25, with the hysteresis at 15 to 22 mV: up to 221 ps (ss_cold, 1.5 V), 9 of 80 over. Twice the width as well as the length (threshold sigma 4.4 mV) slowed the stage past a half period and reached 610 ps; L = 0.7 um helped at the hot corners but reached 268 ps at sf_cold and 1.5 V; L = 1 um took the PMOS pair out of saturation at ff_hot.
-- Left open: the rows stay in signoff/pending with their best figures. More gain ahead of the decision stage, or a preamplifier that keeps the decision nodes' capacitance low, is the next step.
+- Left open at the time, with the rows in signoff/pending. The preamplifier below closed them.
 
 ## Temperature correction: self-biased PTAT core
 - Seen: the first core was a self-biased pair (NMOS pair on the two emitters, PMOS mirror above). At 1.7 V and -40 C the stack of VEB, VGS and VSG left the NMOS beside the resistor at 0.1 V of drain, and its current moved 7% between 1.7 and 1.9 V at 27 C (12% at -40 C), which is about 1% of the swing through a 16% share.
@@ -229,3 +229,26 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 ## Eye bench read 41 bit errors after its start moved
 - Seen: while the CI time was cut, a `signoff sim` of the eye bench at tt read a height of -829 mV and 41 bit errors after the eye's start moved from 50 to 15 ns. The edit that changed "--start-ns 50" in signoff/dentx.toml also changed the "50" inside "--ui-ps 1250", so the post folded the trace at 1215 ps.
 - Fix: the unit interval back to 1250 ps before the commit; the same run's trace then gave 805.406 mV, 0.976 UI and no error, as before. The bench at one corner caught it before CI.
+
+## Receiver preamplifier: bleeds in triode
+- Seen: the first preamplifier (lvt pairs of 240/0.5 and 140/0.35 um into 3.5 kohm res_high_po loads, bleeds of 48/2 um taking part of the pair current out of each load) read a gain of 3.2 to 3.6 at 0.9 and 1.5 V at ss_cold and sf_cold and 3.9 to 4.0 at 0.3 V at ss_hot and ff_hot, and its delay reached 1.59 ns at ss_hot, over 1.5 ns (rxgain and rxdcd, `signoff sim`, 3 corners with 8 samples). Its operating point put the loads' outputs near 0.25 V, where the long bleeds sat in triode: their 25 uS loaded the gain, and their 140 fF of drain and gate-drain capacitance was most of the output node's 300 fF, which held the preamplifier's bandwidth near 300 MHz.
+- Attempt: the PMOS pair narrowed to 60 um for less drain capacitance. The gain at 0.3 V fell to 2.6 at ff_hot and the delay moved by only about 80 ps, because the bleeds, not the pair, loaded the node.
+- Fix: bleeds of 16/0.5 um (six reference units) in saturation at the 0.35 V output level. The gain rose to 4.8 to 10.0 at every corner and common mode, and the preamplifier's pole to about 470 MHz at ss_hot.
+
+## Receiver: duty-cycle distortion and delay after the preamplifier
+- Seen: with the preamplifier working, the decision stage of the last comparator (cross pair at 0.6 of the diode, four reference currents) still gave up to 108 ps of distortion at 0.3 V and 1.42 ns of delay at ss_hot. Per-stage crossings read 350 ps from the preamplifier's output to the decision nodes and 230 to 370 ps from there to the conversion node.
+- Attempt 1: cross pair at 0.3 of the diode. The decision nodes swing less and cross about 180 ps sooner; the worst sample fell to 102 ps and the delay to 1.27 ns at ss_hot.
+- Attempt 2: a larger first inverter and gate stage after the conversion node (8/3 um and 6 um stacks). The heavier conversion node moved the worst sample to 185 ps; reverted.
+- Attempt 3: the conversion copies and their mirror twice as wide. No gain (99 ps), since the decision nodes carry the extra load; reverted. Ten reference currents in the decision tail took the delay to 1.15 ns with about the same distortion (118 ps); they were kept.
+- Cause of what is left: a sensitivity run at ss_hot (3 mV on one gate at a time, no mismatch) gave 29 ps of distortion from an input device, 21 ps from a decision diode, 17 ps from a bleed and 14 to 15 ps from each conversion copy. An offset anywhere moves both thresholds, and the 100 mV edge crosses them slowly at the pads, about 0.2 mV a picosecond. The conversion mirror's ratio also sets a systematic part, 40 ps for a step of 1 um in 12 um; at 0.75 the nominal distortion was 36 ps at ss_hot.
+- Fix, in two steps. The mirror at 12.5/16 (0.78) centres the nominal distortion (19 ps at most over the corners), which left a worst sample of 98.2 ps at 0.3 V (ss_hot) in a `signoff run signoff/dentx_rx.toml` of the working tree. The sensitivity run showed the decision diodes' and copies' offsets reaching the input through the ratio of their gm to the decision pair's, and the 8/0.35 um decision pair sat in strong inversion (gm/ID about 2.6 /V at ss_hot). At 40/0.35 um it has twice the gm, and at the cost of about 60 ps of delay the worst sample fell to 54.9 ps at 0.3 V (ss_hot) and 51.4 ps at 1.5 V (ff_hot) in run O, within the aim of 75 ps. A 60 um pair gave 61 ps (ff_hot, 1.5 V) and was slower again.
+- Tried and dropped: decision diodes, cross pair and conversion copies at 1.5 times the length and width, and longer bleeds, for less mismatch. It was not run with mismatch, because without it the delay rose by 170 ps and the nominal distortion spread from -21 to +50 ps over the corners.
+
+## Receiver: mismatch runs outside signoff did not reproduce its samples
+- Seen: a copy of a rxdcd sample's deck run by hand read 24 ps where signoff had read 102 ps, with the same seed.
+- Cause: signoff runs ngspice with its own .spiceinit (ngbehavior=hsa among others), which changes how the kit's mismatch draws are made. Without it, the same seed draws another sample.
+- Fix: runs by hand point SPICE_USERINIT_DIR at a copy of the .spiceinit that signoff writes beside its run folders.
+
+## Receiver gain bench: a DC sweep through the hysteresis
+- Seen: the first rxgain bench read the slope from a DC sweep of VID. Each point restarted the operating point with gmin stepping, and the comparator landed high, low or halfway from point to point, so the hysteresis current changed sides inside the read.
+- Fix: a transient that sets the comparator high with a 60 mV step and reads the outputs at +2 and -2 mV, inside the hysteresis, with a check that dout stayed high. A bench that loses that state prints no gain, and the rows fail.

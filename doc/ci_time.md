@@ -1,0 +1,30 @@
+# CI time
+
+The CI budget is 30 minutes of wall time on 8 cores and 180 minutes of CPU time (user and system) on the machine that runs it, so that a 2-core machine still finishes inside its 120 minutes. .ci/run prints both for `make test` and for each configuration. The README gives the last run's times; this note keeps how they came down and what each later change added.
+
+## Run L
+
+In run L (`.ci/run` under `time` on a clean clone of a8c1e55 with an empty HOME and the locked limits beside it, 8 cores, no other load, 2026-12-24) every configuration ended in SIGNOFF PASS except signoff/dentx_rx.toml, which ended in SIGNOFF OPEN on its two rows in signoff/pending and nothing else. `make test` took 22 min 25 s of wall time and 159.7 minutes of CPU time (user 156.7, system 3.0), and the whole of .ci/run 22 min 27 s and 159.8 CPU minutes: inside the CI budget of 30 minutes of wall time on 8 cores and 180 CPU minutes, with about 11% of the CPU budget to spare. Its times for each configuration:
+
+| Configuration | Wall | CPU (user and system) |
+|---|---|---|
+| pytest | 21 s | |
+| signoff/clamp.toml | 7.7 s | 11.6 s |
+| signoff/dentx.toml | 15 min 35 s | 114.5 min |
+| signoff/dentx_rx.toml | 5 min 43 s | 42.9 min |
+| signoff/hbridge.toml | 7.7 s | 19.0 s |
+| signoff/tail.toml | 28.1 s | 1.6 min |
+
+In dentx the spec check took 839 s and its five planted faults 95 s of wall time, so no signoff item comes near 40 minutes. The time of its benches, read from the run folders' file times (one ngspice a run, so about its CPU time), was 25.4 min for the sequencer co-simulation, 17.5 for the one-code bench, 15.3 for eye, 9.7 for trim and under 8 for each of the rest; in dentx_rx 14.5 for the link, 8.1 for rxth and under 7 for each of the rest.
+
+Run K (the same on 3dd384d, before this change) had taken 43 min 9 s and 269.6 CPU minutes. What brought it down, each checked against run K's figures at one or more corners before the CI run:
+
+- The transmitter's decks run ngspice's KLU solver (5 to 23% less CPU time, the same figures at tt); the receiver's own benches, smaller, ran slower with it and keep the default.
+- The trim, one-code and model benches keep one ngspice in pipe mode for each search (benches/trim.py, Session), so the kit's models are read once a sample instead of once a code, and the one-code bench runs both end temperatures in one more session; they start the operating point straight with gmin stepping (noopiter; in run K the plain Newton start had failed in each of their 472 decks before gmin stepping found the point), and load a static state with two clock cycles instead of four. Codes and figures were those of run K in every sample.
+- The sequencer co-simulation holds each static state 50 ns instead of 80, the eye bench reads its 128 bits from 15 ns instead of 50, and the jitter bench's transient is 35 ns instead of 70.
+- Wider step caps where the figures held: edge 50 ps (rise and fall moved by up to 2.1 ps, at ff_hot), start-up and enable 5 ns (start-up 5.1 ns and enable 2.2 ns sooner at ss_cold), ser2 30 ps and tail 100 ns (no change). The rxth sweep crosses the 50 mV beyond plus and minus 100 mV in 5 ns (thresholds moved by up to 0.27 mV).
+- The cmfb fault is aimed at the reference loop bench's operating point instead of the edge bench (README, Results, planted faults).
+
+Run M, the same on c171f1e after these records were written (comments and records only since a8c1e55), gave every figure of run L and the same verdicts, and took 23 min 42 s and 166.5 CPU minutes (make test 23 min 40 s and 166.5): the same work costs a few percent more or less from run to run, so the margin is 7 to 11% of the CPU budget.
+
+Run L changed no verdict. Against run K the largest changes were the edge, start-up and enable times above, the common-mode excursion at a transition (0.8 mV, edge bench), the sequencer's VOS (1.3 mV lower, read 30 ns earlier after each flip), the receiver's thresholds (0.27 mV) and the failsafe time with the transmitter disabled (0.8 ns, from KLU); every trim, one-code, model, eye height and width, loop, short, IDDQ and pad-current figure was unchanged, and the rest moved by under 0.03%.
