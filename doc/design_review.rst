@@ -414,8 +414,8 @@ Review of the receiver's preamplifier and the rest of the transmitter drawn
 The plan for the receiver's preamplifier, its centred termination and the
 drawing of the rest of the transmitter was read by one reviewer by reading and
 hand calculation. Findings 19, 20 and 23 fall on the receiver's sign-off and
-are covered below by run O (the CI run on a clean clone of this work's commit,
-README, Use). Findings 21 and 22 fall on the drawing of bias, ptat, cmfb and
+are covered below by run O (the CI run on a clean clone of e7f95e4, README,
+Use). Findings 21 and 22 fall on the drawing of bias, ptat, cmfb and
 ilimit, and join this table with that work.
 
 .. list-table::
@@ -473,7 +473,9 @@ ilimit, and join this table with that work.
      - signoff/dentx_rx_term.toml runs the rxterm bench alone at
        ss_cold_lowr (ss, 1.7 V, -40 C, low resistors and capacitors).
      - rows rx_term_lowr_0p3, rx_term_lowr_0p9 and rx_term_lowr_1p5; the
-       CI run's recorded time
+       CI run's recorded time: 12 min 13 s and 82.2 CPU minutes in run O,
+       about 168 CPU minutes scaled to run L's machine, and 2.9 CPU seconds
+       for the small configuration
 
 Waveforms read at the smallest margins
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

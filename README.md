@@ -44,7 +44,7 @@ cells/dentx_tx.spice connects the blocks, with estimated wire loads on the nets 
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/dentx.toml` of one CI run (`.ci/run` on a clean clone of commit a8c1e55 with an empty HOME, 2026-12-24, run L), with the drawn hbridge, tail and both clamps extracted (device sizes and junction areas from the layout, capacitance of their wiring; no wire resistance) and ser2, predrv, bias, ptat, cmfb and ilimit simulated from their SPICE netlists, joined by the estimated wire loads between blocks. signoff labels such a mixed run "on the schematic"; the Netlist column says which blocks each row simulates drawn. Mismatch rows ran 8 fixed-seed samples at each corner. The worst column is taken over tt, ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C), ff_hot (1.9 V, 125 C) and sf_cold (sf, 1.7 V, -40 C, high resistors and capacitors).
+Every figure below comes from the `signoff run signoff/dentx.toml` of one CI run (`.ci/run` on a clean clone of commit a8c1e55 with an empty HOME, 2026-12-24, run L), with the drawn hbridge, tail and both clamps extracted (device sizes and junction areas from the layout, capacitance of their wiring; no wire resistance) and ser2, predrv, bias, ptat, cmfb and ilimit simulated from their SPICE netlists, joined by the estimated wire loads between blocks. signoff labels such a mixed run "on the schematic"; the Netlist column says which blocks each row simulates drawn. Mismatch rows ran 8 fixed-seed samples at each corner. The transmitter did not change in run O (clean clone of e7f95e4), which read the same loop margins, rise times and one-code span where they were compared. The worst column is taken over tt, ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C), ff_hot (1.9 V, 125 C) and sf_cold (sf, 1.7 V, -40 C, high resistors and capacitors).
 
 | Row | Limit | tt | Worst (corner) | Netlist |
 |---|---|---|---|---|
@@ -200,7 +200,7 @@ No built-in offset sets the failsafe (the design review rejected it), so an idle
 
 ### Results
 
-Every figure below comes from the `signoff run signoff/dentx_rx.toml` of CI run O (2026-12-24, clean clone, 8 cores), with the drawn clamps extracted and the other receiver blocks from their SPICE netlists. The link and failsafe benches run the whole transmitter as well, with its drawn H-bridge, tail and clamps extracted. signoff labels such a mixed run "on the schematic". The corners are the transmitter's five, and the threshold and rxdcd rows ran 8 fixed-seed mismatch samples at each corner. Every row is met, and `signoff run` ends in SIGNOFF PASS.
+Every figure below comes from the `signoff run signoff/dentx_rx.toml` of CI run O (2026-12-24, clean clone of commit e7f95e4, 8 cores, 3 min 23 s of wall time and 24.4 CPU minutes for this configuration), with the drawn clamps extracted and the other receiver blocks from their SPICE netlists. The link and failsafe benches run the whole transmitter as well, with its drawn H-bridge, tail and clamps extracted. signoff labels such a mixed run "on the schematic". The corners are the transmitter's five, and the threshold and rxdcd rows ran 8 fixed-seed mismatch samples at each corner. Every row is met, and `signoff run` ends in SIGNOFF PASS.
 
 | Row | Limit | tt | Worst (corner) |
 |---|---|---|---|
@@ -265,7 +265,19 @@ Run the tests (pytest, then `signoff run` on each configuration in signoff/):
 
     make test
 
-Run O (`.ci/run` under `time` on a clean clone with an empty HOME and the locked limits beside it, 8 cores) records its times here once it has run.
+In run O (`.ci/run` under `time` on a clean clone of e7f95e4 with an empty HOME and a copy of the locked limits beside it, 8 cores, no other load, 2026-12-24) every configuration ended in SIGNOFF PASS and signoff/pending was empty. `make test` took 12 min 11 s of wall time and 82.2 minutes of CPU time (user 79.2, system 2.9), and the whole of .ci/run 12 min 13 s and 82.2 CPU minutes: inside the CI budget of 30 minutes of wall time on 8 cores and 180 CPU minutes. .ci/run prints the time of the whole run and of each configuration:
+
+| Configuration | Wall | CPU (user and system) |
+|---|---|---|
+| pytest | 19.7 s | |
+| signoff/clamp.toml | 6.1 s | 8.8 s |
+| signoff/dentx.toml | 7 min 51 s | 55.9 min |
+| signoff/dentx_rx.toml | 3 min 23 s | 24.4 min |
+| signoff/dentx_rx_term.toml | 2.2 s | 2.9 s |
+| signoff/hbridge.toml | 6.9 s | 16.7 s |
+| signoff/tail.toml | 19.5 s | 1.1 min |
+
+The machine of run O was about twice as fast as run L's: the transmitter's configuration, unchanged since run L, took 55.9 CPU minutes against 114.5. On run L's machine run O would take about 168 CPU minutes, inside the budget by about 7%.
 
 How the time came down to fit the budget, run by run, is in doc/ci_time.md.
 

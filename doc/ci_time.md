@@ -28,3 +28,7 @@ Run K (the same on 3dd384d, before this change) had taken 43 min 9 s and 269.6 C
 Run M, the same on c171f1e after these records were written (comments and records only since a8c1e55), gave every figure of run L and the same verdicts, and took 23 min 42 s and 166.5 CPU minutes (make test 23 min 40 s and 166.5): the same work costs a few percent more or less from run to run, so the margin is 7 to 11% of the CPU budget.
 
 Run L changed no verdict. Against run K the largest changes were the edge, start-up and enable times above, the common-mode excursion at a transition (0.8 mV, edge bench), the sequencer's VOS (1.3 mV lower, read 30 ns earlier after each flip), the receiver's thresholds (0.27 mV) and the failsafe time with the transmitter disabled (0.8 ns, from KLU); every trim, one-code, model, eye height and width, loop, short, IDDQ and pad-current figure was unchanged, and the rest moved by under 0.03%.
+
+## Run O
+
+Run O (clean clone of e7f95e4, the receiver's preamplifier) took 12 min 13 s and 82.2 CPU minutes for the whole of .ci/run, on a machine about twice as fast as run L's: signoff/dentx.toml, unchanged since run L, took 55.9 CPU minutes against 114.5. Scaled by that ratio the whole run would take about 168 CPU minutes on run L's machine, as the plan's review estimated (165 to 168). signoff/dentx_rx.toml took 24.4 CPU minutes, about 50 on run L's machine against 42.9, with the rxgain bench and the second planted fault added. The termination's low-resistor cold point runs in signoff/dentx_rx_term.toml, one bench at one corner in 2.9 CPU seconds, instead of a sixth corner in signoff/dentx_rx.toml, which would have run every row without a corner list there too (about 6 CPU minutes by the review's estimate).

@@ -246,7 +246,7 @@ The bias is a copy of the transmitter's: VREF across a res_high_po sets a refere
 
 ## Electrical characteristics
 
-Every figure comes from the `signoff run signoff/dentx_rx.toml` of CI run O (2026-12-24), at the transmitter's five corners, with the drawn clamps extracted and the other receiver blocks from their SPICE netlists; the termination at the low-resistor cold point comes from signoff/dentx_rx_term.toml in the same run. Min and max are taken over the five corners, and typ is the tt corner. The threshold and 8-sample distortion rows ran 8 fixed-seed mismatch samples at each corner. Each input is driven through 50 ohm with RC-shaped edges of 170 ps (20 to 80%), and VID is the value across the nominal 109.5 ohm termination.
+Every figure comes from the `signoff run signoff/dentx_rx.toml` of CI run O (2026-12-24, commit e7f95e4), at the transmitter's five corners, with the drawn clamps extracted and the other receiver blocks from their SPICE netlists; the termination at the low-resistor cold point comes from signoff/dentx_rx_term.toml in the same run. Min and max are taken over the five corners, and typ is the tt corner. The threshold and 8-sample distortion rows ran 8 fixed-seed mismatch samples at each corner. Each input is driven through 50 ohm with RC-shaped edges of 170 ps (20 to 80%), and VID is the value across the nominal 109.5 ohm termination.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -301,4 +301,4 @@ With VDD at 0 V the drain diodes of the gdpmos clamps conduct from the pads into
 
 ![Link at the corner with the shortest RXOUT pulse](rx_link.png)
 
-The plot is drawn by doc/plots.py (`make datasheet-plots`, or `python3 doc/plots.py --receiver` for this one alone) from the link bench of run J (whose link figures run L repeated).
+The plot is drawn by doc/plots.py (`make datasheet-plots`, or `python3 doc/plots.py --receiver` for this one alone) from the link bench of run O.
