@@ -411,10 +411,9 @@ figure as in run J.
 Review of the receiver's preamplifier and the rest of the transmitter drawn
 ---------------------------------------------------------------------------
 
-The plan for the receiver's preamplifier, its centred termination and the
-drawing of the rest of the transmitter was read by one reviewer by reading and
-hand calculation. Findings 19, 20 and 23 fall on the receiver's sign-off and
-are covered below by run O (the CI run on a clean clone of e7f95e4, README,
+These are the plan review's findings on the receiver's preamplifier, its
+centred termination and the drawing of the rest of the transmitter. Findings
+19, 20 and 23 fall on the receiver's sign-off and are covered below by run O (the CI run on a clean clone of e7f95e4, README,
 Use). Findings 21 and 22 fall on the drawing of bias, ptat, cmfb and
 ilimit, and join this table with that work.
 
@@ -480,9 +479,11 @@ ilimit, and join this table with that work.
 Waveforms read at the smallest margins
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The waveforms of run O were read from its rxdcd run folders, and the
-preamplifier's outputs from a copy of the same deck without mismatch at ss_hot
-that also writes pre_p, pre_m and the later stages' nodes.
+The waveforms were read from the rxdcd run folders of a
+`signoff run signoff/dentx_rx.toml` on the cells of run O before its commit,
+whose 625 figures run O repeated exactly, and the preamplifier's outputs from a
+copy of the same deck without mismatch at ss_hot that also writes pre_p, pre_m
+and the later stages' nodes.
 
 - The rxdcd worst sample (ss_hot, sample 6, 0.3 V): VID at the pads swings
   plus and minus 108 mV (the termination is 130.5 ohm at ss_hot) with the

@@ -240,7 +240,7 @@ Every figure below comes from the `signoff run signoff/dentx_rx.toml` of CI run 
 
 The duty-cycle distortion is the difference between the falling and the rising propagation delay, which is how much a one-bit RXOUT pulse differs from its input's. Each input is driven through 50 ohm with an RC-shaped edge of 170 ps (20 to 80%), scaled so that the pads see the stated VID across the nominal 109.5 ohm. The preamplifier's gain is the slope of its differential output between VID of +2 and -2 mV at the pads, read with the comparator held high.
 
-Against run L the preamplifier doubled the supply current (2.08 mA at tt, within 3 mA) and put ten reference currents twice on BGATE. Its larger gate load lowered the reference loop's margin (66.6 degrees at ff_hot, 78.5 in run L) and lengthened the enable and start-up times (257.3 and 208.2 ns at ss_cold), all within their limits. IDDQ at ff_hot, a reported figure, rose from 2.64 to 4.94 uA with the wider devices' leakage.
+Against run L the preamplifier raised the supply current from 1.18 to 2.08 mA at tt (limit 3 mA), and its two tails of ten reference currents each load BGATE. Since then the reference loop's margin is lower (66.6 degrees at ff_hot, 78.5 in run L) and the enable and start-up times longer (257.3 and 208.2 ns at ss_cold), all within their limits; the larger gate load on BGATE is the likely cause, not isolated by a run of its own. IDDQ at ff_hot, a reported figure, rose from 2.64 to 4.94 uA; its cause was not analysed.
 
 Findings of the review and what covers them:
 
@@ -278,6 +278,8 @@ In run O (`.ci/run` under `time` on a clean clone of e7f95e4 with an empty HOME 
 | signoff/tail.toml | 19.5 s | 1.1 min |
 
 The machine of run O was about twice as fast as run L's: the transmitter's configuration, unchanged since run L, took 55.9 CPU minutes against 114.5. On run L's machine run O would take about 168 CPU minutes, inside the budget by about 7%.
+
+Run P, the same on 711fb40 (records only since e7f95e4), gave all 625 receiver figures of run O and the same verdicts, and took 11 min 4 s and 73.8 CPU minutes (make test 11 min 2 s and 73.8): the same work costs about 10% more or less from run to run on this machine.
 
 How the time came down to fit the budget, run by run, is in doc/ci_time.md.
 
