@@ -163,17 +163,17 @@ def report(part, corners, results, spreads, date, limits):
     misses, netlists = [], set()
     for bench in part["benches"]:
         lines += ["", f"## {bench}"]
-        if bench in part.get("mismatch_only", []):
+        if not results[bench]:
             lines += ["", "Run with mismatch only."]
-        names = sorted({name for result in results[bench].values() for name in result.get("figures", {})})
-        if results[bench]:
+        else:
+            names = sorted({name for result in results[bench].values() for name in result.get("figures", {})})
             lines += ["", "| Crossing | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
-        for corner in (corners if results[bench] else []):
-            result = results[bench][corner["name"]]
-            values = [result.get("figures", {}).get(name, "") for name in names]
-            lines.append(f"| {corner['name']} | " + " | ".join(values) + " |")
-            netlists.add(result.get("netlists", ""))
-            misses += [f"{bench} at {corner['name']}: {text}" for text in verdicts(result)]
+            for corner in corners:
+                result = results[bench][corner["name"]]
+                values = [result.get("figures", {}).get(name, "") for name in names]
+                lines.append(f"| {corner['name']} | " + " | ".join(values) + " |")
+                netlists.add(result.get("netlists", ""))
+                misses += [f"{bench} at {corner['name']}: {text}" for text in verdicts(result)]
         for corner, result in spreads.get(bench, {}).items():
             lines += ["", f"Mismatch, {SAMPLES} fixed-seed samples at {corner}:", ""]
             lines += [f"- {name}: {value}" for name, value in result.get("mismatch", {}).items()]
