@@ -3,5 +3,5 @@
 .include loop.inc
 .include static_one.nodeset
 
-Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN LOOPA LOOPB PGATE PGATE VDD VSS dentx_tx_open
+Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN LOOPA LOOPB PGATE PGATE VBN VBN VDD VDD VSS dentx_tx_open
 .end

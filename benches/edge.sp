@@ -5,7 +5,7 @@
 * KLU gave the same figures as the default solver at tt in 16% less CPU time.
 .option klu
 
-Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VDD VSS dentx_tx_open
+Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VBN VBN VDD VDD VSS dentx_tx_open
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Ren VDD EN 1k

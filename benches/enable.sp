@@ -5,7 +5,8 @@
 * KLU gave the same figures as the default solver at tt in 5% less CPU time.
 .option klu
 
-Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VDD VSS dentx_tx_open
+Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE PTATOUT VBN VDD VDD VSS dentx_tx_open
+Vptat PTATOUT VBN 0
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 
@@ -28,7 +29,7 @@ Rtrim3 VDD TRIM3 1k
 
 .control
 set num_threads=1
-save v(padp) v(padn) @m.xdut.xbias.xptat.xcore.xmpout.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(padp) v(padn) i(vptat)
 * A 5 ns cap in place of the 0.5 ns that the print step imposes; the EN edges are breakpoints,
 * so the disable transition still takes short steps. Against a 1 ns cap it read the enable time
 * 1.9 ns sooner (512.9 against 514.9 ns at ss_cold, both with KLU), the same disable time, in a
@@ -51,8 +52,7 @@ end
 let vod_final_mv = vod_final * 1e3
 
 * TEMPERATURE CORRECTION BEFORE EN FALLS
-let iptat = abs(@m.xdut.xbias.xptat.xcore.xmpout.msky130_fd_pr__pfet_01v8_lvt[id])
-meas tran iptat_final avg iptat from=2450n to=2550n
+meas tran iptat_final avg i(vptat) from=2450n to=2550n
 let ptat_ua = iptat_final * 1e6
 
 * DISABLE

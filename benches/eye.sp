@@ -10,7 +10,7 @@
 * when the pattern begins at 7.7 ns, and the eye is read from 15 ns on. Against a read from
 * 50 ns (run K) it gave the same height and width at tt and sf_cold, and the supply current
 * within 0.01%.
-Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VDD VSS dentx_tx_open
+Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VBN VBN VDD VDD VSS dentx_tx_open
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Ren VDD EN 1k

@@ -3,7 +3,7 @@
 .include load.inc
 .include static_one.nodeset
 
-Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VDD VSS dentx_tx_open
+Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VBN VBN VDD VDD VSS dentx_tx_open
 Vdd VDD 0 dc {vdd} ac 1
 Vss VSS 0 0
 Ren VDD EN 1k

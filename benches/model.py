@@ -63,12 +63,14 @@ def tail_deck(header, netlist, voltages_mv, codes, title):
         "Vss VSS 0 0",
         "Vref VREFSRC 0 {vref}",
         "Rref VREFSRC VREF 1k",
-        "Xbias VREF VBN VBC VCMREF VBT BGATE BGATE VDD VDD VSS bias",
+        "Xbias VREF VBN VBC VCMREF VBT BGATE BGATE VDD EN_B VDD VSS VSSREF bias",
+        "Xptat VBN VBT VDD EN_B PTATLOOP PTATLOOP VDD VSS ptat",
+        "Vstring VSSREF VSS 0",
         "Xtail TAIL VBN VBC TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS tail",
         f"Vtail TAIL 0 PWL({staircase})",
     ]
     lines += [f"Vtrim{bit} TRIM{bit} 0 {{bit{bit}*vdd}}" for bit in range(4)]
-    lines += [".control", "set num_threads=1", "save i(vtail) v(vcmref)"]
+    lines += [".control", "set num_threads=1", "save i(vtail) v(vcmref) i(vstring)"]
 
     # Each transient opens a new plot, so every figure is printed before the next one.
     for code in codes:
@@ -80,9 +82,9 @@ def tail_deck(header, netlist, voltages_mv, codes, title):
             names.append(model.tail_figure(code, millivolts))
             lines.append(f"meas tran avg_{names[-1]} avg itail from={end - AVERAGE_NS}n to={end}n")
         if code == codes[0]:
-            # The reference PMOS carries the whole string current; its drain current is read at the last point.
+            # The reference PMOS carries the whole string current, read at the last point where the string returns.
             lines += [
-                "let avg_iref = abs(@m.xbias.xmref.msky130_fd_pr__pfet_01v8_lvt[id])",
+                "let avg_iref = i(vstring)[length(time) - 1]",
                 f"meas tran avg_vcmref avg v(vcmref) from={stop_ns - AVERAGE_NS}n to={stop_ns}n",
             ]
             names += ["iref", "vcmref"]

@@ -8,16 +8,18 @@ Vss vss 0 0
 Vref vref_source 0 {vref}
 Rref vref_source vref 1k
 Ren vdd en 1k
-Venb en_b 0 0
+Venb en_b_core 0 0
 
 * The bias cell supplies VBT and the tail at code 8 loads it; its own correction runs closed.
-Xbias vref vbn vbc vcmref vbt bgate bgate en vdd vss bias
+Xbias vref vbn vbc vcmref vbt bgate bgate en en_b vdd vss vss bias
+Xptatbias vbn vbt en en_b ptatloop ptatloop vdd vss ptat
 Xtail tail vbn vbc vss vss vss vdd vdd vss tail
 Vtail tail 0 0.6
 
-* core under test, its output into a unit diode
-Xptat iout vbt en en_b loopa loopb vdd vss ptat_open
-XMUNIT iout iout vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* core under test, its output into a unit diode through Vout
+Xptat iout vbt en en_b_core loopa loopb vdd vss ptat
+Vout iout diode 0
+XMUNIT diode diode vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Tian's probe
 Vprobe loopb loopa dc 0 ac 1
@@ -28,7 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let op_ptat_ua = 1e6*abs(@m.xptat.xmpout.msky130_fd_pr__pfet_01v8_lvt[id])
+let op_ptat_ua = 1e6*i(vout)
 echo "op_ptat_ua = $&op_ptat_ua"
 ac dec 40 1k 10g
 let va = v(loopa)

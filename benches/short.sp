@@ -4,7 +4,8 @@
 * KLU gave the same figures as the default solver at tt in 5% less CPU time.
 .option klu
 
-Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN VDD VSS dentx_tx
+Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VBN VBN LIMITVDD VDD VSS dentx_tx_open
+Vlimit VDD LIMITVDD 0
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Ren VDD EN 1k
@@ -34,7 +35,7 @@ Rshorts PADP PADN 1g
 
 .control
 set num_threads=1
-save v(padp) v(padn) @m.xdut.xcore.xlimit.xmcfollow.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(padp) v(padn) i(vlimit)
 
 * Each run reads only its last point, so the steps may grow to 5 ns once the state has settled.
 
@@ -42,7 +43,7 @@ save v(padp) v(padn) @m.xdut.xcore.xlimit.xmcfollow.msky130_fd_pr__nfet_01v8_lvt
 * The limit's follower current must stay a small fraction of the cmfb OTA's 10 to 15 uA tail.
 tran 1n 300n 0 5n
 let last = length(time) - 1
-let limit_idle_ua = @m.xdut.xcore.xlimit.xmcfollow.msky130_fd_pr__nfet_01v8_lvt[id][last] * 1e6
+let limit_idle_ua = i(vlimit)[last] * 1e6
 echo "limit_idle_ua = $&limit_idle_ua"
 
 * STATIC ONE

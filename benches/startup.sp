@@ -4,7 +4,8 @@
 * KLU gave the same figures as the default solver at tt in 8% less CPU time.
 .option klu
 
-Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN VDD VSS dentx_tx
+Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE PTATOUT VBN VDD VDD VSS dentx_tx_open
+Vptat PTATOUT VBN 0
 Vdd VDD 0 PWL(0 0 100n {vdd})
 Vss VSS 0 0
 Ren VDD EN 1k
@@ -26,7 +27,7 @@ Rtrim3 VDD TRIM3 1k
 
 .control
 set num_threads=1
-save v(padp) v(padn) @m.xdut.xcore.xbias.xptat.xcore.xmpout.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(padp) v(padn) i(vptat)
 * Without a cap the 0.1 ns print step would hold all 3 us to 0.1 ns steps. The settling times
 * are crossings of a slow tail: against a 1 ns cap, a 5 ns cap read the start-up 5.1 ns sooner
 * (288.4 against 293.5 ns at ss_cold, both with KLU) in half the CPU time.
@@ -47,8 +48,7 @@ let vod_final_mv = vod_final * 1e3
 echo "vod_final_mv = $&vod_final_mv"
 
 * TEMPERATURE CORRECTION AT THE END
-let iptat = abs(@m.xdut.xcore.xbias.xptat.xcore.xmpout.msky130_fd_pr__pfet_01v8_lvt[id])
-meas tran iptat_final avg iptat from=2900n to=3000n
+meas tran iptat_final avg i(vptat) from=2900n to=3000n
 let ptat_ua = iptat_final * 1e6
 echo "ptat_ua = $&ptat_ua"
 .endc

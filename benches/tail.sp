@@ -12,7 +12,8 @@ Vref vref_source 0 {vref}
 Rref vref_source vref 1k
 
 * BIAS AND TAIL
-Xbias vref vbn vbc vcmref vbt bgate bgate vdd vdd vss bias
+Xbias vref vbn vbc vcmref vbt bgate bgate vdd en_b vdd vss vss bias
+Xptat vbn vbt vdd en_b ptatloop ptatloop vdd vss ptat
 Xtail tail vbn vbc trim0 trim1 trim2 trim3 vdd vss tail
 Vtail tail 0 {vtail}
 

@@ -73,7 +73,7 @@ def frame(title, header, supply, clock, lanes):
         "* start of the operating point failed in all 472 trim, one-code and model decks of run K,",
         "* and gmin stepping found it, so noopiter goes straight to gmin stepping, 0.7 to 1.1 s sooner.",
         ".option klu noopiter",
-        "Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VDD VSS dentx_tx_open",
+        "Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VBN VBN VDD VDD VSS dentx_tx_open",
         f"Vdd VDD 0 {supply}",
         "Vss VSS 0 0",
         f"Vclk CLKSRC 0 PWL({pwl(clock)})",

@@ -1,4 +1,5 @@
-.subckt bias VREF VBN VBC VCMREF VBT BOUT BGATE EN VDD VSS
+.subckt bias VREF VBN VBC VCMREF VBT BOUT BGATE EN EN_B VDD VSS VSSREF
+* The string returns through its own pin VSSREF, so a bench reads the reference current there.
 
 * OTA TAIL BIAS
 * A plain resistor sets the OTA tails, so the reference loop has no zero-current state.
@@ -23,16 +24,12 @@ XMREF top BGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=3.48 as=6.9
 XRSTR1 top VCMREF VSS sky130_fd_pr__res_high_po w=1.41 l=37                                        $ 8.8 kohm, one quarter; the string carries 83% of the unit current at tt
 XRSTR2 VCMREF string2 VSS sky130_fd_pr__res_high_po w=1.41 l=37                                    $ 8.8 kohm
 XRSTR3 string2 string3 VSS sky130_fd_pr__res_high_po w=1.41 l=37                                   $ 8.8 kohm
-XRSTR4 string3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=37                                       $ 8.8 kohm
+XRSTR4 string3 VSSREF VSS sky130_fd_pr__res_high_po w=1.41 l=37                                    $ 8.8 kohm
 
 * UNIT DIODE FOR VBN
 XMCOPYN VBN BGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16   $ copy of XMREF
 XMREPCAS VBN VBC unit_drain VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ one finger of the tail cascode
 XMUNIT unit_drain VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58       $ exactly one tail unit
-
-* TEMPERATURE CORRECTION
-* A PTAT current summed into the unit diode cancels the reference resistor's drift to first order; the string that makes VCMREF never sees it.
-XPTAT VBN VBT EN EN_B VDD VSS ptat
 
 * CASCODE BIAS
 * The diode source sits one string quarter above VSS, so the tail units get about 0.3 V of drain at any corner.

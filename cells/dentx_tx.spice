@@ -3,7 +3,9 @@
 * open top level
 * The two loop breaks are port pairs here: BOUT and BGATE (reference loop), CMOUT and PGATE
 * (common-mode loop). dentx_tx joins each pair, and the loop benches put Tian's probe between them.
-.subckt dentx_tx_open CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BOUT BGATE CMOUT PGATE VDD VSS
+* Two more pairs let a bench read a current through a 0 V source: PTATOUT and VBN (the correction
+* current into the unit diode), LIMITVDD and VDD (the current limit's follower).
+.subckt dentx_tx_open CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BOUT BGATE CMOUT PGATE PTATOUT VBN LIMITVDD VDD VSS
 
 * data path
 Xser CLK LANE_A LANE_B DIN VDD VSS ser2
@@ -13,12 +15,19 @@ Xpre DIN GPP GPN GNP GNN EN VDD VSS predrv
 Xbridge PADP PADN TOP TAIL PGATE GPP GPN GNP GNN VDD VSS hbridge
 Xtail TAIL VBN VBC TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS tail
 
-* biasing and common-mode loop
-Xbias VREF VBN VBC VCMREF VBT BOUT BGATE EN VDD VSS bias
+* biasing
+Xbias VREF VBN VBC VCMREF VBT BOUT BGATE EN EN_B VDD VSS VSS bias
+
+* temperature correction
+* A PTAT current summed into the unit diode cancels the reference resistor's drift to first order;
+* the string that makes VCMREF never sees it.
+Xptat PTATOUT VBT EN EN_B PTATLOOP PTATLOOP VDD VSS ptat
+
+* common-mode loop
 Xcmfb PADP PADN TOP CMOUT PGATE VCMREF VBT EN VDD VSS cmfb
 
 * short-circuit limit
-Xlimit PGATE BGATE VBN VDD VSS ilimit
+Xlimit PGATE BGATE VBN VDD VSS LIMITVDD ilimit
 
 * pad clamps
 Xclampp PADP VDD VSS clamp
@@ -50,5 +59,5 @@ Cw_vbn_limit VBN VSS 10f
 
 * closed top level
 .subckt dentx_tx CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN VDD VSS
-Xcore CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VDD VSS dentx_tx_open
+Xcore CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VBN VBN VDD VDD VSS dentx_tx_open
 .ends dentx_tx

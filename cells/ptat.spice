@@ -1,4 +1,6 @@
-.subckt ptat_open IOUT VBT EN EN_B LOOPA LOOPB VDD VSS
+.subckt ptat IOUT VBT EN EN_B LOOPA LOOPB VDD VSS
+* LOOPA (the OTA output) and LOOPB (the core's PMOS gates) are separate pins, so the loop bench
+* can break the loop there; every other instance joins them.
 
 * CORE
 * The OTA holds the emitter of XQONE and the top of XRPTAT at one voltage, so dVBE = VT ln 8 sits across XRPTAT.
@@ -36,8 +38,4 @@ XMSTART LOOPB su VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 
 XMOFFPG LOOPB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ core and copy off
 XMOFFSU su EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58      $ start-up off; its pull-up is cut too
 
-.ends ptat_open
-
-.subckt ptat IOUT VBT EN EN_B VDD VSS
-Xcore IOUT VBT EN EN_B pg pg VDD VSS ptat_open
 .ends ptat

@@ -28,7 +28,7 @@ Every block is hand-written SPICE on the kit's devices, one subcircuit a file in
 | clamp | grounded-gate nfet_01v8, 200 um in 40 fingers of 5 um, L = 0.5 um, in a p+ ring to VSS and an n-well ring to VDD |
 | ilimit | short-circuit limit: an lvt NMOS follower holds PGATE above the gate voltage of a 1/200 replica of the top source carrying 240 tail units, so a pad shorted to VSS draws at most 18.6 mA (ff_hot) |
 
-cells/dentx_tx.spice connects the blocks, with estimated wire loads on the nets between them. It also holds dentx_tx_open, in which the two loop joints (BOUT to BGATE and CMOUT to PGATE) are ports, so the loop benches can put Tian's probe between them.
+cells/dentx_tx.spice connects the blocks, with estimated wire loads on the nets between them. bias and ptat are separate leaves side by side, with ptat's current joining the unit diode at VBN. dentx_tx also holds dentx_tx_open, in which the two loop joints (BOUT to BGATE and CMOUT to PGATE) are ports, so the loop benches can put Tian's probe between them, and two more joints (PTATOUT to VBN and LIMITVDD to VDD) are ports, so the start-up, enable and short benches read the correction current and the limit's follower current through 0 V sources. The bias and model benches read the reference current where the string returns (VSSREF), because a drawn block's devices are renumbered in its extraction and cannot be probed by name.
 
 ## Ports
 
