@@ -32,11 +32,11 @@ CONFIG ?= signoff/dentx.toml
 bench: lanes layout cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# drawn core: hbridge, tail and clamp to build/gds
+# drawn blocks: hbridge, tail, clamp, bias and ptat to build/gds
 layout:
 	$(PYTHON) layout/core.py
 
-# layout pictures for the datasheet, from the drawn core
+# layout pictures for the datasheet, from the drawn blocks
 plots: layout
 	$(PYTHON) layout/png.py
 

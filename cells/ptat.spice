@@ -14,28 +14,28 @@ XQEIGHT6 VSS VSS e_eight sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQEIGHT7 VSS VSS e_eight sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQEIGHT8 VSS VSS e_eight sky130_fd_pr__pnp_05v5_W3p40L3p40
 XRPTAT r_top e_eight VSS sky130_fd_pr__res_high_po w=1.41 l=34                            $ 8.2 kohm, so about 6.9 uA at 27 C, 17% of the unit current
-XMPONE e_one LOOPB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16    $ only a PMOS above the emitter, so 0.8 V is left at 1.7 V and -40 C
-XMPEIGHT r_top LOOPB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ matches XMPONE; both drains sit at the emitter voltage
+XMPONE e_one LOOPB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=4 ad=1.44 as=1.44 pd=9.44 ps=9.44    $ only a PMOS above the emitter, so 0.8 V is left at 1.7 V and -40 C
+XMPEIGHT r_top LOOPB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=4 ad=1.44 as=1.44 pd=9.44 ps=9.44   $ matches XMPONE; both drains sit at the emitter voltage; the three core PMOS are four fingers each, interdigitated
 
 * OTA
-XMTAIL ota_tail VBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ a quarter of the VBT diode, about 7 uA
-XMINEIGHT ota_mirror r_top ota_tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ 32 um2 for about 1 mV of offset against 54 mV; lvt for the 0.56 V input at 125 C
-XMINONE LOOPA e_one ota_tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16     $ matches XMINEIGHT
-XMLOADD ota_mirror ota_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ long and narrow, so its VSG nears the core PMOS and the output drains match; the diode is on the side of XRPTAT, so a high r_top raises LOOPA
-XMLOADO LOOPA ota_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ matches XMLOADD
+XMTAIL ota_tail VBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.36 as=0.36 pd=2.72 ps=2.72                $ a quarter of the VBT diode, about 7 uA
+XMINEIGHT ota_mirror r_top ota_tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=2.88 as=1.44 pd=17.44 ps=8.72   $ 32 um2 for about 1 mV of offset against 54 mV; lvt for the 0.56 V input at 125 C
+XMINONE LOOPA e_one ota_tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=1.44 as=1.44 pd=8.72 ps=8.72     $ matches XMINEIGHT
+XMLOADD ota_mirror ota_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.36 as=0.18 pd=2.72 ps=1.36       $ long and narrow, so its VSG nears the core PMOS and the output drains match; the diode is on the side of XRPTAT, so a high r_top raises LOOPA
+XMLOADO LOOPA ota_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.36 as=0.18 pd=2.72 ps=1.36          $ matches XMLOADD
 
 * OUTPUT
-XMPOUT IOUT LOOPB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16     $ 1:1 copy into the unit diode
+XMPOUT IOUT LOOPB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=4 ad=1.44 as=1.44 pd=9.44 ps=9.44     $ 1:1 copy into the unit diode
 
 * START-UP
 * It acts in DC: a weak pull-up holds su high while e_one is low, and XMSTART then pulls the PMOS gates down.
-XMSUPULL su EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long and narrow, a fraction of a microampere; longer L leaves the model's bins at ss
-XMSUSENSE su e_one VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ wide, so e_one of 0.56 V at 125 C holds su near VSS against the pull-up at 1.9 V
-XMSTART LOOPB su VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ standard Vt and weak, so a few tens of mV on su draw nothing from the gates
+XMSUPULL su EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1512 as=0.1512 pd=1.56 ps=1.56  $ long and narrow, a fraction of a microampere; longer L leaves the model's bins at ss
+XMSUSENSE su e_one VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.44 as=1.44 pd=8.72 ps=8.72     $ wide, so e_one of 0.56 V at 125 C holds su near VSS against the pull-up at 1.9 V
+XMSTART LOOPB su VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1512 as=0.1512 pd=1.56 ps=1.56    $ standard Vt and weak, so a few tens of mV on su draw nothing from the gates
 
 * DRIVER DISABLE
 * With EN low the PMOS gates go to VDD; VBT is already held at VSS by the bias cell, which stops the OTA.
-XMOFFPG LOOPB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ core and copy off
-XMOFFSU su EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58      $ start-up off; its pull-up is cut too
+XMOFFPG LOOPB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.36 as=0.36 pd=2.72 ps=2.72          $ core and copy off
+XMOFFSU su EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.18 as=0.18 pd=1.72 ps=1.72      $ start-up off; its pull-up is cut too
 
 .ends ptat

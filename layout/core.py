@@ -1,4 +1,5 @@
 import math
+import os
 import pathlib
 import sys
 
@@ -10,7 +11,8 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "lvtn": (125, 44),
+    "lvtn": (125, 44), "polyres": (66, 13), "rpm": (86, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
@@ -21,8 +23,11 @@ BAR_GAP = 0.12
 # via cuts: size and space; VIA_UP gives the cut to the next metal and its enclosure on both sides
 CUTS = {
     "licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2": (0.20, 0.20),
+    "via3": (0.20, 0.20),
 }
-VIA_UP = {"met1": ("via1", "met2", 0.085), "met2": ("via2", "met3", 0.085)}
+VIA_UP = {"met1": ("via1", "met2", 0.085), "met2": ("via2", "met3", 0.085), "met3": ("via3", "met4", 0.09)}
+# p+ poly resistor contact head, beyond the body marker
+RES_HEAD = 2.1
 # the drawing function of each block, by cell name
 BLOCKS = {}
 
@@ -118,6 +123,36 @@ class Drawing:
         self.box("li", x1, y1, x2, y2)
         self.cuts("mcon", x1 + 0.08, y1 + 0.08, x2 - 0.08, y2 - 0.08)
         self.box("met1", x1, y1, x2, y2)
+
+    def poly_resistor(self, x, y, width, length, count=1, pitch=0.0):
+        """A row of p+ poly resistors standing on y; returns the (bottom, top) met1 head of each.
+
+        The licon on a head must be slots of exactly 0.19 by 2.0 um.
+        """
+        top = y + 2 * RES_HEAD + length
+        heads = []
+        for k in range(count):
+            x1 = x + k * pitch
+            x2 = x1 + width
+            self.box("poly", x1, y, x2, top)
+            self.box("polyres", x1, y + RES_HEAD, x2, top - RES_HEAD)
+            slots = max(1, int((width + 0.1) / 0.71))
+            first = (x1 + x2 - slots * 0.19 - (slots - 1) * 0.52) / 2
+            ends = []
+            for y1, slot_y in ((y, y + 0.08), (top - RES_HEAD, top - RES_HEAD + 0.02)):
+                y2 = y1 + RES_HEAD
+                for slot in range(slots):
+                    left = first + slot * 0.71
+                    self.box("licon", left, slot_y, left + 0.19, slot_y + 2.0)
+                self.box("li", x1, y1, x2, y2)
+                self.cuts("mcon", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+                ends.append(self.box("met1", x1, y1, x2, y2))
+            heads.append(tuple(ends))
+        x2 = x + (count - 1) * pitch + width
+        self.box("rpm", x - 0.2, y - 0.2, x2 + 0.2, top + 0.2)
+        self.box("psdm", x - 0.11, y - 0.11, x2 + 0.11, top + 0.11)
+        self.box("npc", x - 0.095, y - 0.095, x2 + 0.095, top + 0.095)
+        return heads
 
     def ring(self, x1, y1, x2, y2, width, kind):
         """A closed tap ring whose inner edge is the box given."""
@@ -622,6 +657,505 @@ def tail(layout):
 
 
 BLOCKS["tail"] = tail
+
+
+# BIAS
+# Device rows and the met2 channels between them, from the bottom. A row lists its diffusions
+# as x, width, length, kind, the gate of each finger and the net of each column. Columns drop
+# to the channel below (VSS and VDD to the tap under it) and gate bars rise to the channel above,
+# or drop when the gate's name starts with "-".
+BIAS_STACK = [
+    ("tap", "ptap"),
+    ("tracks", ["EN_B", "VBT", "cascode_source", "VBC", "VBN"]),
+    ("row", [
+        (0.5, 2.4, 0.15, "nfet", ["VBC"], ["VBN", "unit_drain"]),             # XMREPCAS
+        (2.1, 6.0, 0.5, "nfet", ["VBN"], ["unit_drain", "VSS"]),              # XMUNIT
+        (4.0, 2.4, 0.15, "nfet", ["VBC"], ["VBC", "cascode_source"]),         # XMCASD
+        (6.0, 0.5, 0.15, "nfet", ["EN_B", "EN_B"], ["VBT", "VSS", "VBN"]),    # XMOFFT, XMOFFN
+        (8.3, 0.5, 0.15, "nfet", ["EN_B"], ["VBC", "VSS"]),                   # XMOFFC
+        (10.0, 0.5, 0.15, "nfet", ["EN"], ["EN_B", "VSS"]),                   # XMENN
+    ]),
+    ("tracks", ["VBN", "VBC", "EN_B", "EN"]),
+    ("tap", "ptap"),
+    ("tracks", ["top", "VBT", "ota_tail", "BOUT", "ota_mirror"]),
+    ("row", [
+        (0.5, 4.0, 1.0, "nfet", ["-top", "VREF", "VREF", "-top"],             # XMINFB, XMINREF
+         ["ota_mirror", "ota_tail", "BOUT", "ota_tail", "ota_mirror"]),
+        (7.3, 4.0, 1.0, "nfet", ["VBT", "VBT"], ["VBT", "VSS", "ota_tail"]),  # XMTDIODE, XMTAIL
+    ]),
+    ("tracks", ["VREF", "VBT"]),
+    ("tap", "ptap"),
+    ("tap", "ntap"),
+    ("tracks", ["BGATE", "EN_B", "tail_supply", "BOUT", "ota_mirror"]),
+    ("row", [
+        (0.5, 4.0, 1.0, "pfet_lvt", ["ota_mirror"] * 2, ["ota_mirror", "VDD", "BOUT"]),  # XMLOADD, XMLOADO
+        (5.0, 4.0, 0.15, "pfet", ["EN_B"], ["VDD", "tail_supply"]),                        # XMTCUT
+        (7.0, 1.0, 0.15, "pfet", ["EN", "EN"], ["EN_B", "VDD", "BGATE"]),                  # XMENP, XMOFFG
+    ]),
+    ("tracks", ["ota_mirror", "EN_B", "EN"]),
+    ("tap", "ntap"),
+    ("tracks", ["VBN", "top", "VBC"]),
+    # XMCOPYN, XMREF and XMCOPYC are interleaved as N R C C R N by drain column, so all three
+    # centroids sit at the row's centre, each in four 6 um fingers.
+    ("row", [
+        (0.0, 6.0, 2.0, "pfet_lvt", ["VDD"] + ["BGATE"] * 12 + ["VDD"],
+         ["VDD", "VDD", "VBN", "VDD", "top", "VDD", "VBC", "VDD", "VBC", "VDD", "top", "VDD", "VBN", "VDD", "VDD"]),
+    ]),
+    ("tracks", ["BGATE"]),
+    ("tap", "ntap"),
+    ("tracks", ["top", "VBT", "tail_supply", "cascode_source"]),
+]
+# met3 links from left to right. The mirror's drain nets take the middle, so the two drain
+# columns of each mirror device reach their link over nearly equal lengths of met2.
+BIAS_LINKS = ["EN_B", "EN", "ota_mirror", "BOUT", "BGATE", "VBN", "top", "VBC", "VBT", "tail_supply",
+              "cascode_source"]
+BIAS_PORTS = ["VBN", "VBC", "EN_B", "EN", "BOUT", "BGATE", "VBT"]
+TRACK_PITCH = 0.7
+
+
+def fet_row(cell, x, y, width, length, kind, gates):
+    """Fingers on one diffusion; each run of one gate name shares a poly bar 0.2 um off the diffusion.
+
+    Returns the column centres and the name, x and outer edge of each bar's contact.
+    """
+    columns, _ = cell.mos(x, y, width, length, len(gates), kind, bars=())
+    pitch = length + SD
+    runs = []
+    for k, name in enumerate(gates):
+        if runs and runs[-1][0] == name:
+            runs[-1][2] = k
+        else:
+            runs.append([name, k, k])
+    contacts = []
+    for sign in (1, -1):
+        edge = y + width if sign > 0 else y
+        near, far = edge + 0.2 * sign, edge + 0.53 * sign
+        low, high = min(near, far), max(near, far)
+        ends = []
+        for name, first, last in runs:
+            if name.startswith("-") != (sign < 0):
+                continue
+            for k in range(first, last + 1):
+                cell.box("poly", x + SD + k * pitch, edge, x + SD + k * pitch + length, near)
+            gx1, gx2 = x + SD + first * pitch, x + SD + last * pitch + length
+            centre = (gx1 + gx2) / 2
+            gx1, gx2 = min(gx1, centre - 0.25), max(gx2, centre + 0.25)
+            cell.box("poly", gx1, low, gx2, high)
+            cell.cuts("licon", gx1 + 0.08, low + 0.08, gx2 - 0.08, high - 0.08)
+            cell.box("li", gx1, low, gx2, high)
+            cell.box("mcon", centre - 0.085, low + 0.08, centre + 0.085, high - 0.08)
+            cell.box("met1", centre - 0.13, low, centre + 0.13, high)
+            contacts.append((name.lstrip("-"), centre, far))
+            ends += [gx1, gx2]
+        if ends:
+            cell.box("npc", min(ends) - 0.1, near - 0.01 * sign, max(ends) + 0.1, far + 0.1 * sign)
+    return columns, contacts
+
+
+def bias(layout):
+    cell = Drawing(layout, "bias")
+    rows = [device for kind, item in BIAS_STACK if kind == "row" for device in item]
+    ends = [x + len(gates) * (length + SD) + SD for x, width, length, kind, gates, nets in rows]
+    left, right = -1.5, max(ends) + 0.5
+    middle = (rows[-1][0] + ends[-1]) / 2  # centre of the mirror, the last row
+    spans = {}
+
+    def land(net, x, start, level):
+        cell.box("met1", x - 0.13, min(start, level), x + 0.13, max(start, level))
+        cell.via("met1", x - 0.13, level - 0.16, x + 0.13, level + 0.16)
+        spans.setdefault((net, level), []).append(x)
+
+    # heights of the taps, channels and rows
+    places, y = [], 0.0
+    for index, (kind, item) in enumerate(BIAS_STACK):
+        if kind == "tap":
+            if index and BIAS_STACK[index - 1][0] == "tap":
+                y += 0.8  # the well edge between a p-tap and an n-tap
+            places.append((y, y + 0.5))
+            y += 1.0
+        elif kind == "tracks":
+            places.append({net: y + 0.2 + k * TRACK_PITCH for k, net in enumerate(item)})
+            y += len(item) * TRACK_PITCH + 0.2
+        else:
+            y += 0.53 * any(gate.startswith("-") for device in item for gate in device[4])
+            places.append(y)
+            y += max(device[1] for device in item) + 1.03
+    taps = [place for place in places if isinstance(place, tuple)]
+    channels = [place for place in places if isinstance(place, dict)]
+
+    # devices, wired to the channels and taps next to them; a net in no channel is bridged on met1
+    for index, (kind, item) in enumerate(BIAS_STACK):
+        if kind != "row":
+            continue
+        bottom, below, above = places[index], places[index - 1], places[index + 1]
+        local = {}
+        for x, width, length, device, gates, nets in item:
+            columns, contacts = fet_row(cell, x, bottom, width, length, device, gates)
+            for column, net in zip(columns, nets):
+                if net in ("VSS", "VDD"):
+                    cell.box("met1", column - 0.13, places[index - 2][1] - 0.1, column + 0.13, bottom + 0.1)
+                elif net in below:
+                    land(net, column, bottom + 0.1, below[net])
+                else:
+                    local.setdefault(net, []).append(column)
+            for net, centre, edge in contacts:
+                if net == "VDD":
+                    cell.box("met1", centre - 0.13, edge, centre + 0.13, places[index + 2][0] + 0.1)
+                else:
+                    land(net, centre, edge, (below if edge < bottom else above)[net])
+        for columns in local.values():
+            cell.box("met1", min(columns), bottom + 0.3, max(columns), bottom + 0.6)
+
+    # taps, the n-well, and the two supplies joined down the left side
+    for y1, y2 in taps:
+        cell.tap_strip(left, y1, right, y2, "ntap" if y1 > taps[3][0] - 0.1 else "ptap")
+    cell.box("met1", left, taps[0][0], left + 0.6, taps[2][1])
+    cell.box("met1", left, taps[3][0], left + 0.6, taps[-1][1])
+    cell.box("nwell", left - 0.3, taps[3][0] - 0.3, right + 0.3, taps[-1][1] + 0.3)
+    cell.label("met1", "VSS", left + 0.3, taps[0][1] - 0.25)
+    cell.label("met1", "VDD", left + 0.3, taps[-1][1] - 0.25)
+
+    # resistors on the right: the tail resistor in two halves, then the string row with its dummies
+    bus = channels[-1]
+    floor = taps[0][1]
+    base = floor + 0.8
+    tail_heads = cell.poly_resistor(right + 1.76, base, 0.69, 40, 2, 1.6)
+    string_heads = cell.poly_resistor(right + 5.46, base, 1.41, 37, 7, 2.0)
+    dummy_left, cascode, first, second, third, fourth, dummy_right = string_heads
+    cell.tap_strip(right, taps[0][0], dummy_right[0].right + 0.5, taps[0][1], "ptap")
+    for low, high in ((tail_heads[0][0], tail_heads[1][0]), (first[0], second[0]),
+                      (second[1], third[1]), (third[0], fourth[0])):
+        cell.box("met1", low.left, low.bottom, high.right, low.top)
+    cell.label("met1", "VCMREF", (first[0].right + second[0].left) / 2, first[0].center().y)
+    cell.label("met1", "VSSREF", fourth[1].center().x, fourth[1].center().y)
+    for bottom_head, top_head in (dummy_left, dummy_right):
+        cell.box("met1", bottom_head.left, floor - 0.1, top_head.right, top_head.top)
+    cell.box("met1", cascode[0].center().x - 0.13, floor - 0.1, cascode[0].center().x + 0.13, cascode[0].bottom + 0.1)
+    for net, head in (("VBT", tail_heads[0][1]), ("tail_supply", tail_heads[1][1]),
+                      ("cascode_source", cascode[1]), ("top", first[1])):
+        land(net, head.center().x, head.top - 0.1, bus[net])
+
+    # nulling resistor on the left, from top to the Miller capacitor's top plate
+    null_bottom, null_top = cell.poly_resistor(-4.41, channels[2]["top"] + 0.8, 1.41, 32)[0]
+    land("top", null_bottom.center().x, null_bottom.bottom + 0.1, channels[2]["top"])
+    stack = (null_top.left + 0.05, null_top.bottom + 0.1, null_top.right - 0.05, null_top.top - 0.1)
+    for metal in ("met1", "met2", "met3"):
+        cell.via(metal, *stack)
+
+    # Miller capacitor: met3 bottom plate on BGATE, met4 top plate on comp
+    # Met3 of another net must stay 1.34 um from capm, so the plate stands 2.5 um off the via stack.
+    bgate = channels[4]["BGATE"]
+    cx2 = null_top.left - 2.5
+    cy2 = null_top.top + 0.5
+    cx1, cy1 = cx2 - 27.0, cy2 - 27.0
+    assert cy1 + 0.5 < bgate
+    cell.box("capm", cx1, cy1, cx2, cy2)
+    cell.box("met3", cx1 - 0.2, cy1 - 0.2, cx2 + 0.2, cy2 + 0.2)
+    cell.box("met4", cx1 + 0.195, cy1 + 0.195, cx2 - 0.195, cy2 - 0.195)
+    cell.cuts("via3", cx2 - 1.4, cy1 + 0.3, cx2 - 0.3, cy2 - 0.3)
+    cell.box("met4", cx2 - 1.0, stack[1], stack[2], stack[3])
+    cell.box("met3", cx2, bgate - 0.4, cx2 + 1.0, bgate + 0.4)
+    cell.via("met2", cx2 + 0.4, bgate - 0.2, cx2 + 0.8, bgate + 0.2)
+    spans[("BGATE", bgate)].append(cx2 + 0.6)
+
+    # met3 links between the channels of one net
+    for k, net in enumerate(BIAS_LINKS):
+        x = middle + 0.8 * (k - BIAS_LINKS.index("top"))
+        levels = [channel[net] for channel in channels if net in channel]
+        for level in levels:
+            cell.via("met2", x - 0.2, level - 0.2, x + 0.2, level + 0.2)
+            spans.setdefault((net, level), []).append(x)
+        cell.box("met3", x - 0.2, min(levels) - 0.2, x + 0.2, max(levels) + 0.2)
+        if net in BIAS_PORTS:
+            cell.label("met3", net, x, (min(levels) + max(levels)) / 2)
+
+    # met2 tracks over everything that lands on them
+    for (net, level), xs in spans.items():
+        cell.box("met2", min(xs) - 0.2, level - 0.2, max(xs) + 0.2, level + 0.2)
+    vref = channels[3]["VREF"]
+    cell.label("met2", "VREF", min(spans[("VREF", vref)]), vref)
+    return cell
+
+
+BLOCKS["bias"] = bias
+
+
+# PTAT
+PNP_GDS = "sky130A/libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp/sky130_fd_pr__pnp_05v5_W3p40L3p40.gds"
+PNP_PITCH = 6.7
+# pnp units from the bottom row up; O is XQONE on e_one, E one of the eight on e_eight
+PNP_MAP = ["EEE", "EOE", "EEE"]
+# li from each unit's base ring out to its collector ring, one on every side
+BASE_TIES = [(5.5, 3.1, 6.3, 3.6), (0.4, 3.1, 1.2, 3.6), (3.1, 5.5, 3.6, 6.3), (3.1, 0.4, 3.6, 1.2)]
+# finger order of the two core PMOS rows from the bottom up, mirrored so the centroids meet
+CORE_ROWS = [
+    ["dummy", "out", "out", "eight", "eight", "one", "one", "dummy"],
+    ["dummy", "one", "one", "eight", "eight", "out", "out", "dummy"],
+]
+# Poly contacts beyond a p+ diffusion stay 0.24 um from it (Magic's licon.9 with psdm.5a).
+HEAD_GAP = 0.16
+
+
+def gate_head(cell, fingers, length, edge, sign):
+    """A contacted poly bar beyond one diffusion edge (sign 1 above, -1 below), joining the fingers at x."""
+    near, far = edge + sign * HEAD_GAP, edge + sign * (HEAD_GAP + BAR)
+    for x in fingers:
+        cell.box("poly", x, edge, x + length, near)
+    x1, x2 = fingers[0], fingers[-1] + length
+    if x2 - x1 < 0.5:
+        x1, x2 = (x1 + x2) / 2 - 0.25, (x1 + x2) / 2 + 0.25
+    cell.box("npc", x1 - 0.1, edge + sign * (HEAD_GAP - 0.01), x2 + 0.1, far + sign * 0.1)
+    return gate_bar(cell, x1, near, x2, far)
+
+
+def stack(cell, x1, y1, x2, y2):
+    """met1 up to met3 over one box."""
+    cell.via("met1", x1, y1, x2, y2)
+    cell.via("met2", x1, y1, x2, y2)
+
+
+def ptat(layout):
+    cell = Drawing(layout, "ptat")
+    layout.read(str(pathlib.Path(os.environ["PDK_ROOT"]) / PNP_GDS))
+    pnp = layout.cell("sky130_fd_pr__pnp_05v5_W3p40L3p40")
+    right = 39.4
+
+    # XRPTAT along the left edge, e_eight at the bottom
+    e_eight_head, r_top_head = cell.poly_resistor(0.6, 2.66 - RES_HEAD, 1.41, 34.0)[0]
+
+    # pnp array, emitters up to met2 and those of e_one on to met3
+    ax, ay = 3.3, 0.5
+    size = 3 * PNP_PITCH
+    centres = [PNP_PITCH * (k + 0.5) for k in range(3)]
+    for j, row in enumerate(PNP_MAP):
+        for i, letter in enumerate(row):
+            x, y = ax + i * PNP_PITCH, ay + j * PNP_PITCH
+            cell.cell.insert(db.DCellInstArray(pnp.cell_index(), db.DTrans(x, y)))
+            for x1, y1, x2, y2 in BASE_TIES:
+                cell.box("li", x + x1, y + y1, x + x2, y + y2)
+            emitter = (ax + centres[i] - 1.4, ay + centres[j] - 1.4, ax + centres[i] + 1.4, ay + centres[j] + 1.4)
+            cell.via("met1", *emitter)
+            if letter == "O":
+                cell.via("met2", *emitter)
+
+    # Neighbouring collector taps are 0.26 um apart, under the 0.27 um tap spacing, so the gaps
+    # between units are filled with tap and li.
+    for k in (1, 2):
+        gap = (k * PNP_PITCH - 0.13, k * PNP_PITCH + 0.13)
+        for layer in ("tap", "li"):
+            cell.box(layer, ax + gap[0], ay + 0.13, ax + gap[1], ay + size - 0.13)
+            cell.box(layer, ax + 0.13, ay + gap[0], ax + size - 0.13, ay + gap[1])
+
+    # VSS rail along the bottom collector ring
+    vss_rail = (ay + 0.13, ay + 0.625)
+    cell.cuts("mcon", ax + 0.2, vss_rail[0] + 0.05, ax + size - 0.2, vss_rail[1] - 0.045)
+    cell.box("met1", ax + 0.13, vss_rail[0], right, vss_rail[1])
+    cell.label("met1", "VSS", ax + size / 2, sum(vss_rail) / 2)
+
+    # e_eight ring through the outer emitters, out to XRPTAT
+    low, high = ax + centres[0], ax + centres[2]
+    bottom, top = ay + centres[0], ay + centres[2]
+    cell.box("met2", low - 0.6, bottom - 0.6, high + 0.6, bottom + 0.6)
+    cell.box("met2", low - 0.6, top - 0.6, high + 0.6, top + 0.6)
+    cell.box("met2", high - 0.6, bottom - 0.6, high + 0.6, top + 0.6)
+    cell.box("met2", low - 0.6, 1.4, low + 0.6, top + 0.6)
+    cell.via("met1", e_eight_head.left, 1.4, e_eight_head.right, e_eight_head.top - 0.05)
+    cell.box("met2", e_eight_head.left, 1.4, low + 0.6, 2.55)
+
+    # n-well over both PMOS rows, n-tap strip to VDD between them
+    cell.box("nwell", 3.0, 21.3, 39.5, 29.9)
+    ntap = (27.0, 27.6)
+    cell.tap_strip(3.3, ntap[0], 39.2, ntap[1], "ntap")
+    cell.label("met1", "VDD", 5.0, sum(ntap) / 2)
+
+    # core PMOS rows, the LOOPB bar between them
+    px, length, width = 3.6, 4.0, 2.0
+    rows = (21.8, 21.8 + width + 2 * HEAD_GAP + BAR)
+    bar_y = (rows[0] + width + HEAD_GAP, rows[1] - HEAD_GAP)
+    count = len(CORE_ROWS[0])
+    for y in rows:
+        columns, _ = cell.mos(px, y, width, length, count, "pfet_lvt", bars=())
+    fingers = [px + SD + k * (length + SD) for k in range(count)]
+    cell.box("lvtn", px - 0.18, rows[0] - 0.18, columns[-1] + SD / 2 + 0.18, rows[1] + width + 0.18)
+    for x in fingers:
+        cell.box("poly", x, rows[0] + width, x + length, rows[1])
+    cell.box("npc", fingers[0] - 0.1, bar_y[0] - 0.01, fingers[-1] + length + 0.1, bar_y[1] + 0.01)
+
+    # The VDD columns cross the LOOPB bar on met1, so the bar has mcon and met1 only between them.
+    active = [x for x, name in zip(fingers, CORE_ROWS[0]) if name != "dummy"]
+    bar_x = (active[0], active[-1] + length)
+    cell.box("poly", bar_x[0], bar_y[0], bar_x[1], bar_y[1])
+    cell.cuts("licon", bar_x[0] + 0.08, bar_y[0] + 0.08, bar_x[1] - 0.08, bar_y[1] - 0.08)
+    cell.box("li", bar_x[0], bar_y[0], bar_x[1], bar_y[1])
+    sources = [column for k, column in enumerate(columns) if k % 2 or k in (0, count)]
+    for first, second in zip(sources, sources[1:]):
+        x1, x2 = max(first + 0.3, bar_x[0]), min(second - 0.3, bar_x[1])
+        if x2 > x1:
+            cell.cuts("mcon", x1 + 0.06, bar_y[0] + 0.08, x2 - 0.06, bar_y[1] - 0.08)
+            loopb = cell.box("met1", x1, bar_y[0], x2, bar_y[1])
+    cell.label("met1", "LOOPB", (loopb.left + loopb.right) / 2, sum(bar_y) / 2)
+    joint = (sum(bar_y) / 2 - 0.3, sum(bar_y) / 2 + 0.3)
+
+    # dummies tied to VDD at the bar level, sources up to the n-tap
+    for k in (0, count - 1):
+        gate_bar(cell, fingers[k], bar_y[0], fingers[k] + length, bar_y[1])
+        cell.box("met1", columns[k] - 0.13, bar_y[0], columns[k + 1] + 0.13, bar_y[1])
+    for column in sources:
+        cell.box("met1", column - 0.13, rows[0] + 0.05, column + 0.13, ntap[0])
+
+    # drain columns by device and row
+    drains = {}
+    for j, order in enumerate(CORE_ROWS):
+        for k in range(2, count, 2):
+            drains[order[k - 1], j] = columns[k]
+    for name in ("one", "eight", "out"):
+        x = drains[name, 1]
+        stack(cell, x - 0.25, rows[1] + 0.4, x + 0.25, rows[1] + width - 0.4)
+    low, middle, high = [(rows[0] + a, rows[0] + a + 0.4) for a in (0.1, 0.8, 1.5)]
+    x = drains["eight", 0]
+    stack(cell, x - 0.25, middle[0], x + 0.25, middle[1])
+
+    # lower row's e_one and IOUT across to the upper row's columns on met2
+    for name, band in (("one", low), ("out", high)):
+        near, far = drains[name, 0], drains[name, 1]
+        cell.via("met1", near - 0.25, band[0], near + 0.25, band[1])
+        cell.box("met2", min(near, far) - 0.25, band[0], max(near, far) + 0.25, band[1])
+        cell.via("met2", far - 0.25, band[0], far + 0.25, band[1])
+    iout = drains["out", 1]
+    cell.box("met3", iout - 0.25, high[0], iout + 0.25, rows[1] + width - 0.4)
+    cell.label("met3", "IOUT", iout, rows[1] + width / 2)
+
+    # OTA load mirror, gates on the diode's drain
+    qy = 28.2
+    loads, _ = cell.mos(15.0, qy, 1.0, 4.0, 2, "pfet_lvt", bars=())
+    bar = gate_head(cell, [15.0 + SD, 15.0 + 2 * SD + 4.0], 4.0, qy + 1.0, 1)
+    cell.box("met1", loads[0] - 0.13, bar.bottom, bar.right, bar.top)
+    cell.box("met1", loads[0] - 0.13, qy + 0.5, loads[0] + 0.13, bar.top)
+    stack(cell, loads[0] - 0.25, qy + 0.05, loads[0] + 0.25, qy + 0.95)
+    stack(cell, loads[2] - 0.25, qy + 0.05, loads[2] + 0.25, qy + 0.95)
+    cell.box("met1", loads[1] - 0.13, ntap[1], loads[1] + 0.13, qy + 0.1)
+
+    # start-up pull-up, su taken down on met3
+    off_x = 28.0
+    en_b = off_x + SD + 0.075
+    pull, _ = cell.mos(25.0, qy, 0.42, 10.0, 1, "pfet", bars=())
+    bar = gate_head(cell, [25.0 + SD], 10.0, qy + 0.42, 1)
+    cell.box("met1", bar.left, bar.bottom, bar.right, bar.top + 0.2)
+    stack(cell, en_b - 0.25, bar.bottom, en_b + 0.25, bar.top + 0.2)
+    cell.label("met1", "EN_B", 30.0, (bar.bottom + bar.top) / 2)
+    cell.box("met1", pull[0] - 0.13, ntap[1], pull[0] + 0.13, qy + 0.1)
+    cell.via("met1", pull[1] - 0.16, qy + 0.05, pull[1] + 0.16, qy + 0.37)
+    cell.box("met2", pull[1] - 0.16, qy, 36.4, qy + 0.42)
+    cell.via("met2", 35.9, qy, 36.4, qy + 0.42)
+
+    # gate switch, drain down to the LOOPB bar
+    switch, _ = cell.mos(36.6, qy, 1.0, 0.15, 1, "pfet", bars=())
+    bar = gate_head(cell, [36.6 + SD], 0.15, qy + 1.0, 1)
+    cell.box("met1", bar.left, bar.bottom, bar.right, bar.top)
+    cell.label("met1", "EN", (bar.left + bar.right) / 2, (bar.bottom + bar.top) / 2)
+    cell.box("met1", switch[0] - 0.13, ntap[1], switch[0] + 0.13, qy + 0.1)
+    cell.via("met1", switch[1] - 0.16, qy + 0.1, switch[1] + 0.16, qy + 0.9)
+    cell.box("met2", switch[1] - 0.16, qy + 0.1, 38.4, qy + 0.9)
+    cell.via("met2", 37.9, qy + 0.1, 38.4, qy + 0.9)
+    cell.box("met3", 37.9, joint[0], 38.4, qy + 0.9)
+    cell.via("met2", 37.9, joint[0], 38.4, joint[1])
+    cell.box("met2", 32.8, joint[0], 38.4, joint[1])
+
+    # OTA pair ABBA, XMINEIGHT on the outer fingers and XMINONE on the inner two
+    ny, width = 33.2, 4.0
+    ota, _ = cell.mos(px, ny, width, length, 4, "nfet_lvt", bars=())
+    fingers = [px + SD + k * (length + SD) for k in range(4)]
+    inner = gate_head(cell, fingers[1:3], length, ny, -1)
+    cell.box("met1", inner.left, ny - 0.8, inner.right, inner.top)
+    for x in (fingers[0], fingers[3]):
+        gate_head(cell, [x], length, ny + width, 1)
+    strap = cell.box("met1", r_top_head.left, ny + width + HEAD_GAP, 21.47, ny + width + 0.66)
+    mirror_band, out_band, tail_band = [(ny + a, ny + b) for a, b in bands(width)]
+    collect(cell, ota, [0, 4], *mirror_band)
+    collect(cell, ota, [2], *out_band)
+    collect(cell, ota, [1, 3], *tail_band)
+
+    # r_top from both core rows up to the outer OTA gates and the top of XRPTAT
+    r_top = drains["eight", 0]
+    cell.box("met3", r_top - 0.25, middle[0], r_top + 0.25, strap.top)
+    stack(cell, r_top - 0.25, strap.bottom, r_top + 0.25, strap.top)
+
+    # e_one from the centre emitter through the core rows to the inner OTA gates
+    e_one = drains["one", 1]
+    cell.box("met3", e_one - 0.25, ay + centres[1], e_one + 0.35, inner.top)
+    stack(cell, e_one - 0.25, ny - 0.75, e_one + 0.35, inner.top)
+
+    # ota_mirror and LOOPA down to the load mirror
+    strip(cell, loads[0] - 0.25, loads[0] + 0.25, [mirror_band], reach=(qy + 0.05,))
+    cell.box("met2", ota[-1], out_band[0], loads[2] + 0.25, out_band[1])
+    strip(cell, loads[2] - 0.25, loads[2] + 0.25, [out_band], "LOOPA", qy + 3.0, reach=(qy + 0.05,))
+
+    # OTA tail beside the pair
+    tail_columns, tail_bars = cell.mos(25.0, ny, 1.0, 1.0, 1, "nfet", bars=("top",))
+    bar = tail_bars["top"]
+    cell.box("met1", bar.left, bar.bottom, bar.right, bar.top)
+    cell.label("met1", "VBT", (bar.left + bar.right) / 2, (bar.bottom + bar.top) / 2)
+    cell.via("met1", tail_columns[1] - 0.13, ny + 0.05, tail_columns[1] + 0.13, ny + 0.95)
+    cell.box("met2", tail_columns[1] - 0.13, ny + 0.05, tail_columns[1] + 0.13, tail_band[1])
+    cell.box("met2", ota[-1], tail_band[0], tail_columns[1] + 0.13, tail_band[1])
+
+    # p-tap strip to VSS under the NMOS row
+    ptap = (30.4, 31.0)
+    cell.tap_strip(3.3, ptap[0], right, ptap[1], "ptap")
+    cell.box("met1", tail_columns[0] - 0.13, ptap[1], tail_columns[0] + 0.13, ny + 0.1)
+
+    # start-up sense, e_one brought over the array on met2
+    sy = 13.4
+    su = (15.6, 16.0)
+    track = (19.3, 19.8)
+    sense, sense_bars = cell.mos(25.0, sy, 4.0, 0.5, 1, "nfet_lvt", bars=("top",))
+    bar = sense_bars["top"]
+    cell.box("met1", bar.left, bar.bottom, bar.right, track[1])
+    cell.via("met1", bar.left, track[0], bar.right, track[1])
+    cell.box("met2", e_one - 0.25, track[0], bar.right, track[1])
+    cell.via("met2", e_one - 0.25, track[0], e_one + 0.35, track[1])
+    cell.via("met1", sense[1] - 0.16, su[0], sense[1] + 0.16, su[1])
+
+    # start-up off switch, EN_B down on met3 from the pull-up's gate
+    off, off_bars = cell.mos(off_x, sy, 0.5, 0.15, 1, "nfet", bars=("top",))
+    bar = off_bars["top"]
+    cell.box("met1", bar.left, bar.bottom, bar.right, bar.top + 0.6)
+    stack(cell, bar.left, bar.bottom + 0.1, bar.right, bar.top + 0.6)
+    cell.box("met3", bar.left, bar.bottom + 0.1, bar.right, qy + 0.9)
+    cell.via("met1", off[1] - 0.16, sy + 0.09, off[1] + 0.16, sy + 0.41)
+    cell.box("met2", off[1] - 0.16, sy + 0.09, 29.5, sy + 0.41)
+    cell.box("met2", 29.1, sy + 0.09, 29.5, su[1])
+
+    # start device, gate up to su and drain up to the LOOPB bar on met3
+    start, start_bars = cell.mos(31.0, sy, 0.42, 1.0, 1, "nfet", bars=("top",))
+    bar = start_bars["top"]
+    cell.box("met1", bar.left, bar.bottom, bar.right, bar.top)
+    cell.box("met1", 31.6, bar.bottom, 32.0, su[1])
+    cell.via("met1", 31.6, su[0], 32.0, su[1])
+    cell.via("met1", start[1] - 0.16, sy + 0.05, start[1] + 0.16, sy + 0.37)
+    cell.box("met2", start[1] - 0.16, sy, 33.3, sy + 0.42)
+    cell.via("met2", 32.8, sy, 33.3, sy + 0.42)
+    cell.box("met3", 32.8, sy, 33.3, joint[1])
+    stack(cell, 32.8, joint[0], 33.3, joint[1])
+
+    # su band from the sense drain to the pull-up's met3
+    cell.box("met2", sense[1] - 0.16, su[0], 36.4, su[1])
+    cell.via("met2", 35.9, su[0], 36.4, su[1])
+    cell.box("met3", 35.9, su[0], 36.4, qy + 0.42)
+
+    # p-tap strip under the start-up devices, sources down to it
+    cell.tap_strip(24.6, 11.6, right, 12.2, "ptap")
+    for column in (sense[0], off[0], start[0]):
+        cell.box("met1", column - 0.13, 12.2, column + 0.13, sy + 0.1)
+
+    # VSS spine on met2 up the right edge
+    cell.box("met2", right - 0.5, vss_rail[0], right, ptap[1])
+    for y1, y2 in (vss_rail, (11.6, 12.2), ptap):
+        cell.via("met1", right - 0.5, y1, right, y2)
+    return cell
+
+
+BLOCKS["ptat"] = ptat
 
 
 def write(layout, cell, folder):

@@ -21,5 +21,5 @@ def render(name):
 
 
 if __name__ == "__main__":
-    for name in sys.argv[1:] or ["hbridge", "tail", "clamp"]:
+    for name in sys.argv[1:] or ["hbridge", "tail", "clamp", "bias", "ptat"]:
         render(name)

@@ -252,3 +252,27 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 ## Receiver gain bench: a DC sweep through the hysteresis
 - Seen: the first rxgain bench read the slope from a DC sweep of VID. Each point restarted the operating point with gmin stepping, and the comparator landed high, low or halfway from point to point, so the hysteresis current changed sides inside the read.
 - Fix: a transient that sets the comparator high with a 60 mV step and reads the outputs at +2 and -2 mV, inside the hysteresis, with a check that dout stayed high. A bench that loses that state prints no gain, and the rows fail.
+
+## Mismatch draws moved when ptat left bias
+- Seen: with ptat taken out of bias and instantiated beside it, every mismatch sample of signoff/dentx.toml read another figure (155 of 653 figures moved by more than 0.1%), while the figures without mismatch held.
+- Cause: ngspice draws the kit's mismatch parameters in the order in which it expands the instances. ptat's devices had come between the bias cell's unit diode and its cascode copy, and now come after the whole bias cell, so every later device got another draw.
+- Fix: none needed in the circuit. The probe change was checked against a run of the previous circuit with only the XPTAT line moved to the end of bias, which has the new order; every receiver figure and all but two transmitter figures agreed within 0.1% (commit 9a8747d).
+
+## Block configurations with a stray tail row
+- Seen: the first signoff/bias.toml and signoff/ptat.toml carried the stretch row tail_code8, which signoff noted as not measured.
+- Cause: their corners were copied from the tail's locked limits file, whose last section holds that row.
+- Fix: the row removed from both before their first commit.
+
+## Resistor marker longer than the drawn length
+- Seen: the first drawn bias extracted its string quarters as l = 37.16 um.
+- Cause: Magic takes a res_high_po's length from the resistor marker (66/13), which the first drawing made 0.16 um longer than the body.
+- Fix: the marker is exactly the body, so the quarters extract at 37 um and XRTAIL's halves at 40 um.
+
+## Reference and correction PMOS side by side
+- Seen: the first drawings of bias and ptat placed each core PMOS's two fingers together around its drain column, in the orders copy, reference, copy (bias) and one, eight, out (ptat), with DRC and LVS clean. A gradient along the row moves each device's centroid apart from the others by one or two finger pairs.
+- Fix: each device drawn as four fingers (6 um in bias, 2 um in ptat) in two drain columns: bias in one row N N R R C C C C R R N N, ptat in two mirrored rows, so the three centroids meet. The schematics follow with nf = 4 and the drawn junction areas.
+
+## ptat gate line shorted to VSS after the row change
+- Seen: the first extraction of the mirrored ptat rows reported LOOPB and VSS shorted.
+- Cause: a loop in the drawing function reused the name of the cell's right edge, so the VSS met2 spine moved onto the new LOOPB joint.
+- Fix: separate names; the extraction then matched.
