@@ -32,3 +32,9 @@ Run L changed no verdict. Against run K the largest changes were the edge, start
 ## Run O
 
 Run O (clean clone of e7f95e4, the receiver's preamplifier) took 12 min 13 s and 82.2 CPU minutes for the whole of .ci/run, on a machine about twice as fast as run L's: signoff/dentx.toml, unchanged since run L, took 55.9 CPU minutes against 114.5. Scaled by that ratio the whole run would take about 168 CPU minutes on run L's machine, as the plan's review estimated (165 to 168). signoff/dentx_rx.toml took 24.4 CPU minutes, about 50 on run L's machine against 42.9, with the rxgain bench and the second planted fault added. The termination's low-resistor cold point runs in signoff/dentx_rx_term.toml, one bench at one corner in 2.9 CPU seconds, instead of a sixth corner in signoff/dentx_rx.toml, which would have run every row without a corner list there too (about 6 CPU minutes by the review's estimate).
+
+## Run R
+
+Run R (clean clone of 5294dd2, bias and ptat drawn and extracted in every whole-circuit bench, two small block configurations added) took 12 min 20 s and 82.5 CPU minutes for the whole of .ci/run. signoff/dentx.toml took 52.8 CPU minutes (55.3 in run Q on the same machine), signoff/dentx_rx.toml 26.8 (25.9), and signoff/bias.toml and signoff/ptat.toml 20 CPU seconds each. Scaled by run O's ratio to run L's machine (55.9 against 114.5 CPU minutes for the same work) the run would take about 169 CPU minutes there.
+
+The extracted blocks make a whole-transmitter deck about 12% slower, which the spread of about 10% from run to run hides in run R. An edge deck at tt, run by hand side by side with the schematic of bias and ptat (34.7 s of analysis) and with their extraction (39.0 s), took the same 5,004 time points and 18,148 transient iterations; the extracted blocks add 144 circuit equations to 3,475, mostly from the core PMOS drawn as four fingers each, their dummies and XRTAIL's two halves. A working-tree run of signoff/dentx.toml made while other simulations shared the machine took 64.4 CPU minutes, so CPU time measured under load is no guide. cmfb and ilimit, drawn next, will add their own extractions; the scaled margin of about 6% is what is left for them.

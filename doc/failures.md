@@ -256,7 +256,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 ## Mismatch draws moved when ptat left bias
 - Seen: with ptat taken out of bias and instantiated beside it, every mismatch sample of signoff/dentx.toml read another figure (155 of 653 figures moved by more than 0.1%), while the figures without mismatch held.
 - Cause: ngspice draws the kit's mismatch parameters in the order in which it expands the instances. ptat's devices had come between the bias cell's unit diode and its cascode copy, and now come after the whole bias cell, so every later device got another draw.
-- Fix: none needed in the circuit. The probe change was checked against a run of the previous circuit with only the XPTAT line moved to the end of bias, which has the new order; every receiver figure and all but two transmitter figures agreed within 0.1% (commit 9a8747d).
+- Fix: none needed in the circuit. The probe change was checked against a run of the previous circuit with only the XPTAT line moved to the end of bias, which has the new order; every receiver figure and all but two transmitter figures agreed within 0.1% (commit fc49bcf).
 
 ## Block configurations with a stray tail row
 - Seen: the first signoff/bias.toml and signoff/ptat.toml carried the stretch row tail_code8, which signoff noted as not measured.
@@ -276,3 +276,8 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - Seen: the first extraction of the mirrored ptat rows reported LOOPB and VSS shorted.
 - Cause: a loop in the drawing function reused the name of the cell's right edge, so the VSS met2 spine moved onto the new LOOPB joint.
 - Fix: separate names; the extraction then matched.
+
+## Planted cmfb fault inside the window at tt
+- Seen: in run R, with bias and ptat extracted, the cmfb fault (OTA inputs swapped) read a VOS of 0.901 V at tt at the reference loop bench's operating point, inside 0.84 to 0.96 V; the other four corners read under 4 mV or 1.413 V, so the fault was still caught.
+- Cause: with the inputs swapped the common-mode loop has positive feedback, and its balance point is an operating point too. With the extracted blocks the search landed there at tt; why at tt alone was not analysed.
+- Fix: none in this change. The fault stays aimed at the same row and is planted again in the drawing script when cmfb is drawn.
