@@ -147,7 +147,7 @@ The tester trims at 27 C and 1.8 V and aims the search at 403 mV (datasheet, Tes
 
 ## Drawn core
 
-layout/core.py draws the three blocks of the core and, since run R, bias and ptat; `make plots` renders them to doc/layout_hbridge.png, doc/layout_tail.png, doc/layout_clamp.png, doc/layout_bias.png and doc/layout_ptat.png. In run R (`signoff run` on signoff/hbridge.toml, signoff/tail.toml, signoff/clamp.toml, signoff/bias.toml and signoff/ptat.toml within the CI run) each has no DRC error under the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, and meets its block row extracted at tt, ss_cold, ss_hot and ff_hot. bias and ptat are leaves side by side, with the bias string on bias's right edge and XRPTAT on ptat's left edge, so the two resistors whose drifts set the correction's slope face each other. ptat's nine pnp units are instances of the kit's own pnp_05v5 cell, which Magic extracts and netgen matches as sky130_fd_pr__pnp_05v5_W3p40L3p40, so no item of the pnp is left open:
+layout/core.py draws the three blocks of the core and, since run R, bias and ptat; `make plots` renders them to doc/layout_hbridge.png, doc/layout_tail.png, doc/layout_clamp.png, doc/layout_bias.png and doc/layout_ptat.png. In run R (`signoff run` on signoff/hbridge.toml, signoff/tail.toml, signoff/clamp.toml, signoff/bias.toml and signoff/ptat.toml within the CI run) each has no DRC error under the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, and meets its block row extracted at tt, ss_cold, ss_hot and ff_hot. bias and ptat are leaves side by side, with the bias string on bias's right edge and XRPTAT on ptat's left edge, so the two resistors whose drifts set the correction's slope face each other. ptat's nine pnp units are instances of the kit's own pnp_05v5 cell, which Magic extracts and netgen matches as sky130_fd_pr__pnp_05v5_W3p40L3p40, so no item of the pnp is left open. Every estimated wire load in dentx_tx sits on a net between blocks (to the tail, cmfb and ilimit), so none lay inside bias or ptat and all of them stay:
 
 | Block | Matching | Area | Block rows, extracted |
 |---|---|---|---|
