@@ -288,35 +288,6 @@ covered by the receiver's benches in signoff/dentx_rx.toml.
      - rows rx_dcd_100_0p3_mismatch and rx_dcd_100_1p5_mismatch (rxdcd
        bench, 8 samples at every corner); rows rx_dcd_100_* without mismatch
 
-Layout pictures of bias and ptat
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-doc/layout_bias.png and doc/layout_ptat.png (`make plots` on 5294dd2) were
-read for the matching that the plan asks of each block. At 800 pixels the
-finger order of a row cannot be read from the picture itself, so it was read
-from the drawing script's tables and checked against the drain columns that
-the picture shows.
-
-- bias: the 27 by 27 um Miller capacitor is at the left with XRNULL standing
-  beside it, its top plate stacked to XRNULL's upper head and its bottom plate
-  taken to BGATE. The reference PMOS and its two copies are one diffusion of
-  fourteen fingers at the top of the n-well, a dummy at each end and the
-  drain columns in the order VBN, top, VBC, VBC, top, VBN, so the three
-  centroids meet at the row's centre. The OTA pair is one diffusion with the
-  order XMINFB, XMINREF, XMINREF, XMINFB, with the mirror in the n-well just
-  above it. The seven resistors at the right edge stand at one pitch with the
-  same heads: a dummy, XRCAS, the four string quarters and a dummy, both
-  dummies shorted to VSS, and XRTAIL's two halves to their left.
-- ptat: XRPTAT runs the full height of the left edge. The nine pnp units form
-  a 3 by 3 array in the lower left, the centre unit's emitter stacked to met3
-  and the eight outer emitters joined by a met2 ring that goes to XRPTAT's
-  lower head. The core PMOS are two rows of eight 2 um fingers above the
-  array, dummies at both ends, in the orders out, eight, one (lower) and one,
-  eight, out (upper), with one LOOPB bar between the rows. The OTA pair is the
-  top row in the order XMINEIGHT, XMINONE, XMINONE, XMINEIGHT, its mirror in
-  the n-well below it, and the start-up devices and switches sit right of the
-  array.
-
 Waveforms read at the smallest margins
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -550,33 +521,31 @@ the temperature correction came in.
        71.0 (run N, ff_hot) and the common-mode loop's at sf_cold from 64.2
        to 59.3 when the temperature correction came in.
      - margins still above 55 degrees, cause not analysed
-     - Loop benches on the schematic of run N (`signoff sim`, one corner
-       each) with the correction and the longer string (28.8 to 35.2 kohm)
-       taken one at a time. Both together read 71.0 and 59.3 degrees, and
-       with neither the benches give back run E's 77.2 and 64.2. The
-       reference loop's drop
-       is the longer string's alone (70.8 degrees without the correction,
-       77.3 with the correction and the short string). Its unity-gain
-       frequency (16.3 MHz) and DC gain (47.9 dB) hold and its gain margin
-       falls 0.8 dB, because the reference PMOS carries 18% less current
-       (37.4 against 45.8 uA at ff_hot) with 11% less gm. Its 1/gm
-       (5.45 kohm) nears the nominal 7.6 kohm of the nulling resistor, so the
-       left-half-plane zero moves up, and the second pole at top, gm over
-       top's capacitance, moves down. The common-mode loop's
-       margin follows the tail current at sf_cold: 49.0 degrees with the
-       longer string alone (code 8 VOD 315 mV, crossover 25.4 MHz) and 71.8
-       with the correction alone (433 mV, 16.7 MHz). Together they leave the
-       tail current at -40 C 5.4% below run E's (364 against 385 mV), since
-       the correction current falls from 6.9 uA at tt to 4.9 uA at -40 C, and
-       the crossover rises from 20.4 to 22.1 MHz. Drawn, in run R, the reference loop reads
-       68.3 degrees at ff_hot (2.7 less): 1.6 degrees come from the devices as
-       drawn (four 6 um fingers and the drawn junction areas, on the
-       schematic) and 1.1 from the wiring. Added by hand to the schematic one
-       at a time, 25 fF on top and 30 fF on BGATE cost 1.0 and 0.6 degrees,
-       and the 62.5 fF that the extraction puts across the Miller capacitor
-       gives 1.2 back. The
-       common-mode loop reads 59.4 degrees at sf_cold (0.2 more): the drawn
-       bias moves the tail current by under 0.1%.
+     - Loop benches on the schematic of run N (`signoff sim`, one corner each)
+       with the correction and the longer string (28.8 to 35.2 kohm) taken one
+       at a time. Both together read 71.0 and 59.3 degrees, and with neither
+       the benches give back run E's 77.2 and 64.2. The reference loop's drop
+       is the longer string's alone (70.8 degrees without the correction, 77.3
+       with the correction and the short string). Its unity-gain frequency
+       (16.3 MHz) and DC gain (47.9 dB) hold and its gain margin falls 0.8 dB,
+       because the reference PMOS carries 18% less current (37.4 against 45.8
+       uA at ff_hot) with 11% less gm. Its 1/gm (5.45 kohm) nears the nominal
+       7.6 kohm of the nulling resistor, so the left-half-plane zero moves up,
+       and the second pole at top, gm over top's capacitance, moves down. The
+       common-mode loop's margin follows the tail current at sf_cold: 49.0
+       degrees with the longer string alone (code 8 VOD 315 mV, crossover 25.4
+       MHz) and 71.8 with the correction alone (433 mV, 16.7 MHz). Together
+       they leave the tail current at -40 C 5.4% below run E's (364 against
+       385 mV), since the correction current falls from 6.9 uA at tt to 4.9 uA
+       at -40 C, and the crossover rises from 20.4 to 22.1 MHz. Drawn, in run
+       R, the reference loop reads 68.3 degrees at ff_hot (2.7 less): 1.6
+       degrees come from the devices as drawn (four 6 um fingers and the drawn
+       junction areas, on the schematic) and 1.1 from the wiring. Added by
+       hand to the schematic one at a time, 25 fF on top and 30 fF on BGATE
+       cost 1.0 and 0.6 degrees, and the 62.5 fF that the extraction puts
+       across the Miller capacitor gives 1.2 back. The common-mode loop reads
+       59.4 degrees at sf_cold (0.2 more): the drawn bias moves the tail
+       current by under 0.1%.
      - rows bias_loop_pm and cm_loop_pm with bias and ptat extracted (run R)
 
 Layout pictures of bias and ptat
