@@ -27,7 +27,7 @@ What sets it apart from the usual open SerDes pad:
   DATA_A, DATA_B ---> (mission lanes)
 ```
 
-A 1.2 V reference across an on-chip poly resistor sets a reference current (34.1 uA at tt), and a PTAT current from a pnp core inside the bias (6.9 uA at tt) is added to it, so that their sum, the unit current, is flat over temperature to first order. The tail copies the unit current 76 to 121 times according to the trim code (100 times at code 8). The H-bridge steers the tail current through the receiver's termination in one direction or the other. A common-mode loop senses the pad midpoint and moves the top current source until the output common mode (VOS) equals 0.9 V, tapped from the same reference string. The serialiser takes two half-rate lanes at 400 MHz and the predriver splits the serial bit into four gate drives, so that one PMOS and one NMOS switch conduct through every transition.
+A 1.2 V reference across an on-chip poly resistor sets a reference current (34.1 uA at tt), and a PTAT current from a pnp core beside the bias (6.9 uA at tt) is added to it, so that their sum, the unit current, is flat over temperature to first order. The tail copies the unit current 76 to 121 times according to the trim code (100 times at code 8). The H-bridge steers the tail current through the receiver's termination in one direction or the other. A common-mode loop senses the pad midpoint and moves the top current source until the output common mode (VOS) equals 0.9 V, tapped from the same reference string. The serialiser takes two half-rate lanes at 400 MHz and the predriver splits the serial bit into four gate drives, so that one PMOS and one NMOS switch conduct through every transition.
 
 ## Pins
 
