@@ -230,6 +230,17 @@ def gate_bar(cell, x1, y1, x2, y2):
     return strip
 
 
+def gate_runs(names):
+    """Runs of adjacent fingers on one gate, as [name, first finger, last finger]."""
+    runs = []
+    for k, name in enumerate(names):
+        if runs and runs[-1][0] == name:
+            runs[-1][2] = k
+        else:
+            runs.append([name, k, k])
+    return runs
+
+
 def bands(height):
     """Three equal met2 bands across a row, 0.3 apart and under 3 um, inside the contact columns.
 
@@ -260,13 +271,7 @@ def switch_pair(cell, x, y, width, drains, kind, gate_names, metal=(0.13, 0.13))
         if half > 0.13:
             cell.box("met1", column - half, y + 0.05, column + half, y + width - 0.05)
 
-    # runs of fingers on one gate
-    runs = []
-    for k, device in enumerate(owner):
-        if runs and runs[-1][0] == device:
-            runs[-1][2] = k
-        else:
-            runs.append([device, k, k])
+    runs = gate_runs(owner)
     b_fingers = [k for k in range(fingers) if owner[k] == "B"]
     b_x1, b_x2 = gate_x[b_fingers[0]], gate_x[b_fingers[-1]] + SWITCH_L
 
@@ -720,12 +725,7 @@ def fet_row(cell, x, y, width, length, kind, gates):
     """
     columns, _ = cell.mos(x, y, width, length, len(gates), kind, bars=())
     pitch = length + SD
-    runs = []
-    for k, name in enumerate(gates):
-        if runs and runs[-1][0] == name:
-            runs[-1][2] = k
-        else:
-            runs.append([name, k, k])
+    runs = gate_runs(gates)
     contacts = []
     for sign in (1, -1):
         edge = y + width if sign > 0 else y
