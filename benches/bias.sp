@@ -31,8 +31,8 @@ Esense_out sense_out 0 bgate 0 1
 Esense_ref sense_ref 0 vref 0 1
 Esense_tail sense_tail 0 xbias.ota_tail 0 1
 Esense_mirror sense_mirror 0 xbias.ota_mirror 0 1
-XMSENSEIN sense_out sense_ref sense_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMSENSELOAD sense_out sense_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSENSEIN sense_out sense_ref sense_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.44 as=1.44 pd=8.72 ps=8.72
+XMSENSELOAD sense_out sense_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.44 as=0.72 pd=8.72 ps=4.36
 
 .control
 set num_threads=1
