@@ -44,9 +44,9 @@ def pwl(points):
     return " ".join(f"{time:.4f}n {value:.4f}" for time, value in points)
 
 
-def tester_lines(code):
-    """Trim pins tied through 1k to VDD or VSS, EN high, so they follow a supply that moves."""
-    lines = ["Ren VDD EN 1k"]
+def tester_lines(code, enable="VDD"):
+    """Trim pins tied through 1k to VDD or VSS and EN through 1k from its node (VDD: high), so they follow a supply that moves."""
+    lines = [f"Ren {enable} EN 1k"]
     for k in range(4):
         lines.append(f"Rtrim{k} {'VDD' if (code >> k) & 1 else 'VSS'} TRIM{k} 1k")
     return lines
@@ -60,9 +60,12 @@ def trim_sources():
     return lines
 
 
-def frame(title, header, supply, clock, lanes):
-    """Transmitter and load of a static deck, from the static-one operating point; the caller adds the trim pins."""
-    return [
+def frame(title, header, supply, clock, lanes, correction_probe=False):
+    """Transmitter and load of a static deck, from the static-one operating point; the caller adds the trim pins.
+
+    With correction_probe the correction current reaches VBN through the 0 V source Vptat."""
+    correction = "PTATOUT" if correction_probe else "VBN"
+    lines = [
         title,
         f".include {header}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
@@ -73,7 +76,7 @@ def frame(title, header, supply, clock, lanes):
         "* start of the operating point failed in all 472 trim, one-code and model decks of run K,",
         "* and gmin stepping found it, so noopiter goes straight to gmin stepping, 0.7 to 1.1 s sooner.",
         ".option klu noopiter",
-        "Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE VBN VBN VDD VDD VSS dentx_tx_open",
+        f"Xdut CLK LANE_A LANE_B TRIM0 TRIM1 TRIM2 TRIM3 EN VREF PADP PADN BIASGATE BIASGATE PGATE PGATE {correction} VBN VDD VDD VSS dentx_tx_open",
         f"Vdd VDD 0 {supply}",
         "Vss VSS 0 0",
         f"Vclk CLKSRC 0 PWL({pwl(clock)})",
@@ -82,6 +85,9 @@ def frame(title, header, supply, clock, lanes):
         "Rlanea LANESRC LANE_A 50",
         "Rlaneb LANESRC LANE_B 50",
     ]
+    if correction_probe:
+        lines.append("Vptat PTATOUT VBN 0")
+    return lines
 
 
 def static_deck(vdd, header=None):
