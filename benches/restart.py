@@ -30,7 +30,7 @@ DIP_RAMP_NS = 10.0
 # CASES
 # Static one from the operating point, read before the first case. Each case ends READ_NS after
 # EN or the supply returns and is read over the last WINDOW_NS: EN low for 0.4 us; EN low for
-# 0.4 us with e_one held at HELD_V through 1 kohm until EN returns; the supply, EN and the lanes
+# 0.4 us with e_one held at HELD_V through 10 ohm until EN returns; the supply, EN and the lanes
 # down to DIP_V for 1 us, with a clock burst once the supply is back to latch the static one again.
 BEFORE_NS = 300.0
 DISABLE_NS = (BEFORE_NS, BEFORE_NS + 400.0)
@@ -59,7 +59,7 @@ def restart_deck(code, vdd):
     lines += [
         f"Ven ENSRC 0 PWL({pwl(enable)})",
         f"Vholdctl HOLDCTL 0 PWL({pwl(hold)})",
-        f"Bhold xdut.xptat.e_one 0 I = v(HOLDCTL) * (v(xdut.xptat.e_one) - {HELD_V}) / 1k",
+        f"Bhold xdut.xptat.e_one 0 I = v(HOLDCTL) * (v(xdut.xptat.e_one) - {HELD_V}) / 10",
         ".control",
         "set num_threads=1",
         "save v(padp) v(padn) i(vptat) v(xdut.xptat.e_one)",

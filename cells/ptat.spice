@@ -28,9 +28,13 @@ XMLOADO LOOPA ota_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.36 as=
 XMPOUT IOUT LOOPB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=4 ad=1.44 as=1.44 pd=9.44 ps=9.44     $ 1:1 copy into the unit diode
 
 * START-UP
-* It acts in DC: a weak pull-up holds su high while e_one is low, and XMSTART then pulls the PMOS gates down.
-XMSUPULL su EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1512 as=0.1512 pd=1.56 ps=1.56  $ long and narrow, a fraction of a microampere; longer L leaves the model's bins at ss
-XMSUSENSE su e_one VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.44 as=1.44 pd=8.72 ps=8.72     $ wide, so e_one of 0.56 V at 125 C holds su near VSS against the pull-up at 1.9 V
+* It acts in DC on the core's current, not on a VBE, which at -40 C hardly tells a core at tens of
+* nanoamperes from a running one: a weak pull-up holds su high until four times a quarter copy of
+* the core current sinks more than it, and XMSTART pulls the PMOS gates down while su is high.
+XMSUCOPY su_sense LOOPB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2 ad=0.36 as=0.72 pd=2.72 ps=5.44   $ a quarter of XMPONE, in two fingers of 1 um
+XMSUDIODE su_sense su_sense VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.36 as=0.36 pd=2.72 ps=2.72  $ a quarter of XMSUSENSE, so the sense sinks the whole core current
+XMSUPULL su EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1512 as=0.1512 pd=1.56 ps=1.56  $ 0.8 to 1.6 uA at -40 C, so the start-up lets go once the core carries 0.3 to 1.1 uA, a seventh of its running current or less; longer L leaves the model's bins at ss
+XMSUSENSE su su_sense VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.44 as=1.44 pd=8.72 ps=8.72     $ four times the diode
 XMSTART LOOPB su VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1512 as=0.1512 pd=1.56 ps=1.56    $ standard Vt and weak, so a few tens of mV on su draw nothing from the gates
 
 * DRIVER DISABLE

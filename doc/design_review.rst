@@ -340,13 +340,13 @@ failures).
        written with the kit's mult parameter scales only the mismatch.
      - trim rows at ss and sf fail; the one-code rows fail
      - The ratio is eight separate pnp_05v5 instances against one. The
-       start-up acts in DC: a weak pull-up holds its node high while the
-       single pnp's emitter is low, and a device on that node then pulls the
-       core's PMOS gates down; once the core runs, the emitter holds the node
-       near VSS. The bias bench prints the correction current and its ratio
-       from 27 to 125 C, and the start-up, enable and loop benches print it
-       at their end. The planted fault (the pnp ratio reversed) leaves the
-       OTA no balance point and reads outside the current window.
+       start-up acts in DC: a weak pull-up holds its node high until a copy of
+       the core's current sinks more than it, and a device on that node pulls
+       the core's PMOS gates down while it is high. The bias bench prints the
+       correction current and its ratio from 27 to 125 C, and the start-up,
+       enable and loop benches print it at their end. The planted fault (the
+       pnp ratio reversed) leaves the OTA no balance point and reads outside
+       the current window.
      - rows ptat_current at every corner, ptat_ratio at tt, ptat_startup,
        ptat_enable and ptatloop_op at every corner; the specification's trim
        rows at every corner; fault ptat_pnp_ratio_reversed
@@ -547,12 +547,19 @@ the temperature correction came in.
        59.4 degrees at sf_cold (0.2 more): the drawn bias moves the tail
        current by under 0.1%.
      - rows bias_loop_pm and cm_loop_pm with bias and ptat extracted (run R)
+   * - \-
+     - After a short disable at -40 C, e_one stays charged, so the start-up
+       sensing it never acted.
+     - swing 13% low until power cycles
+     - The start-up senses a copy of the core current.
+     - restart rows, seven corners
 
 Layout pictures of bias and ptat
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-doc/layout_bias.png and doc/layout_ptat.png (`make plots` on 5294dd2) were
-read for the matching that the plan asks of each block. At 800 pixels the
+doc/layout_bias.png (`make plots` on 5294dd2) and doc/layout_ptat.png (redrawn
+with the start-up's current copy) were read for the matching that the plan
+asks of each block. At 800 pixels the
 finger order of a row cannot be read from the picture itself, so it was read
 from the drawing script's tables and checked against the drain columns that
 the picture shows.
@@ -574,8 +581,9 @@ the picture shows.
   array, dummies at both ends, in the orders out, eight, one (lower) and one,
   eight, out (upper), with one LOOPB bar between the rows. The OTA pair is the
   top row in the order XMINEIGHT, XMINONE, XMINONE, XMINEIGHT, its mirror in
-  the n-well below it, and the start-up devices and switches sit right of the
-  array.
+  the n-well below it. The start-up's copy of the core current, two 1 um
+  fingers, is at the left end of the n-well's upper row, and the rest of the
+  start-up and the switches sit right of the array.
 
 Waveforms read at the smallest margins
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

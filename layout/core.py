@@ -1035,6 +1035,19 @@ def ptat(layout):
     stack(cell, loads[2] - 0.25, qy + 0.05, loads[2] + 0.25, qy + 0.95)
     cell.box("met1", loads[1] - 0.13, ntap[1], loads[1] + 0.13, qy + 0.1)
 
+    # start-up copy of the core current, gates on LOOPB from the bar and drain up to met3
+    copy, _ = cell.mos(px, qy, 1.0, 4.0, 2, "pfet_lvt", bars=())
+    bar = gate_head(cell, [px + SD, px + 2 * SD + 4.0], 4.0, qy + 1.0, 1)
+    cell.box("met1", bar.left, bar.bottom, bar.right, bar.top)
+    for column in (copy[0], copy[2]):
+        cell.box("met1", column - 0.13, ntap[1], column + 0.13, qy + 0.1)
+    stack(cell, copy[1] - 0.25, qy + 0.05, copy[1] + 0.25, qy + 0.95)
+    riser = (10.0, 10.6)
+    cell.via("met1", riser[0], bar_y[0], riser[1], bar_y[1])
+    cell.via("met2", riser[0], bar_y[0], riser[1], bar_y[1] + 0.4)
+    cell.box("met3", riser[0], bar_y[0], riser[1], bar.top + 0.2)
+    stack(cell, riser[0], bar.bottom, riser[1], bar.top + 0.2)
+
     # start-up pull-up, su taken down on met3
     off_x = 28.0
     en_b = off_x + SD + 0.075
@@ -1104,7 +1117,7 @@ def ptat(layout):
     cell.tap_strip(3.3, ptap[0], right, ptap[1], "ptap")
     cell.box("met1", tail_columns[0] - 0.13, ptap[1], tail_columns[0] + 0.13, ny + 0.1)
 
-    # start-up sense, e_one brought over the array on met2
+    # start-up sense and its diode, su_sense down from the copy on met3 and over the array on met2
     sy = 13.4
     su = (15.6, 16.0)
     track = (19.3, 19.8)
@@ -1112,9 +1125,16 @@ def ptat(layout):
     bar = sense_bars["top"]
     cell.box("met1", bar.left, bar.bottom, bar.right, track[1])
     cell.via("met1", bar.left, track[0], bar.right, track[1])
-    cell.box("met2", e_one - 0.25, track[0], bar.right, track[1])
-    cell.via("met2", e_one - 0.25, track[0], e_one + 0.35, track[1])
     cell.via("met1", sense[1] - 0.16, su[0], sense[1] + 0.16, su[1])
+    diode, diode_bars = cell.mos(34.0, sy, 1.0, 0.5, 1, "nfet_lvt", bars=("top",))
+    bar = diode_bars["top"]
+    cell.box("met1", bar.left, bar.bottom, diode[1] + 0.13, bar.top)
+    cell.box("met1", diode[1] - 0.13, sy + 0.05, diode[1] + 0.13, bar.top)
+    cell.box("met1", bar.left, bar.bottom, bar.right, track[1])
+    cell.via("met1", bar.left, track[0], bar.right, track[1])
+    cell.box("met2", copy[1] - 0.25, track[0], bar.right, track[1])
+    cell.via("met2", copy[1] - 0.25, track[0], copy[1] + 0.25, track[1])
+    cell.box("met3", copy[1] - 0.25, track[0], copy[1] + 0.25, qy + 0.95)
 
     # start-up off switch, EN_B down on met3 from the pull-up's gate
     off, off_bars = cell.mos(off_x, sy, 0.5, 0.15, 1, "nfet", bars=("top",))
@@ -1145,7 +1165,7 @@ def ptat(layout):
 
     # p-tap strip under the start-up devices, sources down to it
     cell.tap_strip(24.6, 11.6, right, 12.2, "ptap")
-    for column in (sense[0], off[0], start[0]):
+    for column in (sense[0], off[0], start[0], diode[0]):
         cell.box("met1", column - 0.13, 12.2, column + 0.13, sy + 0.1)
 
     # VSS spine on met2 up the right edge

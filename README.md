@@ -23,7 +23,7 @@ Every block is hand-written SPICE on the kit's devices, one subcircuit a file in
 | hbridge | lvt top current source (800/0.5 um) on PGATE, 480 um PMOS and 120 um NMOS switches |
 | tail | cascoded NMOS tail of 6/0.5 um units: 76 fixed, 3, 6, 12 and 24 switched at the gate by TRIM[0..3] |
 | bias | OTA forcing VREF across a 35.2 kohm res_high_po string through an lvt PMOS (34.1 uA at tt), copies into the unit diode (VBN) and the cascode replica (VBC), VCMREF at three quarters of the string, resistor-biased OTA tails; the temperature correction (ptat) adds its current into the unit diode |
-| ptat | temperature correction: an OTA holds the emitter of one pnp_05v5 and the top of an 8.2 kohm res_high_po above eight separate units at one voltage, so VT ln 8 stands across the resistor; a PMOS copy gives 6.9 uA at tt into VBN, a start-up that acts in DC, cut by EN |
+| ptat | temperature correction: an OTA holds the emitter of one pnp_05v5 and the top of an 8.2 kohm res_high_po above eight separate units at one voltage, so VT ln 8 stands across the resistor; a PMOS copy gives 6.9 uA at tt into VBN, a start-up that senses a copy of the core's current in DC, cut by EN |
 | cmfb | 25 kohm res_high_po midpoint sense, lvt five-transistor OTA and a 3.1 pF Miller capacitor from the top node to PGATE |
 | clamp | grounded-gate nfet_01v8, 200 um in 40 fingers of 5 um, L = 0.5 um, in a p+ ring to VSS and an n-well ring to VDD |
 | ilimit | short-circuit limit: an lvt NMOS follower holds PGATE above the gate voltage of a 1/200 replica of the top source carrying 240 tail units, so a pad shorted to VSS draws at most 19.2 mA (ff_hot, run R) |
@@ -141,7 +141,7 @@ ilimit keeps a short from drawing the common-mode loop's whole top-source range.
 
 The reference current is VREF over a res_high_po string, whose body rises about 514 ppm/K, so at a fixed code the swing fell 5.4% from 27 to 125 C and rose 2.8% at -40 C, and a part trimmed once at wafer test left its window when hot. The bias now adds a PTAT current to the unit diode at VBN (cells/ptat.spice). An OTA holds the emitter of one pnp_05v5 and the top of an 8.2 kohm res_high_po above eight separate pnp_05v5 at one voltage, so VT ln 8 stands across the resistor, and a PMOS copy of the core's current goes into the unit diode. That current rises about 23% from 27 to 125 C and falls 20% at -40 C while VREF over the string falls 5.5% and rises 2.9%, so with the correction at 17% of the unit current at tt the sum is flat to first order. What is left is the curvature of the two terms, about -0.8% at both ends at every process on nominal transistors (static one at code 8). The string itself stays a res_high_po across VREF and still gives VCMREF at three quarters of VREF; it grew from 28.8 to 35.2 kohm, so code 8 sits 3.6% above 400 mV at tt and 27 C and the trim range stays centred over the processes.
 
-The core has a zero-current state, so its start-up acts in DC. A weak pull-up holds a node high while the single pnp's emitter is low, and a device on that node then pulls the core's PMOS gates down; once the core runs, the emitter holds the node near VSS. Every bench that starts from an operating point therefore starts the core too. EN low pulls the PMOS gates to VDD and cuts the pull-up, and the OTA's tail comes from VBT, which the bias already holds at VSS, so IDDQ is unchanged. The loop needs no compensation capacitor.
+The core has a zero-current state, so its start-up acts in DC. A weak pull-up holds a node high until a quarter copy of the core's current, mirrored up four times, sinks more than it, and a device on that node pulls the core's PMOS gates down while it is high. The start-up thus acts whenever the core carries less than 0.3 to 1.1 uA, a seventh of its running current or less, so a disable, a supply dip or a power-up that leaves the core at tens of nanoamperes still starts it; the earlier sense on the pnp's VBE could not tell that state from a running core at -40 C. Every bench that starts from an operating point therefore starts the core too. EN low pulls the PMOS gates to VDD and cuts the pull-up, and the OTA's tail comes from VBT, which the bias already holds at VSS, so IDDQ is unchanged. The loop needs no compensation capacitor.
 
 The tester trims at 27 C and 1.8 V and aims the search at 403 mV (datasheet, Tester procedure). benches/onecode.py runs that search on the transistors, then one transient at -40 C and one at 125 C, each reading the static one and zero at 1.7 V, ramping the supply to 1.9 V and reading both again. The bench sets its own temperatures and supplies, so its corner gives only the process, the passives and the mismatch draw; it runs on tt, ss_cold, ff_hot and sf_cold, each standing for its process, with 8 samples.
 
@@ -300,10 +300,10 @@ Outside CI:
 |---|---|
 | cells/ | one subcircuit a file, and the top levels dentx_tx.spice and dentx_rx.spice |
 | rtl/ | the test-mode sequencer in SystemVerilog (dentx_seq.sv, prbs7.sv) |
-| benches/ | ngspice decks of the benches; trim.py is the tester's trim search at each corner, onecode.py the search at 27 C read at -40 and 125 C, and model.py the model against the transistors, all command benches that keep one ngspice session a search (trim.py's Session); seq_tb.sv and seq_reset_tb.sv with seqbench.sh are the sequencer's bench and reset test, and cosim.sp with seq_cosim.sv runs the transmitter under the sequencer; the rx*.sp, link.sp and failsafe.sp decks are the receiver's, with rx_prbs.inc generated by gen_rx_prbs.py |
+| benches/ | ngspice decks of the benches; trim.py is the tester's trim search at each corner, onecode.py the search at 27 C read at -40 and 125 C, restart.py the search followed by a disable, a disable with e_one held and a supply dip, and model.py the model against the transistors, all command benches that keep one ngspice session a search (trim.py's Session); seq_tb.sv and seq_reset_tb.sv with seqbench.sh are the sequencer's bench and reset test, and cosim.sp with seq_cosim.sv runs the transmitter under the sequencer; the rx*.sp, link.sp and failsafe.sp decks are the receiver's, with rx_prbs.inc generated by gen_rx_prbs.py |
 | flow/ | the sequencer through the stock OpenROAD flow (run.sh, config.mk, constraint.sdc, cts.tcl, report.tcl) |
 | dentx/ | measurement code of the benches (eye, edges, Tian's loop gain, trim search, jitter estimate, the receiver's delays, pulses and idle figures in rx.py) and the swing model (model.py) |
 | tests/ | pytest tests of the measurement code and the model, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | layout/ | core.py, the KLayout script that draws hbridge, tail, clamp, bias and ptat into build/gds/ (`make layout`); png.py, which renders them to doc/layout_*.png (`make plots`) |
-| signoff/ | the configurations (dentx for the whole transmitter; dentx_rx for the receiver and the link; dentx_rx_term for the termination at its low-resistor cold point; hbridge, tail, clamp, bias and ptat for each drawn block alone), the locked limits and the pending list |
+| signoff/ | the configurations (dentx for the whole transmitter; dentx_rx for the receiver and the link; dentx_rx_term for the termination at its low-resistor cold point; dentx_restart for the transmitter's restart after a disable or a supply dip; hbridge, tail, clamp, bias and ptat for each drawn block alone), the locked limits and the pending list |
 | doc/ | the datasheet, design review, design failures, the CI time note, the crossings and mismatch reports (generated by `make crossings` and `make model-mismatch`), and the plots (generated by `make plots` and `make datasheet-plots`, doc/plots.py) |

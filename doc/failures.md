@@ -281,3 +281,8 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - Seen: in run R, with bias and ptat extracted, the cmfb fault (OTA inputs swapped) read a VOS of 0.901 V at tt at the reference loop bench's operating point, inside 0.84 to 0.96 V; the other four corners read under 4 mV or 1.413 V, so the fault was still caught.
 - Cause: with the inputs swapped the common-mode loop has positive feedback, and its balance point is an operating point too. With the extracted blocks the search landed there at tt; why at tt alone was not analysed.
 - Fix: none in this change. The fault stays aimed at the same row and is planted again in the drawing script when cmfb is drawn.
+
+## Correction core left off after a short disable at -40 C
+- Seen: with EN low for 0.4 us from the running state and high again, the correction current stayed under 1 nA and the static one fell 13% (346.5 mV from 399.8 mV at tt, 1.7 V, -40 C, code 7; 340.3 to 346.5 mV at tt_cold, ss_cold, sf_cold and ff_cold in the restart bench, drawn blocks extracted). It stayed off until the next power cycle.
+- Cause: the start-up sensed the single pnp's emitter e_one. With EN low nothing but the pnp discharges e_one, which at -40 C falls only from 0.84 to 0.71 V in 0.4 us. When EN returned, the sense held its node low and the start-up never acted; the core settled at tens of nanoamperes, which the sense still read as running, because at -40 C a VBE hardly tells tens of nanoamperes from microamperes. The enable and start-up benches start with e_one at 0 V, so neither met the case.
+- Fix: the start-up senses the core's current instead of a VBE. A quarter copy of the core current feeds a diode, and the sense device, four times the diode, sinks the whole core current against the weak pull-up, so the start-up acts whenever the core carries less than 0.3 to 1.1 uA (su at 0.2 V in a DC sweep of ptat alone on its schematic, at the five corners and four more at the ends of the supply and temperature), a seventh of its running current or less. An NMOS pulling e_one to VSS while EN is low would mend the disable alone; it was not taken, because a supply dip leaves e_one charged too (0.59 to 0.83 V after 1 us at 0.6 V or less at -40 C). The restart bench reads the same swing and correction current 2 us after EN returns, after EN returns with e_one held at 0.7 V, and 2 us after a 1 us dip to 0.6 V, at the five corners and at tt and ff at -40 C.
