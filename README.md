@@ -44,13 +44,13 @@ cells/dentx_tx.spice connects the blocks, with estimated wire loads on the nets 
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/dentx.toml` of one CI run (`.ci/run` on a clean clone of commit 5294dd2 with an empty HOME, 2026-12-24, run R), with the drawn hbridge, tail, both clamps, bias and ptat extracted (device sizes and junction areas from the layout, capacitance of their wiring; no wire resistance) and ser2, predrv, cmfb and ilimit simulated from their SPICE netlists, joined by the estimated wire loads between blocks. signoff labels such a mixed run "on the schematic"; the Netlist column says which blocks each row simulates drawn. Mismatch rows ran 8 fixed-seed samples at each corner. The worst column is taken over tt, ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C), ff_hot (1.9 V, 125 C) and sf_cold (sf, 1.7 V, -40 C, high resistors and capacitors).
+Every figure below comes from the `signoff run signoff/dentx.toml` of one CI run (`.ci/run` on a clean clone of commit d767eca with an empty HOME, 2026-12-25, run U), except the restart rows, which come from signoff/dentx_restart.toml in the same run, with the drawn hbridge, tail, both clamps, bias and ptat extracted (device sizes and junction areas from the layout, capacitance of their wiring; no wire resistance) and ser2, predrv, cmfb and ilimit simulated from their SPICE netlists, joined by the estimated wire loads between blocks. signoff labels such a mixed run "on the schematic"; the Netlist column says which blocks each row simulates drawn. Mismatch rows ran 8 fixed-seed samples at each corner. The worst column is taken over tt, ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C), ff_hot (1.9 V, 125 C) and sf_cold (sf, 1.7 V, -40 C, high resistors and capacitors), and for the restart rows also over tt_cold (tt, 1.7 V, -40 C) and ff_cold (ff, 1.9 V, -40 C, low resistors and capacitors).
 
 | Row | Limit | tt | Worst (corner) | Netlist |
 |---|---|---|---|---|
-| \|VOD\| after trim, static one | 380 to 420 mV | 395.1 to 405.3 mV | 393.9 mV (ff_hot) | core, bias and ptat extracted |
-| \|VOD\| after trim, static zero | 380 to 420 mV | 395.1 to 405.2 mV | 393.9 mV (ff_hot) | core, bias and ptat extracted |
-| VOS after trim, static one and zero | 0.84 to 0.96 V | 0.888 to 0.902 V | 0.885 V (sf_cold) | core, bias and ptat extracted |
+| \|VOD\| after trim, static one | 380 to 420 mV | 394.1 to 404.9 mV | 406.4 mV (ff_hot) | core, bias and ptat extracted |
+| \|VOD\| after trim, static zero | 380 to 420 mV | 394.1 to 404.9 mV | 406.4 mV (ff_hot) | core, bias and ptat extracted |
+| VOS after trim, static one and zero | 0.84 to 0.96 V | 0.891 to 0.906 V | 0.889 V (ss_hot) | core, bias and ptat extracted |
 | VOS at code 8, static one | 0.84 to 0.96 V | 0.898 V | 0.896 V (ss_hot) | core, bias and ptat extracted |
 | VOS at code 8, static zero | 0.84 to 0.96 V | 0.897 V | 0.896 V (ss_hot) | core, bias and ptat extracted |
 | differential rise time, 20 to 80% | at most 300 ps | 171.6 ps | 182.7 ps (ff_hot) | core, bias and ptat extracted |
@@ -62,7 +62,7 @@ Every figure below comes from the `signoff run signoff/dentx.toml` of one CI run
 | common-mode loop phase margin | at least 55 deg | 84.0 deg | 59.4 deg (sf_cold) | core, bias and ptat extracted |
 | reference loop phase margin | at least 55 deg | 81.5 deg | 68.3 deg (ff_hot) | core, bias and ptat extracted |
 | VOS at the operating point of both loop benches | 0.84 to 0.96 V | 0.899 V | 0.898 V (ss_hot) | core, bias and ptat extracted |
-| start-up, VDD valid to settled | at most 2000 ns | 102.1 ns | 293.4 ns (ss_cold) | core, bias and ptat extracted |
+| start-up, VDD valid to settled | at most 2000 ns | 97.7 ns | 293.2 ns (ss_cold) | core, bias and ptat extracted |
 | clamp leakage at 1.9 V | at most 2 uA | ff_hot only | 0.0055 uA (ff_hot) | clamp extracted |
 | switch off leakage at 1.9 V | reported | ff_hot only | 6.54 uA (ff_hot) | hbridge extracted |
 | model VOD against transistors, largest over the 16 codes | within 10 mV | 0.014 mV | 0.159 mV (ff_hot) | core, bias and ptat extracted |
@@ -76,56 +76,60 @@ Every figure below comes from the `signoff run signoff/dentx.toml` of one CI run
 | IDDQ, EN low, clock stopped, pads open | at most 1 uA at tt, 10 uA at ff_hot | 0.0054 uA | 4.35 uA (ff_hot) | core, bias and ptat extracted |
 | pad current, EN low, both pads at 0 V | at most 10 uA a pad | 0.0038 uA | 7.14 uA (ff_hot) | core, bias and ptat extracted |
 | pad current, EN low, both pads at VDD | at most 10 uA a pad | 0.00013 uA | 0.0087 uA (ff_hot) | core, bias and ptat extracted |
-| enable time, EN rising to VOD within 5% and VOS within 60 mV | at most 2000 ns | 250.3 ns | 541.0 ns (ss_cold) | core, bias and ptat extracted |
+| enable time, EN rising to VOD within 5% and VOS within 60 mV | at most 2000 ns | 252.0 ns | 540.6 ns (ss_cold) | core, bias and ptat extracted |
 | disable time, EN falling to \|VOD\| under 50 mV | at most 100 ns | 1.06 ns | 1.32 ns (ss_cold) | core, bias and ptat extracted |
+| \|VOD\| at the trimmed code 2 us after EN returns from 0.4 us low, static one | 380 to 420 mV | 402.5 mV | 393.7 mV (ff_cold) | core, bias and ptat extracted |
+| the same with e_one held at 0.7 V until EN returns | 380 to 420 mV | 402.5 mV | 393.7 mV (ff_cold) | core, bias and ptat extracted |
+| the same 2 us after the supply returns from 1 us at 0.6 V | 380 to 420 mV | 402.5 mV | 393.7 mV (ff_cold) | core, bias and ptat extracted |
+| correction current 2 us after each of those three | at least 3.4 uA | 6.94 uA | 4.91 uA (ss_cold) | core, bias and ptat extracted |
 | a pad shorted to VSS, static one and zero, code 15 | at most 24 mA | 14.71 mA | 19.19 mA (ff_hot) | core, bias and ptat extracted |
 | pads shorted together, static one and zero, code 15 | at most 12 mA | 5.00 mA | 5.74 mA (ff_hot) | core, bias and ptat extracted |
 | short-circuit limit's current into PGATE, normal static one, code 15 | reported | 0.037 uA | 0.163 uA (sf_cold) | core, bias and ptat extracted |
-| \|VOD\| at the code found at 27 C and 1.8 V, read at -40 and 125 C, 1.7 and 1.9 V, static one and zero | 380 to 420 mV | 391.6 to 408.1 mV | 390.6 mV (ss_cold), 410.2 mV (sf_cold) | core, bias and ptat extracted |
-| largest change of that \|VOD\| from its 27 C value | reported | -0.97 to -1.77% | -2.00% (sf_cold) | core, bias and ptat extracted |
-| code found at 27 C (one-code bench), and at each corner (trim bench) | 1 to 14 | 5 to 7, and 5 to 7 | 1 (ff_hot), 12 (ss_cold, ss_hot, sf_cold) | core, bias and ptat extracted |
+| \|VOD\| at the code found at 27 C and 1.8 V, read at -40 and 125 C, 1.7 and 1.9 V, static one and zero | 380 to 420 mV | 390.8 to 407.1 mV | 389.8 mV (ss_cold), 409.2 mV (sf_cold) | core, bias and ptat extracted |
+| largest change of that \|VOD\| from its 27 C value | reported | -0.94 to -1.76% | -1.98% (sf_cold) | core, bias and ptat extracted |
+| code found at 27 C (one-code bench), and at each corner (trim bench) | 1 to 14 | 5 to 7, and 5 to 7 | 1 (ff_hot), 12 (sf_cold) | core, bias and ptat extracted |
 | correction current | 4 to 12 uA | 6.94 uA | 4.91 uA (ss_cold), 9.90 uA (ff_hot) | bias and ptat extracted |
 | correction current at 125 C over 27 C | 1.20 to 1.26 | 1.227 | tt only | bias and ptat extracted |
 | correction current at the end of start-up and enable, and at the loop bench's operating point | at least 3.4 uA | 6.94 uA | 4.91 uA (ss_cold) | core, bias and ptat extracted |
-| correction loop phase margin | at least 55 deg | 81.2 deg | 78.6 deg (sf_cold) | tail, bias and ptat extracted |
+| correction loop phase margin | at least 55 deg | 82.0 deg | 79.5 deg (sf_cold) | tail, bias and ptat extracted |
 
 "Core, bias and ptat extracted" means hbridge, tail, both clamps, bias and ptat from their layout and ser2, predrv, cmfb and ilimit from their SPICE netlists. With every block on its SPICE netlist, the sf_cold rows were run one bench at a time (`signoff sim ... --schematic`): trim, both loops and start-up on 2026-12-22 before drawing (trimmed VOD 394.7 to 405.3 mV, common-mode loop 64.8 degrees, reference loop 105.1 degrees, start-up 256.6 ns), edge and eye on 2026-12-23 with the netlists as drawn (rise and fall 160.7 ps, eye 739.1 mV and 0.94 UI), all met. Those runs predate the driver-disable devices and the temperature correction and were not repeated.
 
-The trim search (tester's procedure in benches/trim.py, at each corner's own temperature and supply, aiming at 400 mV) found these codes in run R, 8 fixed-seed mismatch samples at each corner. The untrimmed error is the static-one swing at code 8 against 400 mV.
+The trim search (tester's procedure in benches/trim.py, at each corner's own temperature and supply, aiming at 400 mV) found these codes in run U, 8 fixed-seed mismatch samples at each corner. The untrimmed error is the static-one swing at code 8 against 400 mV.
 
 | Corner | Codes found | Untrimmed error at code 8 | \|VOD\| after trim |
 |---|---|---|---|
-| tt | 5 to 7 | +2.3 to +9.0% | 395.1 to 405.3 mV |
-| ss_cold | 9 to 12 | -10.0 to -2.9% | 394.9 to 402.2 mV |
-| ss_hot | 10 to 12 | -9.8 to -4.7% | 396.6 to 404.1 mV |
-| ff_hot | 1 to 3 | +17.4 to +23.4% | 393.9 to 403.4 mV |
-| sf_cold | 9 to 12 | -10.2 to -3.1% | 394.9 to 404.3 mV |
+| tt | 5 to 7 | +3.3 to +8.8% | 394.1 to 404.9 mV |
+| ss_cold | 9 to 11 | -9.2 to -3.2% | 394.6 to 404.8 mV |
+| ss_hot | 10 to 11 | -9.0 to -4.9% | 394.7 to 403.3 mV |
+| ff_hot | 1 to 3 | +18.4 to +23.2% | 394.1 to 406.4 mV |
+| sf_cold | 9 to 12 | -9.4 to -3.4% | 395.8 to 405.6 mV |
 
-The mismatch draws differ from run L's, because ngspice draws them in the order of the devices, which moving ptat out of bias and extracting both changed (doc/failures.md); the samples are other members of the same population. The codes span 1 to 12 of 0 to 15, inside the 1 to 14 that the codes row allows. With the temperature correction the hot and cold corners need about the same code, so the spread left is the process's: ff with low resistors sits at the bottom of the range and ss and sf with high resistors near the top. The model's 1,000 draws a corner (doc/model_mismatch.md) find codes 1 to 15 and hold every draw within 2.3% of 400 mV after trim.
+The mismatch draws differ from run R's, because ngspice draws them in the order of the devices, and the start-up's two new devices in ptat come before every later device; the samples are other members of the same population. The codes span 1 to 12 of 0 to 15, inside the 1 to 14 that the codes row allows. With the temperature correction the hot and cold corners need about the same code, so the spread left is the process's: ff with low resistors sits at the bottom of the range and ss and sf with high resistors near the top. The model's 1,000 draws a corner (doc/model_mismatch.md) find codes 1 to 15 and hold every draw within 2.3% of 400 mV after trim.
 
-The one-code bench found these codes at 27 C and 1.8 V (target 403 mV) and read the swing at that code from -40 to 125 C in run R:
+The one-code bench found these codes at 27 C and 1.8 V (target 403 mV) and read the swing at that code from -40 to 125 C in run U:
 
 | Process (corner) | Codes found at 27 C | \|VOD\| at 27 C, 1.8 V | \|VOD\| at -40 and 125 C, 1.7 and 1.9 V, one and zero | Largest change from 27 C |
 |---|---|---|---|---|
-| tt | 5 to 7 | 397.4 to 408.2 mV | 391.6 to 408.1 mV | -1.77% |
-| ss (ss_cold) | 9 to 12 | 398.5 to 407.0 mV | 390.6 to 407.4 mV | -1.98% |
-| ff (ff_hot) | 1 to 3 | 398.0 to 408.8 mV | 393.9 to 408.1 mV | -1.60% |
-| sf (sf_cold) | 10 to 12 | 399.0 to 408.5 mV | 393.9 to 410.2 mV | -2.00% |
+| tt | 5 to 7 | 396.9 to 408.4 mV | 390.8 to 407.1 mV | -1.76% |
+| ss (ss_cold) | 9 to 11 | 397.6 to 406.5 mV | 389.8 to 406.3 mV | -1.96% |
+| ff (ff_hot) | 1 to 2 | 395.9 to 404.2 mV | 391.3 to 404.0 mV | -1.60% |
+| sf (sf_cold) | 10 to 12 | 399.3 to 407.5 mV | 393.6 to 409.2 mV | -1.98% |
 
 Every sample falls slightly at both ends: the curvature of the two currents gives about -0.8% on nominal transistors, the supply about 0.3% more between 1.7 and 1.9 V, and the rest is each sample's own mirror mismatch, whose share of the current changes with temperature (design review, finding 18). The larger reference diode that the plan named as a remedy was not needed.
 
-The common-mode excursion at a transition (edge bench) is 35.3 mV at tt and at most 51.7 mV (ff_hot). Block rows of the project's own (serialiser lane timing, predriver skew and crossing levels, bias OTA margin, tail steps and compression) are in signoff/dentx.toml and all met in run R. With the temperature correction and the longer string the common-mode loop's margin at sf_cold fell from 64.2 degrees (run E) to 59.3 degrees, and the reference loop's worst from 77.2 to 71.0 degrees (ff_hot). The longer string alone lowers the reference PMOS's current and gm, which moves the nulling zero and the second pole toward the crossover; the correction lowers the tail current at -40 C, which raises the common-mode loop's crossover. Drawn, the bias costs the reference loop another 2.7 degrees (68.3 at ff_hot) and leaves the common-mode loop at 59.4 degrees. The runs behind these figures are in the design review, last row of its table on the rest of the transmitter drawn.
+The common-mode excursion at a transition (edge bench) is 35.3 mV at tt and at most 51.7 mV (ff_hot). Block rows of the project's own (serialiser lane timing, predriver skew and crossing levels, bias OTA margin, tail steps and compression) are in signoff/dentx.toml and all met in run U. With the temperature correction and the longer string the common-mode loop's margin at sf_cold fell from 64.2 degrees (run E) to 59.3 degrees, and the reference loop's worst from 77.2 to 71.0 degrees (ff_hot). The longer string alone lowers the reference PMOS's current and gm, which moves the nulling zero and the second pole toward the crossover; the correction lowers the tail current at -40 C, which raises the common-mode loop's crossover. Drawn, the bias costs the reference loop another 2.7 degrees (68.3 at ff_hot) and leaves the common-mode loop at 59.4 degrees. The runs behind these figures are in the design review, last row of its table on the rest of the transmitter drawn.
 
 Eight faults are planted, each a patch in tests/faults/ that signoff applies to a copy of the project:
 
 | Fault | Kind | Row it must fail | Result |
 |---|---|---|---|
-| cmfb OTA inputs swapped | circuit | biasloop_op_vos | caught: VOS 0.0000 to 1.413 V at the reference loop bench's operating point, outside 0.84 to 0.96 V at four corners (run R) |
-| TRIM1 and TRIM2 swapped where the top level meets the tail | circuit, moves the model's figure | model_vod | caught: 21.3 to 27.3 mV against 10 mV at every corner (run R) |
-| PRBS7 taps slipped to x^7 + x^5 + 1 | logic | logic_bench | caught: 424 failed checks (run R) |
+| cmfb OTA inputs swapped | circuit | biasloop_op_vos | caught: VOS 0.0000 to 1.413 V at the reference loop bench's operating point, outside 0.84 to 0.96 V at four corners (run U) |
+| TRIM1 and TRIM2 swapped where the top level meets the tail | circuit, moves the model's figure | model_vod | caught: 21.3 to 27.3 mV against 10 mV at every corner (run U) |
+| PRBS7 taps slipped to x^7 + x^5 + 1 | logic | logic_bench | caught: 424 failed checks (run U) |
 | two trim segments' gate buses swapped in the drawing script | layout | tail LVS | caught (signoff/tail.toml) |
-| bias OTA tail switch drawn on EN instead of its complement | layout slip in the drawing script, driver disable | iddq | caught: 43.2 uA against 1 uA at tt (run R) |
-| pnp ratio of the temperature correction reversed in the drawn array | layout slip in the drawing script, one-code trim | ptat_current | caught: 0.0000 to 3.49 uA against 4 to 12 uA at every corner (run R) |
+| bias OTA tail switch drawn on EN instead of its complement | layout slip in the drawing script, driver disable | iddq | caught: 43.2 uA against 1 uA at tt (run U) |
+| pnp ratio of the temperature correction reversed in the drawn array | layout slip in the drawing script, one-code trim | ptat_current | caught: -0.080 to 4.72 uA against 4 to 12 uA, outside at four corners (run U); ss_cold reads 4.72 uA, inside, where run R, with the start-up that sensed e_one, read 0.0000 to 3.49 uA at every corner; the cause was not analysed |
 | receiver preamplifier's hysteresis switches with their gates crossed | circuit, receiver (signoff/dentx_rx.toml) | rx_hyst_nominal | caught: hysteresis -7.63 to -4.85 mV against at least 10 mV at every corner (run O) |
 | receiver fold's two cascode drains swapped | circuit, receiver (signoff/dentx_rx.toml) | rx_preamp_gain_0p9 | caught: no gain at every corner, because the comparator leaves its high state during the reads at 0.9 V (run O) |
 
@@ -147,14 +151,14 @@ The tester trims at 27 C and 1.8 V and aims the search at 403 mV (datasheet, Tes
 
 ## Drawn core
 
-layout/core.py draws the three blocks of the core and, since run R, bias and ptat; `make plots` renders them to doc/layout_hbridge.png, doc/layout_tail.png, doc/layout_clamp.png, doc/layout_bias.png and doc/layout_ptat.png. In run R (`signoff run` on signoff/hbridge.toml, signoff/tail.toml, signoff/clamp.toml, signoff/bias.toml and signoff/ptat.toml within the CI run) each has no DRC error under the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, and meets its block row extracted at tt, ss_cold, ss_hot and ff_hot. bias and ptat are leaves side by side, with the bias string on bias's right edge and XRPTAT on ptat's left edge, so the two resistors whose drifts set the correction's slope face each other. ptat's nine pnp units are instances of the kit's own pnp_05v5 cell, which Magic extracts and netgen matches as sky130_fd_pr__pnp_05v5_W3p40L3p40, so no item of the pnp is left open. Every estimated wire load in dentx_tx sits on a net between blocks (to the tail, cmfb and ilimit), so none lay inside bias or ptat and all of them stay:
+layout/core.py draws the three blocks of the core and, since run R, bias and ptat; `make plots` renders them to doc/layout_hbridge.png, doc/layout_tail.png, doc/layout_clamp.png, doc/layout_bias.png and doc/layout_ptat.png. In run U (`signoff run` on signoff/hbridge.toml, signoff/tail.toml, signoff/clamp.toml, signoff/bias.toml and signoff/ptat.toml within the CI run) each has no DRC error under the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, and meets its block row extracted at tt, ss_cold, ss_hot and ff_hot. bias and ptat are leaves side by side, with the bias string on bias's right edge and XRPTAT on ptat's left edge, so the two resistors whose drifts set the correction's slope face each other. ptat's nine pnp units are instances of the kit's own pnp_05v5 cell, which Magic extracts and netgen matches as sky130_fd_pr__pnp_05v5_W3p40L3p40, so no item of the pnp is left open. Every estimated wire load in dentx_tx sits on a net between blocks (to the tail, cmfb and ilimit), so none lay inside bias or ptat and all of them stay:
 
 | Block | Matching | Area | Block rows, extracted |
 |---|---|---|---|
 | hbridge | PMOS pair and NMOS pair each interdigitated ABBA on one diffusion, top source's fingers between the PMOS switches and VDD | 3624 um2 | pad capacitance at most 419.1 fF (PADP) and 415.1 fF (PADN), at ss_hot (limit 500 fF), at most 1.04% apart (limit 3%); switch leakage 6.54 uA (ff_hot, reported) |
 | tail | 121 units in three rows, each trim segment point-symmetric about the array's centre, a dummy unit at both ends of every row, shared cascode in two rows beside the array | 2215 um2 | trim step error at most 0.085% (limit 0.5%), compression at most 0.71% (limit 1%), code 8 current 3.65 to 4.76 mA |
 | bias | reference PMOS and both copies interdigitated in one row, four 6 um fingers each in the order N R C C R N by drain column, a dummy at each end; OTA pair ABBA with its mirror beside it; the four string quarters and XRCAS at one pitch with a dummy resistor at each end; Miller capacitor with XRNULL beside it on BGATE | 4837 um2 | VCMREF over VREF 0.74970 (ss_cold) to 0.74998 (ff_hot), limit 0.74625 to 0.75375; wiring 328.6 fF |
-| ptat | the kit's pnp_05v5 cell in a 3 by 3 array with the single unit at the centre; the three core PMOS in two mirrored rows of four 2 um fingers each, a dummy at each end; OTA pair ABBA with its mirror beside it; XRPTAT on the edge that faces the bias string | 1510 um2 | correction current at 125 C over 27 C 1.216 (ff_hot) to 1.232 (ss_cold, ss_hot), limit 1.20 to 1.26; wiring 110.8 fF |
+| ptat | the kit's pnp_05v5 cell in a 3 by 3 array with the single unit at the centre; the three core PMOS in two mirrored rows of four 2 um fingers each, a dummy at each end; OTA pair ABBA with its mirror beside it; XRPTAT on the edge that faces the bias string | 1510 um2 | correction current at 125 C over 27 C 1.216 (ff_hot) to 1.232 (ss_cold, ss_hot), limit 1.20 to 1.26; wiring 117.6 fF, 110.8 fF before the start-up's current copy |
 | clamp | 40 fingers of 5 um at L = 0.5 um in a p+ ring to VSS inside an n-well ring to VDD | 509 um2 | leakage 0.0055 uA at ff_hot (limit 2 uA) |
 
 The metal from the pads through the switches to the tail and from the tail to VSS is sized for 5.6 mA, the largest trimmed tail current (code 15 at ff_hot, extracted tail bench), at half the current-density limits of the kit's standard-cell technology file. The path from VDD through the top source and the PMOS switches to the pads carries a pad shorted to VSS, which the limit holds under 19.2 mA (run R), and is checked at the 24 mA row limit against the full limits of that file (2.8 mA/um on met1 and met2, 6.8 mA/um on met3, 0.29 mA per via1 and 0.48 mA per via2), so the top source's columns are 0.5 um of met1. The planted layout fault (two trim segments' gate buses swapped in the drawing script) fails the tail's LVS. The two slips planted in the bias and ptat drawings fail those blocks' LVS too, and are aimed at the whole circuit's rows (Results, planted faults).
@@ -202,7 +206,7 @@ No built-in offset sets the failsafe (the design review rejected it), so an idle
 
 ### Results
 
-Every figure below comes from the `signoff run signoff/dentx_rx.toml` of CI run O (2026-12-24, clean clone of commit e7f95e4, 8 cores, 3 min 23 s of wall time and 24.4 CPU minutes for this configuration), with the drawn clamps extracted and the other receiver blocks from their SPICE netlists. The link and failsafe benches run the whole transmitter as well, with its drawn blocks extracted. signoff labels such a mixed run "on the schematic". In run R (clean clone of 5294dd2), with the transmitter's bias and ptat drawn too, every receiver figure was run O's except those of the link and failsafe benches, which run the whole transmitter; the link and failsafe rows below are run R's, and the supply current, read in the link bench, moved by under 0.02%. The corners are the transmitter's five, and the threshold and rxdcd rows ran 8 fixed-seed mismatch samples at each corner. Every row is met, and `signoff run` ends in SIGNOFF PASS.
+Every figure below comes from the `signoff run signoff/dentx_rx.toml` of CI run O (2026-12-24, clean clone of commit e7f95e4, 8 cores, 3 min 23 s of wall time and 24.4 CPU minutes for this configuration), with the drawn clamps extracted and the other receiver blocks from their SPICE netlists. The link and failsafe benches run the whole transmitter as well, with its drawn blocks extracted. signoff labels such a mixed run "on the schematic". In run R (clean clone of 5294dd2), with the transmitter's bias and ptat drawn too, every receiver figure was run O's except those of the link and failsafe benches, which run the whole transmitter; the link and failsafe rows below are run R's, and the supply current, read in the link bench, moved by under 0.02%. In run U, with ptat's start-up sensing the core's current, every figure of the table below read as in run R except the failsafe time with the transmitter disabled at tt, 44.8 ns against 44.2 ns, which the table gives from run U. The corners are the transmitter's five, and the threshold and rxdcd rows ran 8 fixed-seed mismatch samples at each corner. Every row is met, and `signoff run` ends in SIGNOFF PASS.
 
 | Row | Limit | tt | Worst (corner) |
 |---|---|---|---|
@@ -228,7 +232,7 @@ Every figure below comes from the `signoff run signoff/dentx_rx.toml` of CI run 
 | failsafe, inputs undriven: RXOUT crossings over 1 us | 0 | 0 | 0 at every corner |
 | failsafe, inputs shorted: RXOUT crossings over 1 us | 0 | 0 | 0 at every corner |
 | failsafe, lowest RXOUT in both cases, share of VDD | at least 0.9 | 1.00 | 1.000 at every corner |
-| failsafe, transmitter disabled: EN falling to RXOUT held high | at most 100 ns | 44.2 ns | 57.9 ns (ss_cold) |
+| failsafe, transmitter disabled: EN falling to RXOUT held high | at most 100 ns | 44.8 ns | 57.9 ns (ss_cold) |
 | termination, common modes 0.3, 0.9, 1.5 V, lowest | 90 to 132 ohm | 109.5 ohm | 98.7 ohm (ff_hot) |
 | termination, highest | 90 to 132 ohm | 109.5 ohm | 130.5 ohm (ss_hot) |
 | termination at the low-resistor cold point, 0.3, 0.9, 1.5 V (signoff/dentx_rx_term.toml) | 90 to 132 ohm | | 91.4 ohm (ss_cold_lowr) |
@@ -267,21 +271,22 @@ Run the tests (pytest, then `signoff run` on each configuration in signoff/):
 
     make test
 
-In run R (`.ci/run` under `time` on a clean clone of 5294dd2 with an empty HOME and a copy of the locked limits beside it, 8 cores, no other load, 2026-12-24) every configuration ended in SIGNOFF PASS and signoff/pending was empty. `make test` took 12 min 18 s of wall time and 82.5 minutes of CPU time (user 79.7, system 2.7), and the whole of .ci/run 12 min 20 s and 82.5 CPU minutes: inside the CI budget of 30 minutes of wall time on 8 cores and 180 CPU minutes. .ci/run prints the time of the whole run and of each configuration:
+In run U (`.ci/run` under `time` on a clean clone of d767eca with an empty HOME and a copy of the locked limits beside it, 8 cores, 2026-12-25) every configuration ended in SIGNOFF PASS and signoff/pending was empty. `make test` took 13 min 7 s of wall time and 86.7 minutes of CPU time (user 83.7, system 3.0), and the whole of .ci/run 13 min 9 s and 86.8 CPU minutes: inside the CI budget of 30 minutes of wall time on 8 cores and 180 CPU minutes. .ci/run prints the time of the whole run and of each configuration:
 
 | Configuration | Wall | CPU (user and system) |
 |---|---|---|
-| pytest | 19.7 s | |
-| signoff/bias.toml | 6.1 s | 20.2 s |
-| signoff/clamp.toml | 6.4 s | 9.8 s |
-| signoff/dentx.toml | 7 min 21 s | 52.8 min |
-| signoff/dentx_rx.toml | 3 min 43 s | 26.8 min |
-| signoff/dentx_rx_term.toml | 3.1 s | 3.8 s |
-| signoff/hbridge.toml | 7.6 s | 18.3 s |
-| signoff/ptat.toml | 6.3 s | 20.4 s |
-| signoff/tail.toml | 23.1 s | 1.3 min |
+| pytest | 19.0 s | |
+| signoff/bias.toml | 5.0 s | 18.2 s |
+| signoff/clamp.toml | 4.7 s | 7.9 s |
+| signoff/dentx.toml | 8 min 11 s | 57.4 min |
+| signoff/dentx_restart.toml | 29.5 s | 2.6 min |
+| signoff/dentx_rx.toml | 3 min 21 s | 24.3 min |
+| signoff/dentx_rx_term.toml | 2.4 s | 3.1 s |
+| signoff/hbridge.toml | 5.8 s | 15.2 s |
+| signoff/ptat.toml | 4.8 s | 18.7 s |
+| signoff/tail.toml | 21.6 s | 1.2 min |
 
-The machine of runs O to R is about twice as fast as run L's: in run O the transmitter's configuration, unchanged since run L, took 55.9 CPU minutes against 114.5. Scaled by that ratio run R would take about 169 CPU minutes on run L's machine, inside the budget by about 6%. The extracted bias and ptat make each whole-transmitter deck slower: one edge deck at tt, run side by side on this machine, took 39.0 s of analysis with them and 34.7 s with their schematics (12% more, with the same 5,004 time points), about as much as the same work varies from run to run here (signoff/dentx.toml took 52.8 CPU minutes in run R and 55.3 in run Q, the CI run that closed the receiver's sign-off).
+The machine of runs O to U is about twice as fast as run L's: in run O the transmitter's configuration, unchanged since run L, took 55.9 CPU minutes against 114.5. Scaled by that ratio run U would take about 178 CPU minutes on run L's machine, inside the budget by about 1%; run R scaled to about 169, and of the 9 minutes between them about 5 are signoff/dentx_restart.toml and the rest the spread from run to run, since signoff/dentx.toml ran nearly the same work in 52.8 CPU minutes in run R and 57.4 in run U. The extracted bias and ptat make each whole-transmitter deck slower: one edge deck at tt, run side by side on this machine, took 39.0 s of analysis with them and 34.7 s with their schematics (12% more, with the same 5,004 time points), about as much as the same work varies from run to run here (signoff/dentx.toml took 52.8 CPU minutes in run R and 55.3 in run Q, the CI run that closed the receiver's sign-off).
 
 How the time came down to fit the budget, run by run, is in doc/ci_time.md.
 

@@ -38,3 +38,7 @@ Run O (clean clone of e7f95e4, the receiver's preamplifier) took 12 min 13 s and
 Run R (clean clone of 5294dd2, bias and ptat drawn and extracted in every whole-circuit bench, two small block configurations added) took 12 min 20 s and 82.5 CPU minutes for the whole of .ci/run. signoff/dentx.toml took 52.8 CPU minutes (55.3 in run Q on the same machine), signoff/dentx_rx.toml 26.8 (25.9), and signoff/bias.toml and signoff/ptat.toml 20 CPU seconds each. Scaled by run O's ratio to run L's machine (55.9 against 114.5 CPU minutes for the same work) the run would take about 169 CPU minutes there.
 
 The extracted blocks make a whole-transmitter deck about 12% slower, which the spread of about 10% from run to run hides in run R. An edge deck at tt, run by hand side by side with the schematic of bias and ptat (34.7 s of analysis) and with their extraction (39.0 s), took the same 5,004 time points and 18,148 transient iterations; the extracted blocks add 144 circuit equations to 3,475, mostly from the core PMOS drawn as four fingers each, their dummies and XRTAIL's two halves. A working-tree run of signoff/dentx.toml made while other simulations shared the machine took 64.4 CPU minutes, so CPU time measured under load is no guide. cmfb and ilimit, drawn next, will add their own extractions; the scaled margin of about 6% is what is left for them.
+
+## Run U
+
+Run U (clean clone of d767eca, ptat's start-up sensing the core's current and the restart bench in its own configuration) took 13 min 9 s and 86.8 CPU minutes for the whole of .ci/run. signoff/dentx.toml took 57.4 CPU minutes (52.8 in run R), signoff/dentx_rx.toml 24.3 (26.8), and the new signoff/dentx_restart.toml 2.6, one trim search and one 8.1 us transient at each of its seven corners. Scaled by run O's ratio to run L's machine the run would take about 178 CPU minutes there, inside the 180 by about 1%. The start-up adds two devices and one net to the roughly 3,500 circuit equations of a whole-transmitter deck, so most of the 4.6 CPU minutes that signoff/dentx.toml gained over run R is likely the spread from run to run on this host, which this run did not measure apart.

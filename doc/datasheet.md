@@ -72,7 +72,7 @@ A 1.2 V reference across an on-chip poly resistor sets a reference current (34.1
 
 ## Electrical characteristics
 
-Every figure comes from one `signoff run signoff/dentx.toml`, part of the CI run of 2026-12-24 on a clean clone of commit a8c1e55 (run L), unless the Source column says otherwise. Min and max are taken over the five corners of the table below, and typ is the tt corner. "Extracted" means the drawn H-bridge, tail and clamps from their layout (devices, junctions and wiring capacitance) with ser2, predrv, bias, ptat, cmfb and ilimit from their SPICE netlists. Rows with mismatch ran 8 fixed-seed samples at each corner.
+Every figure comes from one `signoff run signoff/dentx.toml`, part of the CI run of 2026-12-24 on a clean clone of commit a8c1e55 (run L), unless the Source column says otherwise. Min and max are taken over the five corners of the table below, and typ is the tt corner. "Extracted" means the drawn H-bridge, tail and clamps from their layout (devices, junctions and wiring capacitance) with ser2, predrv, bias, ptat, cmfb and ilimit from their SPICE netlists. Rows with mismatch ran 8 fixed-seed samples at each corner. Rows whose Source names run U come from the CI run of 2026-12-25 on a clean clone of commit d767eca, with bias and ptat drawn and extracted as well, after the correction's start-up was changed to sense the core's current.
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -100,19 +100,21 @@ Every figure comes from one `signoff run signoff/dentx.toml`, part of the CI run
 | Supply current | 800 Mb/s PRBS7, code 8 | | 5.41 | | mA | extracted, tt only |
 | Common-mode loop phase margin | Tian's method, static one | 59.3 | 83.9 | 86.4 | deg | extracted |
 | Reference loop phase margin | Tian's method, static one | 71.0 | 84.5 | 100.5 | deg | extracted |
-| Temperature correction loop phase margin | Tian's method | 78.7 | 81.7 | 83.6 | deg | schematic |
-| Start-up | VDD ramp of 100 ns, to VOD within 5% and VOS within 60 mV | 85.4 | 94.9 | 288.4 | ns | extracted |
+| Temperature correction loop phase margin | Tian's method | 79.5 | 82.0 | 83.7 | deg | tail, bias and ptat extracted, run U |
+| Start-up | VDD ramp of 100 ns, to VOD within 5% and VOS within 60 mV | 58.1 | 97.7 | 293.2 | ns | core, bias and ptat extracted, run U |
 | Reference current | VREF over the string | 28.5 | 34.1 | 37.4 | uA | schematic |
-| Temperature correction current | into the unit diode | 4.91 | 6.93 | 9.89 | uA | schematic |
-| Correction current, 125 C over 27 C | | | 1.227 | | | schematic, tt |
+| Temperature correction current | into the unit diode | 4.91 | 6.94 | 9.90 | uA | bias and ptat extracted, run U |
+| Correction current, 125 C over 27 C | | | 1.227 | | | bias and ptat extracted, run U, tt |
 | Tail current | code 8, TAIL at 0.6 V | 3.64 | 4.15 | 4.76 | mA | extracted |
 | Clamp leakage | pad at 1.9 V | | | 0.0055 | uA | extracted, ff_hot |
 | Switch off leakage | pad at 1.9 V, bridge alone with its switches off | | | 6.54 | uA | extracted, ff_hot |
-| IDDQ | EN low, clock stopped, pads open, code 8 | 0.00029 | 0.0054 | 4.32 | uA | extracted |
-| Pad current, disabled | EN low, both pads at 0 V | 0.00011 | 0.0038 | 7.14 | uA | extracted |
-| Pad current, disabled | EN low, both pads at VDD | 0.00010 | 0.00013 | 0.0087 | uA | extracted |
-| Enable time | EN rising to VOD within 5% and VOS within 60 mV, static one | 131.9 | 238.9 | 512.9 | ns | extracted |
-| Disable time | EN falling to \|VOD\| under 50 mV | 0.92 | 1.04 | 1.30 | ns | extracted |
+| IDDQ | EN low, clock stopped, pads open, code 8 | 0.00033 | 0.0054 | 4.35 | uA | core, bias and ptat extracted, run U |
+| Pad current, disabled | EN low, both pads at 0 V | 0.00011 | 0.0038 | 7.14 | uA | core, bias and ptat extracted, run U |
+| Pad current, disabled | EN low, both pads at VDD | 0.00010 | 0.00013 | 0.0087 | uA | core, bias and ptat extracted, run U |
+| Enable time | EN rising to VOD within 5% and VOS within 60 mV, static one | 139.8 | 252.0 | 540.6 | ns | core, bias and ptat extracted, run U |
+| Disable time | EN falling to \|VOD\| under 50 mV | 0.94 | 1.06 | 1.32 | ns | core, bias and ptat extracted, run U |
+| Swing after a restart | static one at the trimmed code, 2 us after EN returns from 0.4 us low (also with the correction's pnp emitter held at 0.7 V) or the supply from 1 us at 0.6 V | 393.7 | 402.5 | 402.5 | mV | core, bias and ptat extracted, run U, also at tt and ff at -40 C |
+| Correction current after a restart | same | 4.91 | 6.94 | 9.90 | uA | core, bias and ptat extracted, run U, also at tt and ff at -40 C |
 | Short-circuit current, pad to VSS | code 15, static one and zero, either pad | 10.2 | 12.6 to 14.7 | 19.3 | mA | extracted |
 | Short-circuit current, pads together | code 15, static one and zero | 4.39 | 5.00 | 5.74 | mA | extracted |
 
@@ -171,7 +173,7 @@ The load board terminates PADP and PADN in 100 ohm across them, as the receiver 
 6. Store the code in the chip (fuses or a register outside this block), and set mode to 00 (mission) for the chip's own data.
 
 7. Set EN low, stop the clock and leave the pads open (termination disconnected). Wait and read the supply current (IDDQ): at most 1 uA at typical and 10 uA at 125 C on the fast corner.
-8. With EN still low, force both pads together to 0 V and then to VDD, and read each pad's current: at most 10 uA a pad. This reads the clamps and the off switches through the pins. Set EN high again and wait before any further test.
+8. With EN still low, force both pads together to 0 V and then to VDD, and read each pad's current: at most 10 uA a pad. This reads the clamps and the off switches through the pins. Set EN high again and wait before any further test; within that wait the swing and the temperature correction are back at every corner, from -40 C too (restart bench).
 
 With EN high, one switch on each pad always conducts, so a forced pad passes the whole tail current and no leakage can be read. The driver-disable mode exists for steps 7 and 8. With EN low and a pad at 0 V, the lvt top source is not fully off and holds TOP near VDD, so the whole supply stands across the off PMOS switch. That is the largest pad current of the mode.
 
