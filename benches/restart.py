@@ -39,6 +39,9 @@ DIP_NS = (HELD_NS[1] + READ_NS, HELD_NS[1] + READ_NS + 1000.0)
 RETURNS_NS = {"disable": DISABLE_NS[1], "held": HELD_NS[1], "dip": DIP_NS[1] + DIP_RAMP_NS}
 STOP_NS = RETURNS_NS["dip"] + READ_NS
 CASES = tuple(RETURNS_NS)
+READ_ENDS_NS = {"before": BEFORE_NS, **{case: back + READ_NS for case, back in RETURNS_NS.items()}}
+# what a run echoes: VOD and correction current at each read, e_one as each case returns
+NAMES = [f"{kind}_{read}" for read in READ_ENDS_NS for kind in ("vod", "ptat")] + [f"eone_{case}" for case in CASES]
 
 
 def pulse(span, rest, level, edge=EDGE_NS):
@@ -66,18 +69,14 @@ def restart_deck(code, vdd):
         f"tran 0.5n {STOP_NS:g}n 0 5n",
         "let vdiff = v(padp) - v(padn)",
     ]
-    reads = [("before", BEFORE_NS)] + [(case, RETURNS_NS[case] + READ_NS) for case in CASES]
-    names = []
-    for case, end in reads:
+    for read, end in READ_ENDS_NS.items():
         lines += [
-            f"meas tran read_vod_{case} avg vdiff from={end - WINDOW_NS:g}n to={end:g}n",
-            f"meas tran read_ptat_{case} avg i(vptat) from={end - WINDOW_NS:g}n to={end:g}n",
+            f"meas tran read_vod_{read} avg vdiff from={end - WINDOW_NS:g}n to={end:g}n",
+            f"meas tran read_ptat_{read} avg i(vptat) from={end - WINDOW_NS:g}n to={end:g}n",
         ]
-        names += [f"vod_{case}", f"ptat_{case}"]
-    for case in CASES:
-        lines.append(f"meas tran read_eone_{case} find v(xdut.xptat.e_one) at={RETURNS_NS[case]:g}n")
-        names.append(f"eone_{case}")
-    lines += [f'echo "{name} = $&read_{name}"' for name in names]
+    for case, back in RETURNS_NS.items():
+        lines.append(f"meas tran read_eone_{case} find v(xdut.xptat.e_one) at={back:g}n")
+    lines += [f'echo "{name} = $&read_{name}"' for name in NAMES]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -87,17 +86,15 @@ def read_restart(output):
 
     A static one read before the cases that is not positive, or an emitter that the hold did
     not bring within 20 mV of HELD_V, voids the run."""
-    names = [f"{kind}_{case}" for case in ("before",) + CASES for kind in ("vod", "ptat")]
-    names += [f"eone_{case}" for case in CASES]
-    figures = read_figures(output, names)
+    figures = read_figures(output, NAMES)
     if figures["vod_before"] <= 0:
         raise ValueError(f"static one before the cases reads {figures['vod_before'] * 1e3:.1f} mV")
     if abs(figures["eone_held"] - HELD_V) > 0.02:
         raise ValueError(f"e_one reads {figures['eone_held']:.3f} V as EN returns, not held at {HELD_V} V")
     result = {}
-    for case in ("before",) + CASES:
-        result[f"vod_{case}_mv"] = figures[f"vod_{case}"] * 1e3
-        result[f"ptat_{case}_ua"] = figures[f"ptat_{case}"] * 1e6
+    for read in READ_ENDS_NS:
+        result[f"vod_{read}_mv"] = figures[f"vod_{read}"] * 1e3
+        result[f"ptat_{read}_ua"] = figures[f"ptat_{read}"] * 1e6
     for case in CASES:
         result[f"eone_{case}_v"] = figures[f"eone_{case}"]
     return result
