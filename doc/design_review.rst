@@ -346,7 +346,7 @@ failures).
        correction current and its ratio from 27 to 125 C, and the start-up,
        enable and loop benches print it at their end. The planted fault (the
        pnp ratio reversed) leaves the OTA no balance point and reads outside
-       the current window.
+       the current window at four of the five corners (run U).
      - rows ptat_current at every corner, ptat_ratio at tt, ptat_startup,
        ptat_enable and ptatloop_op at every corner; the specification's trim
        rows at every corner; fault ptat_pnp_ratio_reversed
