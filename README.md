@@ -271,7 +271,7 @@ Run the tests (pytest, then `signoff run` on each configuration in signoff/):
 
     make test
 
-In run U (`.ci/run` under `time` on a clean clone of d767eca with an empty HOME and a copy of the locked limits beside it, 8 cores, 2026-12-25) every configuration ended in SIGNOFF PASS and signoff/pending was empty. `make test` took 13 min 7 s of wall time and 86.7 minutes of CPU time (user 83.7, system 3.0), and the whole of .ci/run 13 min 9 s and 86.8 CPU minutes: inside the CI budget of 30 minutes of wall time on 8 cores and 180 CPU minutes. .ci/run prints the time of the whole run and of each configuration:
+In run U (`.ci/run` under `time` on a clean clone of d767eca with an empty HOME and a copy of the locked limits beside it, 8 cores, 2026-12-25) every configuration ended in SIGNOFF PASS and signoff/pending was empty. `make test` took 13 min 7 s of wall time and 86.7 minutes of CPU time (user 83.7, system 3.0), and the whole of .ci/run 13 min 9 s and 86.8 CPU minutes: inside the CI budget of 30 minutes of wall time on 8 cores and 180 CPU minutes. Run V, the same on 7b87a7b (a bench helper rewritten with the same deck text, and documents), gave every figure of run U in every configuration and took 12 min 28 s and 82.0 CPU minutes. .ci/run prints the time of the whole run and of each configuration:
 
 | Configuration | Wall | CPU (user and system) |
 |---|---|---|
