@@ -64,7 +64,7 @@ Every figure below comes from the `signoff run signoff/dentx.toml` of one CI run
 | VOS at the operating point of both loop benches | 0.84 to 0.96 V | 0.899 V | 0.898 V (ss_hot) | core, bias and ptat extracted |
 | start-up, VDD valid to settled | at most 2000 ns | 97.7 ns | 293.2 ns (ss_cold) | core, bias and ptat extracted |
 | clamp leakage at 1.9 V | at most 2 uA | ff_hot only | 0.0055 uA (ff_hot) | clamp extracted |
-| switch off leakage at 1.9 V | reported | ff_hot only | 6.54 uA (ff_hot) | hbridge extracted |
+| switch off leakage, pad at 1.9 V, TOP at 1.15 V and TAIL at 0.65 V | reported | ff_hot only | 6.54 uA (ff_hot) | hbridge extracted |
 | model VOD against transistors, largest over the 16 codes | within 10 mV | 0.014 mV | 0.159 mV (ff_hot) | core, bias and ptat extracted |
 | trim code for 400 mV, model against transistors | equal | equal | equal at every corner | core, bias and ptat extracted |
 | whole circuit under the sequencer, PRBS7 bit errors | 0 | 0 | 0 | core, bias and ptat extracted |

@@ -107,7 +107,7 @@ Every figure comes from one `signoff run signoff/dentx.toml`, part of the CI run
 | Correction current, 125 C over 27 C | | | 1.227 | | | bias and ptat extracted, run U, tt |
 | Tail current | code 8, TAIL at 0.6 V | 3.64 | 4.15 | 4.76 | mA | extracted |
 | Clamp leakage | pad at 1.9 V | | | 0.0055 | uA | extracted, ff_hot |
-| Switch off leakage | pad at 1.9 V, bridge alone with its switches off | | | 6.54 | uA | extracted, ff_hot |
+| Switch off leakage | pad at 1.9 V, TOP at 1.15 V and TAIL at 0.65 V, bridge alone with its switches off | | | 6.54 | uA | extracted, ff_hot |
 | IDDQ | EN low, clock stopped, pads open, code 8 | 0.00033 | 0.0054 | 4.35 | uA | core, bias and ptat extracted, run U |
 | Pad current, disabled | EN low, both pads at 0 V | 0.00011 | 0.0038 | 7.14 | uA | core, bias and ptat extracted, run U |
 | Pad current, disabled | EN low, both pads at VDD | 0.00010 | 0.00013 | 0.0087 | uA | core, bias and ptat extracted, run U |
