@@ -1,22 +1,5 @@
-* loop-gain frame: static one at code 8, Tian's probe from LOOPA (driving side) to LOOPB (driven side)
-.include load.inc
-
-Vdd VDD 0 {vdd}
-Vss VSS 0 0
-
-* static one, clock held low
-Rclk VSS CLK 50
-Rlanea VDD LANE_A 50
-Rlaneb VDD LANE_B 50
-Ren VDD EN 1k
-Rtrim0 VSS TRIM0 1k
-Rtrim1 VSS TRIM1 1k
-Rtrim2 VSS TRIM2 1k
-Rtrim3 VDD TRIM3 1k
-
-* Tian's probe
-Vprobe LOOPB LOOPA dc 0 ac 1
-Iprobe 0 LOOPB dc 0 ac 0
+* loop-gain run at code 8: the operating point, then Tian's voltage and current injections
+.include loop_frame.inc
 
 .control
 set num_threads=1

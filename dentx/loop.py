@@ -94,20 +94,70 @@ def margins(frequency, gain):
     }
 
 
+def worst_over_codes(per_code):
+    """Worst figures over the trim codes from {code: {pm_deg, ugf_mhz, vod_mv, vos_v}}.
+
+    Returns each code's margin as pm_codeK_deg, then the smallest margin, its code and its
+    crossover, the highest crossover, and the extremes of the operating point's VOD and VOS."""
+    if not per_code:
+        raise ValueError("no trim code was read")
+    codes = sorted(per_code)
+    figures = {f"pm_code{code}_deg": per_code[code]["pm_deg"] for code in codes}
+    worst = min(codes, key=lambda code: per_code[code]["pm_deg"])
+    figures.update(
+        pm_min_deg=per_code[worst]["pm_deg"],
+        pm_min_code=int(worst),
+        ugf_at_min_mhz=per_code[worst]["ugf_mhz"],
+        ugf_max_mhz=max(per_code[code]["ugf_mhz"] for code in codes),
+        op_vod_min_mv=min(per_code[code]["vod_mv"] for code in codes),
+        op_vos_min_v=min(per_code[code]["vos_v"] for code in codes),
+        op_vos_max_v=max(per_code[code]["vos_v"] for code in codes),
+    )
+    return figures
+
+
+def read_runs(voltage_file, current_file):
+    """Loop gain from the tables of the two injections."""
+    runs = []
+    for name in (voltage_file, current_file):
+        path = data_path(name)
+        table = read_table(path)
+        runs.append({key: column(table, key, path) for key in ("frequency", "va", "vb", "ip")})
+    return loop_gain(*runs)
+
+
+def read_operating_point(name):
+    """VOD in mV and VOS in V of one operating point's table."""
+    path = data_path(name)
+    table = read_table(path)
+    values = {key: np.real(column(table, key, path)) for key in ("vod_mv", "vos_v")}
+    if any(value.size != 1 for value in values.values()):
+        raise ValueError(f"{path}: an operating point has one row")
+    return {key: float(value[0]) for key, value in values.items()}
+
+
 def main():
     parser = argparse.ArgumentParser(prog="dentx.loop", description="Loop gain margins from a Tian probe.")
     parser.add_argument("--voltage-file", default="loop_v.txt")
     parser.add_argument("--current-file", default="loop_i.txt")
+    parser.add_argument(
+        "--codes",
+        type=int,
+        help="read loop_op_K.txt, loop_v_K.txt and loop_i_K.txt for trim codes K = 0 to CODES - 1 and print the worst",
+    )
     arguments = parser.parse_args()
 
     def body():
-        runs = []
-        for name in (arguments.voltage_file, arguments.current_file):
-            path = data_path(name)
-            table = read_table(path)
-            runs.append({key: column(table, key, path) for key in ("frequency", "va", "vb", "ip")})
-        frequency, gain = loop_gain(*runs)
-        print_figures(margins(frequency, gain))
+        if arguments.codes is None:
+            print_figures(margins(*read_runs(arguments.voltage_file, arguments.current_file)))
+            return
+        if arguments.codes < 1:
+            raise ValueError(f"--codes {arguments.codes}: at least one code")
+        per_code = {}
+        for code in range(arguments.codes):
+            per_code[code] = margins(*read_runs(f"loop_v_{code}.txt", f"loop_i_{code}.txt"))
+            per_code[code].update(read_operating_point(f"loop_op_{code}.txt"))
+        print_figures(worst_over_codes(per_code))
 
     run("dentx.loop", body)
 

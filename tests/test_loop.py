@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from dentx.loop import loop_gain, margins
+from dentx.loop import loop_gain, margins, worst_over_codes
 from dentx.wave import read_table
 from helpers import CASES, assert_fails, figures, run_module, write_table
 
@@ -137,3 +137,79 @@ def test_command_line_failures(tmp_path):
     text[5] = text[5][:40]
     (tmp_path / "loop_i.txt").write_text("\n".join(text) + "\n")
     assert_fails(run_module("loop", [], tmp_path))
+
+
+def code_figures(pm_deg, ugf_mhz, vod_mv, vos_v):
+    return {"pm_deg": pm_deg, "ugf_mhz": ugf_mhz, "vod_mv": vod_mv, "vos_v": vos_v}
+
+
+def test_worst_over_codes_in_both_orders():
+    low = code_figures(38.1, 30.4, 282.5, 0.8986)
+    high = code_figures(61.8, 22.1, 369.5, 0.9001)
+    for per_code, worst in (({0: low, 8: high}, 0), ({0: high, 8: low}, 8)):
+        result = worst_over_codes(per_code)
+        assert result["pm_min_deg"] == 38.1
+        assert result["pm_min_code"] == worst
+        assert result["ugf_at_min_mhz"] == 30.4
+        assert result["ugf_max_mhz"] == 30.4
+        assert result["op_vod_min_mv"] == 282.5
+        assert result["op_vos_min_v"] == 0.8986
+        assert result["op_vos_max_v"] == 0.9001
+        assert result[f"pm_code{worst}_deg"] == 38.1
+        assert result[f"pm_code{8 - worst}_deg"] == 61.8
+
+    # The largest crossover and the extremes of the operating point need not sit at the worst margin
+    result = worst_over_codes({3: code_figures(50.0, 20.0, 300.0, 0.91), 4: code_figures(60.0, 25.0, 250.0, 0.85)})
+    assert (result["pm_min_code"], result["ugf_at_min_mhz"], result["ugf_max_mhz"]) == (3, 20.0, 25.0)
+    assert (result["op_vod_min_mv"], result["op_vos_min_v"], result["op_vos_max_v"]) == (250.0, 0.85, 0.91)
+
+    with pytest.raises(ValueError, match="no trim code"):
+        worst_over_codes({})
+
+
+def write_code(directory, code, loop, vod_mv=300.0, vos_v=0.9):
+    voltage_run, current_run = probe_runs(loop, parallel(1e6, 5e-12), parallel(1e3, 1e-12))
+    write_table(directory / f"loop_v_{code}.txt", voltage_run)
+    write_table(directory / f"loop_i_{code}.txt", current_run)
+    write_table(directory / f"loop_op_{code}.txt", {"v-sweep": [0.0], "vod_mv": [vod_mv], "vos_v": [vos_v]})
+
+
+def test_codes_command_line(tmp_path):
+    # code 0: 1000 with poles at 10 kHz and 20 MHz, 65.593 degrees at 9.1018 MHz;
+    # code 1: 4 over a triple pole at 1 MHz, 27.142 degrees at 1.2328 MHz (both by hand, as above)
+    s = 1j * FREQUENCY / 1e6
+    loops = [two_pole(1000, 10e3, 20e6), 4 / (1 + s) ** 3]
+    for order in ((0, 1), (1, 0)):
+        for code, loop in zip(order, loops):
+            write_code(tmp_path, code, loop, vod_mv=300.0 + 50 * code, vos_v=0.89 + 0.02 * code)
+        completed = run_module("loop", ["--codes", "2"], tmp_path)
+        assert completed.returncode == 0, completed.stderr
+        result = figures(completed.stdout)
+        assert result[f"pm_code{order[0]}_deg"] == pytest.approx(65.593, abs=0.05)
+        assert result[f"pm_code{order[1]}_deg"] == pytest.approx(27.142, abs=0.05)
+        assert result["pm_min_deg"] == pytest.approx(27.142, abs=0.05)
+        assert result["pm_min_code"] == order[1]
+        assert result["ugf_at_min_mhz"] == pytest.approx(1.2328, rel=1e-3)
+        assert result["ugf_max_mhz"] == pytest.approx(9.1018, rel=1e-3)
+        assert result["op_vod_min_mv"] == pytest.approx(300.0)
+        assert (result["op_vos_min_v"], result["op_vos_max_v"]) == (pytest.approx(0.89), pytest.approx(0.91))
+
+
+def test_codes_command_line_failures(tmp_path):
+    write_code(tmp_path, 0, two_pole(1000, 10e3, 20e6))
+    assert run_module("loop", ["--codes", "1"], tmp_path).returncode == 0
+    assert_fails(run_module("loop", ["--codes", "0"], tmp_path))
+    assert_fails(run_module("loop", ["--codes", "2"], tmp_path))  # code 1 was never run
+
+    # an operating point of two rows, then one without its VOS
+    write_table(tmp_path / "loop_op_0.txt", {"v-sweep": [0.0, 1.0], "vod_mv": [300.0, 310.0], "vos_v": [0.9, 0.9]})
+    assert_fails(run_module("loop", ["--codes", "1"], tmp_path))
+    write_table(tmp_path / "loop_op_0.txt", {"v-sweep": [0.0], "vod_mv": [300.0]})
+    assert_fails(run_module("loop", ["--codes", "1"], tmp_path))
+
+    # a loop table cut short in one line
+    write_code(tmp_path, 0, two_pole(1000, 10e3, 20e6))
+    text = (tmp_path / "loop_v_0.txt").read_text().splitlines()
+    text[7] = text[7][:30]
+    (tmp_path / "loop_v_0.txt").write_text("\n".join(text) + "\n")
+    assert_fails(run_module("loop", ["--codes", "1"], tmp_path))
