@@ -24,7 +24,7 @@ Xbias VREF VBN VBC VCMREF VBT BOUT BGATE EN EN_B VDD VSS VSS bias
 Xptat PTATOUT VBT EN EN_B PTATLOOP PTATLOOP VDD VSS ptat
 
 * common-mode loop
-Xcmfb PADP PADN TOP CMOUT PGATE VCMREF VBT EN VDD VSS cmfb
+Xcmfb PADP PADN TAIL CMOUT PGATE VCMREF VBT EN VDD VSS cmfb
 
 * short-circuit limit
 Xlimit PGATE BGATE VBN VDD VSS LIMITVDD ilimit
@@ -41,8 +41,7 @@ Cw_gpp GPP VSS 60f
 Cw_gpn GPN VSS 60f
 Cw_gnp GNP VSS 40f
 Cw_gnn GNN VSS 40f
-Cw_top TOP VSS 80f
-Cw_tail TAIL VSS 80f
+Cw_tail TAIL VSS 160f
 Cw_pgate PGATE VSS 20f
 Cw_vbn VBN VSS 40f
 Cw_vbc VBC VSS 20f

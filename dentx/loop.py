@@ -98,7 +98,8 @@ def worst_over_codes(per_code):
     """Worst figures over the trim codes from {code: {pm_deg, ugf_mhz, vod_mv, vos_v}}.
 
     Returns each code's margin as pm_codeK_deg, then the smallest margin, its code and its
-    crossover, the highest crossover, and the extremes of the operating point's VOD and VOS."""
+    crossover, the highest crossover, the smallest gain margin of the codes whose phase crosses
+    -180 degrees, and the extremes of the operating point's VOD and VOS."""
     if not per_code:
         raise ValueError("no trim code was read")
     codes = sorted(per_code)
@@ -109,6 +110,7 @@ def worst_over_codes(per_code):
         pm_min_code=int(worst),
         ugf_at_min_mhz=per_code[worst]["ugf_mhz"],
         ugf_max_mhz=max(per_code[code]["ugf_mhz"] for code in codes),
+        gm_min_db=min((per_code[code]["gm_db"] for code in codes if per_code[code].get("gm_db") is not None), default=None),
         op_vod_min_mv=min(per_code[code]["vod_mv"] for code in codes),
         op_vos_min_v=min(per_code[code]["vos_v"] for code in codes),
         op_vos_max_v=max(per_code[code]["vos_v"] for code in codes),

@@ -126,7 +126,7 @@ the test or run that covers it.
        64.8 degrees at sf_cold and rose at every other corner (tt 81.2 to
        84.2, ss_cold 68.2 to 75.9, ss_hot 84.7 to 86.4, ff_hot 82.2 to 84.9).
        Returning the capacitor to the pads instead was tried and dropped (see
-       the design failures). With the core drawn and extracted the margin is
+       the design failures). With the core drawn and extracted the margin was
        64.1 degrees at sf_cold.
      - cm_loop_pm at sf_cold, now a locked corner, and at every other corner;
        cmloop at the crossings and with 8 mismatch samples at tt and ss_cold
@@ -553,6 +553,12 @@ the temperature correction came in.
      - swing 13% low until power cycles
      - The start-up senses a copy of the core current.
      - restart rows, seven corners
+   * - \-
+     - Miller capacitor on TOP put the PMOS switch's gain in the loop gain:
+       34.3 degrees at sf, 1.9 V, -40 C, code 0.
+     - fails cm_loop_pm at low codes
+     - Returned to TAIL through 1.2 kohm.
+     - cmcodes rows, 16 codes, eight corners
 
 Layout pictures of bias and ptat
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

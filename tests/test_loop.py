@@ -139,13 +139,13 @@ def test_command_line_failures(tmp_path):
     assert_fails(run_module("loop", [], tmp_path))
 
 
-def code_figures(pm_deg, ugf_mhz, vod_mv, vos_v):
-    return {"pm_deg": pm_deg, "ugf_mhz": ugf_mhz, "vod_mv": vod_mv, "vos_v": vos_v}
+def code_figures(pm_deg, ugf_mhz, vod_mv, vos_v, gm_db=None):
+    return {"pm_deg": pm_deg, "ugf_mhz": ugf_mhz, "vod_mv": vod_mv, "vos_v": vos_v, "gm_db": gm_db}
 
 
 def test_worst_over_codes_in_both_orders():
-    low = code_figures(38.1, 30.4, 282.5, 0.8986)
-    high = code_figures(61.8, 22.1, 369.5, 0.9001)
+    low = code_figures(38.1, 30.4, 282.5, 0.8986, gm_db=10.4)
+    high = code_figures(61.8, 22.1, 369.5, 0.9001, gm_db=17.7)
     for per_code, worst in (({0: low, 8: high}, 0), ({0: high, 8: low}, 8)):
         result = worst_over_codes(per_code)
         assert result["pm_min_deg"] == 38.1
@@ -155,12 +155,16 @@ def test_worst_over_codes_in_both_orders():
         assert result["op_vod_min_mv"] == 282.5
         assert result["op_vos_min_v"] == 0.8986
         assert result["op_vos_max_v"] == 0.9001
+        assert result["gm_min_db"] == 10.4
         assert result[f"pm_code{worst}_deg"] == 38.1
         assert result[f"pm_code{8 - worst}_deg"] == 61.8
 
     # The largest crossover and the extremes of the operating point need not sit at the worst margin
-    result = worst_over_codes({3: code_figures(50.0, 20.0, 300.0, 0.91), 4: code_figures(60.0, 25.0, 250.0, 0.85)})
+    # and a code whose phase never crosses -180 degrees has no gain margin to compare
+    result = worst_over_codes({3: code_figures(50.0, 20.0, 300.0, 0.91), 4: code_figures(60.0, 25.0, 250.0, 0.85, gm_db=12.0)})
     assert (result["pm_min_code"], result["ugf_at_min_mhz"], result["ugf_max_mhz"]) == (3, 20.0, 25.0)
+    assert result["gm_min_db"] == 12.0
+    assert worst_over_codes({0: code_figures(80.0, 5.0, 300.0, 0.9)})["gm_min_db"] is None
     assert (result["op_vod_min_mv"], result["op_vos_min_v"], result["op_vos_max_v"]) == (250.0, 0.85, 0.91)
 
     with pytest.raises(ValueError, match="no trim code"):
@@ -191,6 +195,7 @@ def test_codes_command_line(tmp_path):
         assert result["pm_min_code"] == order[1]
         assert result["ugf_at_min_mhz"] == pytest.approx(1.2328, rel=1e-3)
         assert result["ugf_max_mhz"] == pytest.approx(9.1018, rel=1e-3)
+        assert result["gm_min_db"] == pytest.approx(6.021, abs=0.02)  # the triple pole's; two poles never reach -180
         assert result["op_vod_min_mv"] == pytest.approx(300.0)
         assert (result["op_vos_min_v"], result["op_vos_max_v"]) == (pytest.approx(0.89), pytest.approx(0.91))
 

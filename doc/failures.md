@@ -286,3 +286,9 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - Seen: with EN low for 0.4 us from the running state and high again, the correction current stayed under 1 nA and the static one fell 13% (346.5 mV from 399.8 mV at tt, 1.7 V, -40 C, code 7; 340.3 to 346.5 mV at tt_cold, ss_cold, sf_cold and ff_cold in the restart bench, drawn blocks extracted). It stayed off until the next power cycle.
 - Cause: the start-up sensed the single pnp's emitter e_one. With EN low nothing but the pnp discharges e_one, which at -40 C falls only from 0.84 to 0.71 V in 0.4 us. When EN returned, the sense held its node low and the start-up never acted; the core settled at tens of nanoamperes, which the sense still read as running, because at -40 C a VBE hardly tells tens of nanoamperes from microamperes. The enable and start-up benches start with e_one at 0 V, so neither met the case.
 - Fix: the start-up senses the core's current instead of a VBE. A quarter copy of the core current feeds a diode, and the sense device, four times the diode, sinks the whole core current against the weak pull-up, so the start-up acts whenever the core carries less than 0.3 to 1.1 uA (su at 0.2 V in a DC sweep of ptat alone on its schematic, at the five corners and four more at the ends of the supply and temperature), a seventh of its running current or less. An NMOS pulling e_one to VSS while EN is low would mend the disable alone; it was not taken, because a supply dip leaves e_one charged too (0.59 to 0.83 V after 1 us at 0.6 V or less at -40 C). The restart bench reads the same swing and correction current 2 us after EN returns, after EN returns with e_one held at 0.7 V, and 2 us after a 1 us dip to 0.6 V, at the five corners and at tt and ff at -40 C.
+
+## Common-mode loop margin at the low codes on slow transistors at -40 C
+- Seen: on the schematic the common-mode loop read 38.1 degrees at ss, 1.9 V, -40 C at code 0 against 61.8 at code 8, 34.3 at sf, 1.9 V, -40 C and 44.5 at sf_cold, both at code 0 (cmcodes bench, all 16 codes). cmloop holds code 8, and the locked cold corners are at 1.7 V.
+- Cause: the Miller capacitor returned to TOP while the loop senses the pads, so the PMOS switch's common-gate gain 1 + gm/gds sat in the loop gain, and the split-off pole fell as that gain rose. The switch goes deeper into saturation with less current and with a higher supply, whose body effect raises TOP: at ss, 1.9 V, -40 C it read gm/gds 4.9 at code 0 (VDS 0.179 V, VDSAT 0.163 V) against 3.0 at code 8, and the pads moved 6.2 and 4.2 times as much as TOP.
+- Attempts, each swept by a scratch script (not kept) over tt, ss, sf, fs and ff at 1.7, 1.8 and 1.9 V, -40, 27 and 125 C, high and low resistors and capacitors, and codes 0, 4, 8, 12 and 15 (405 loops, schematic): (1) the 3.1 pF capacitor kept on TOP and the OTA tail halved, or the capacitor made 5.1 pF: worst 60.9 and 56.2 degrees, still falling at the low codes at 1.9 V, with the crossover down to 1.8 MHz at fs and 125 C; not taken. (2) The capacitor returned to TAIL alone, 1.6 pF: worst 70.8 degrees, but TAIL carried the capacitor through every transition and the extracted edges slowed by up to 36% (ff_hot rise 182.7 to 249.2 ps). (3) The same capacitor through 1.2 kohm to TAIL, taken.
+- Fix: the Miller capacitor (1.6 pF, 28 by 28 um) returns to TAIL through a 1.2 kohm res_high_po. TAIL follows the pads' common mode through the low pad's NMOS switch in triode, so the PMOS switch's gain stays inside the Miller loop; the resistor puts a zero near 80 MHz and isolates TAIL during a transition. Worst over the same 405 loops 83.4 degrees (fs, 1.7 V, -40 C, low resistors, code 0), gain margin at least 12.1 dB. The slow NMOS switch at 1.7 V and -40 C, where TAIL follows the pads by 0.4, now sets the highest crossover, 27 MHz. At twice the resistor's length |T| stayed near 1 from 40 to 70 MHz (6.4 dB of gain margin). The edges are 2 to 14% slower than with the capacitor on TOP (ff_hot rise 182.7 to 207.5 ps) and the common-mode excursion at a transition about half (ff_hot 51.7 to 26.1 mV), from signoff sim of the edge bench with the core extracted.
