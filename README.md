@@ -44,40 +44,41 @@ cells/dentx_tx.spice connects the blocks, with estimated wire loads on the nets 
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/dentx.toml` of one CI run (`.ci/run` on a clean clone of commit d767eca with an empty HOME, 2026-12-25, run U), except the restart rows, which come from signoff/dentx_restart.toml in the same run, with the drawn hbridge, tail, both clamps, bias and ptat extracted (device sizes and junction areas from the layout, capacitance of their wiring; no wire resistance) and ser2, predrv, cmfb and ilimit simulated from their SPICE netlists, joined by the estimated wire loads between blocks. signoff labels such a mixed run "on the schematic"; the Netlist column says which blocks each row simulates drawn. Mismatch rows ran 8 fixed-seed samples at each corner. The worst column is taken over tt, ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C), ff_hot (1.9 V, 125 C) and sf_cold (sf, 1.7 V, -40 C, high resistors and capacitors), and for the restart rows also over tt_cold (tt, 1.7 V, -40 C) and ff_cold (ff, 1.9 V, -40 C, low resistors and capacitors).
+Every figure below comes from the `signoff run signoff/dentx.toml` of one CI run (`.ci/run` on a clean clone of commit 43be180 with an empty HOME, 2026-12-25, run W), except the restart rows, which come from signoff/dentx_restart.toml in the same run, and the common-mode loop's margin over the 16 codes, which comes from signoff/dentx_cmcodes.toml in the same run with every block from its SPICE netlist, at its eight corners. Every row but that one runs the drawn hbridge, tail, both clamps, bias and ptat extracted (device sizes and junction areas from the layout, capacitance of their wiring; no wire resistance) and ser2, predrv, cmfb and ilimit simulated from their SPICE netlists, joined by the estimated wire loads between blocks. signoff labels such a mixed run "on the schematic"; the Netlist column says which blocks each row simulates drawn. Mismatch rows ran 8 fixed-seed samples at each corner. The worst column is taken over tt, ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C), ff_hot (1.9 V, 125 C) and sf_cold (sf, 1.7 V, -40 C, high resistors and capacitors), for the restart rows also over tt_cold (tt, 1.7 V, -40 C) and ff_cold (ff, 1.9 V, -40 C, low resistors and capacitors), and for the row over the 16 codes also over ss_cold_1v9 and sf_cold_1v9 (ss and sf at 1.9 V and -40 C, high resistors and capacitors) and fs_cold (fs, 1.7 V, -40 C, high resistors and capacitors).
 
 | Row | Limit | tt | Worst (corner) | Netlist |
 |---|---|---|---|---|
 | \|VOD\| after trim, static one | 380 to 420 mV | 394.1 to 404.9 mV | 406.4 mV (ff_hot) | core, bias and ptat extracted |
 | \|VOD\| after trim, static zero | 380 to 420 mV | 394.1 to 404.9 mV | 406.4 mV (ff_hot) | core, bias and ptat extracted |
-| VOS after trim, static one and zero | 0.84 to 0.96 V | 0.891 to 0.906 V | 0.889 V (ss_hot) | core, bias and ptat extracted |
-| VOS at code 8, static one | 0.84 to 0.96 V | 0.898 V | 0.896 V (ss_hot) | core, bias and ptat extracted |
-| VOS at code 8, static zero | 0.84 to 0.96 V | 0.897 V | 0.896 V (ss_hot) | core, bias and ptat extracted |
-| differential rise time, 20 to 80% | at most 300 ps | 171.6 ps | 182.7 ps (ff_hot) | core, bias and ptat extracted |
-| differential fall time, 80 to 20% | at most 300 ps | 173.6 ps | 186.3 ps (ff_hot) | core, bias and ptat extracted |
-| PRBS7 eye height at 800 Mb/s | at least 600 mV | 806.2 mV | 711.2 mV (ss_hot) | core, bias and ptat extracted |
+| VOS after trim, static one and zero | 0.84 to 0.96 V | 0.891 to 0.906 V | 0.888 V (sf_cold) | core, bias and ptat extracted |
+| VOS at code 8, static one | 0.84 to 0.96 V | 0.899 V | 0.898 V (ss_hot) | core, bias and ptat extracted |
+| VOS at code 8, static zero | 0.84 to 0.96 V | 0.899 V | 0.898 V (ss_hot) | core, bias and ptat extracted |
+| differential rise time, 20 to 80% | at most 300 ps | 191.4 ps | 207.5 ps (ff_hot) | core, bias and ptat extracted |
+| differential fall time, 80 to 20% | at most 300 ps | 190.0 ps | 207.0 ps (ff_hot) | core, bias and ptat extracted |
+| PRBS7 eye height at 800 Mb/s | at least 600 mV | 812.6 mV | 717.2 mV (sf_cold) | core, bias and ptat extracted |
 | PRBS7 eye width at 800 Mb/s | at least 0.7 UI | 0.976 UI | 0.942 UI (sf_cold) | core, bias and ptat extracted |
 | bit errors over 127 bits of PRBS7 | 0 | 0 | 0 | core, bias and ptat extracted |
 | supply current at 800 Mb/s | at most 12 mA | 5.41 mA | tt only | core, bias and ptat extracted |
-| common-mode loop phase margin | at least 55 deg | 84.0 deg | 59.4 deg (sf_cold) | core, bias and ptat extracted |
-| reference loop phase margin | at least 55 deg | 81.5 deg | 68.3 deg (ff_hot) | core, bias and ptat extracted |
+| common-mode loop phase margin, code 8 | at least 55 deg | 89.7 deg | 87.3 deg (ff_hot) | core, bias and ptat extracted |
+| common-mode loop phase margin, worst of the 16 codes (signoff/dentx_cmcodes.toml) | at least 55 deg | 89.8 deg (code 0) | 86.3 deg (fs_cold, code 0) | every block from its SPICE netlist |
+| reference loop phase margin | at least 55 deg | 82.4 deg | 69.0 deg (ff_hot) | core, bias and ptat extracted |
 | VOS at the operating point of both loop benches | 0.84 to 0.96 V | 0.899 V | 0.898 V (ss_hot) | core, bias and ptat extracted |
-| start-up, VDD valid to settled | at most 2000 ns | 97.7 ns | 293.2 ns (ss_cold) | core, bias and ptat extracted |
+| start-up, VDD valid to settled | at most 2000 ns | 94.9 ns | 115.9 ns (ss_cold) | core, bias and ptat extracted |
 | clamp leakage at 1.9 V | at most 2 uA | ff_hot only | 0.0055 uA (ff_hot) | clamp extracted |
 | switch off leakage, pad at 1.9 V, TOP at 1.15 V and TAIL at 0.65 V | reported | ff_hot only | 6.54 uA (ff_hot) | hbridge extracted |
 | model VOD against transistors, largest over the 16 codes | within 10 mV | 0.014 mV | 0.159 mV (ff_hot) | core, bias and ptat extracted |
 | trim code for 400 mV, model against transistors | equal | equal | equal at every corner | core, bias and ptat extracted |
 | whole circuit under the sequencer, PRBS7 bit errors | 0 | 0 | 0 | core, bias and ptat extracted |
-| VOS at code 8 under the sequencer, static one and zero | 0.84 to 0.96 V | 0.8977 V | 0.8967 V (ss_hot) | core, bias and ptat extracted |
-| random jitter estimate from .noise | reported | 0.130 ps rms | 0.160 ps rms (sf_cold) | core, bias and ptat extracted |
+| VOS at code 8 under the sequencer, static one and zero | 0.84 to 0.96 V | 0.8993 V | 0.8982 V (ss_hot) | core, bias and ptat extracted |
+| random jitter estimate from .noise | reported | 0.152 ps rms | 0.173 ps rms (sf_cold) | core, bias and ptat extracted |
 | sequencer bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | no corner (Icarus) | RTL |
 | sequencer flow, worst slack with 5% derate | at least 0 ns | | 0.045 ns (ss_100C_1v60), 0.268 ns (ff_n40C_1v95) | routed |
 | sequencer flow, routing violations | 0 | | 0 | routed |
 | IDDQ, EN low, clock stopped, pads open | at most 1 uA at tt, 10 uA at ff_hot | 0.0054 uA | 4.35 uA (ff_hot) | core, bias and ptat extracted |
 | pad current, EN low, both pads at 0 V | at most 10 uA a pad | 0.0038 uA | 7.14 uA (ff_hot) | core, bias and ptat extracted |
 | pad current, EN low, both pads at VDD | at most 10 uA a pad | 0.00013 uA | 0.0087 uA (ff_hot) | core, bias and ptat extracted |
-| enable time, EN rising to VOD within 5% and VOS within 60 mV | at most 2000 ns | 252.0 ns | 540.6 ns (ss_cold) | core, bias and ptat extracted |
-| disable time, EN falling to \|VOD\| under 50 mV | at most 100 ns | 1.06 ns | 1.32 ns (ss_cold) | core, bias and ptat extracted |
+| enable time, EN rising to VOD within 5% and VOS within 60 mV | at most 2000 ns | 255.9 ns | 489.1 ns (ss_cold) | core, bias and ptat extracted |
+| disable time, EN falling to \|VOD\| under 50 mV | at most 100 ns | 1.06 ns | 1.31 ns (ss_cold) | core, bias and ptat extracted |
 | \|VOD\| at the trimmed code 2 us after EN returns from 0.4 us low, static one | 380 to 420 mV | 402.5 mV | 393.7 mV (ff_cold) | core, bias and ptat extracted |
 | the same with e_one held at 0.7 V until EN returns | 380 to 420 mV | 402.5 mV | 393.7 mV (ff_cold) | core, bias and ptat extracted |
 | the same 2 us after the supply returns from 1 us at 0.6 V | 380 to 420 mV | 402.5 mV | 393.7 mV (ff_cold) | core, bias and ptat extracted |
@@ -95,7 +96,7 @@ Every figure below comes from the `signoff run signoff/dentx.toml` of one CI run
 
 "Core, bias and ptat extracted" means hbridge, tail, both clamps, bias and ptat from their layout and ser2, predrv, cmfb and ilimit from their SPICE netlists. With every block on its SPICE netlist, the sf_cold rows were run one bench at a time (`signoff sim ... --schematic`): trim, both loops and start-up on 2026-12-22 before drawing (trimmed VOD 394.7 to 405.3 mV, common-mode loop 64.8 degrees, reference loop 105.1 degrees, start-up 256.6 ns), edge and eye on 2026-12-23 with the netlists as drawn (rise and fall 160.7 ps, eye 739.1 mV and 0.94 UI), all met. Those runs predate the driver-disable devices and the temperature correction and were not repeated.
 
-The trim search (tester's procedure in benches/trim.py, at each corner's own temperature and supply, aiming at 400 mV) found these codes in run U, 8 fixed-seed mismatch samples at each corner. The untrimmed error is the static-one swing at code 8 against 400 mV.
+The trim search (tester's procedure in benches/trim.py, at each corner's own temperature and supply, aiming at 400 mV) found these codes in run W, 8 fixed-seed mismatch samples at each corner. The untrimmed error is the static-one swing at code 8 against 400 mV.
 
 | Corner | Codes found | Untrimmed error at code 8 | \|VOD\| after trim |
 |---|---|---|---|
@@ -105,9 +106,9 @@ The trim search (tester's procedure in benches/trim.py, at each corner's own tem
 | ff_hot | 1 to 3 | +18.4 to +23.2% | 394.1 to 406.4 mV |
 | sf_cold | 9 to 12 | -9.4 to -3.4% | 395.8 to 405.6 mV |
 
-The mismatch draws differ from run R's, because ngspice draws them in the order of the devices, and the start-up's two new devices in ptat come before every later device; the samples are other members of the same population. The codes span 1 to 12 of 0 to 15, inside the 1 to 14 that the codes row allows. With the temperature correction the hot and cold corners need about the same code, so the spread left is the process's: ff with low resistors sits at the bottom of the range and ss and sf with high resistors near the top. The model's 1,000 draws a corner (doc/model_mismatch.md) find codes 1 to 15 and hold every draw within 2.3% of 400 mV after trim.
+Every figure of this table and the next is run U's. The mismatch draws differ from run R's, because ngspice draws them in the order of the devices, and the start-up's two devices added to ptat in run U come before every later device; the samples are other members of the same population. The codes span 1 to 12 of 0 to 15, inside the 1 to 14 that the codes row allows. With the temperature correction the hot and cold corners need about the same code, so the spread left is the process's: ff with low resistors sits at the bottom of the range and ss and sf with high resistors near the top. The model's 1,000 draws a corner (doc/model_mismatch.md) find codes 1 to 15 and hold every draw within 2.3% of 400 mV after trim.
 
-The one-code bench found these codes at 27 C and 1.8 V (target 403 mV) and read the swing at that code from -40 to 125 C in run U:
+The one-code bench found these codes at 27 C and 1.8 V (target 403 mV) and read the swing at that code from -40 to 125 C in run W:
 
 | Process (corner) | Codes found at 27 C | \|VOD\| at 27 C, 1.8 V | \|VOD\| at -40 and 125 C, 1.7 and 1.9 V, one and zero | Largest change from 27 C |
 |---|---|---|---|---|
@@ -118,18 +119,18 @@ The one-code bench found these codes at 27 C and 1.8 V (target 403 mV) and read 
 
 Every sample falls slightly at both ends: the curvature of the two currents gives about -0.8% on nominal transistors, the supply about 0.3% more between 1.7 and 1.9 V, and the rest is each sample's own mirror mismatch, whose share of the current changes with temperature (design review, finding 18). The larger reference diode that the plan named as a remedy was not needed.
 
-The common-mode excursion at a transition (edge bench) is 35.3 mV at tt and at most 51.7 mV (ff_hot). Block rows of the project's own (serialiser lane timing, predriver skew and crossing levels, bias OTA margin, tail steps and compression) are in signoff/dentx.toml and all met in run U. With the temperature correction and the longer string the common-mode loop's margin at sf_cold fell from 64.2 degrees (run E) to 59.3 degrees, and the reference loop's worst from 77.2 to 71.0 degrees (ff_hot). The longer string alone lowers the reference PMOS's current and gm, which moves the nulling zero and the second pole toward the crossover; the correction lowers the tail current at -40 C, which raises the common-mode loop's crossover. Drawn, the bias costs the reference loop another 2.7 degrees (68.3 at ff_hot) and leaves the common-mode loop at 59.4 degrees. The runs behind these figures are in the design review, last row of its table on the rest of the transmitter drawn.
+The common-mode excursion at a transition (edge bench) is 19.1 mV at tt and at most 26.1 mV (ss_hot). Block rows of the project's own (serialiser lane timing, predriver skew and crossing levels, bias OTA margin, tail steps and compression) are in signoff/dentx.toml and all met in run W. The common-mode loop's Miller capacitor runs from PGATE through 1.2 kohm to TAIL, which follows the pads' common mode through the low pad's NMOS switch, so the PMOS switch's common-gate gain, which grows at the low codes and the high supply, stays out of the loop gain (doc/failures.md). Over the 16 codes the margin is lowest at code 0 at each of the eight corners of signoff/dentx_cmcodes.toml, and lowest of all at fs_cold, 86.3 degrees. The slow NMOS switch at 1.7 V and -40 C lets TAIL follow the pads least, so ss_cold at code 0 has the highest crossover, 24.3 MHz, and the smallest gain margin, 12.1 dB. With the capacitor on TOP the same bench read 34.3 degrees at sf_cold_1v9 and 38.1 at ss_cold_1v9, both at code 0 (commit 991d52f). Against run U, with the capacitor on TOP, the edges are up to 14% slower (182.7 ps at ff_hot then) and the excursion about half (51.7 mV). With the temperature correction and the longer string the reference loop's worst fell from 77.2 to 71.0 degrees (ff_hot): the longer string lowers the reference PMOS's current and gm, which moves the nulling zero and the second pole toward the crossover. Drawn, the bias costs the reference loop another 2.7 degrees (68.3 at ff_hot in run R, 69.0 in run W). The runs behind these figures are in the design review, last rows of its table on the rest of the transmitter drawn.
 
 Eight faults are planted, each a patch in tests/faults/ that signoff applies to a copy of the project:
 
 | Fault | Kind | Row it must fail | Result |
 |---|---|---|---|
-| cmfb OTA inputs swapped | circuit | biasloop_op_vos | caught: VOS 0.0000 to 1.413 V at the reference loop bench's operating point, outside 0.84 to 0.96 V at four corners (run U) |
-| TRIM1 and TRIM2 swapped where the top level meets the tail | circuit, moves the model's figure | model_vod | caught: 21.3 to 27.3 mV against 10 mV at every corner (run U) |
-| PRBS7 taps slipped to x^7 + x^5 + 1 | logic | logic_bench | caught: 424 failed checks (run U) |
+| cmfb OTA inputs swapped | circuit | biasloop_op_vos | caught: VOS 0.0000 to 1.413 V at the reference loop bench's operating point, outside 0.84 to 0.96 V at four corners (run W) |
+| TRIM1 and TRIM2 swapped where the top level meets the tail | circuit, moves the model's figure | model_vod | caught: 21.3 to 27.3 mV against 10 mV at every corner (run W) |
+| PRBS7 taps slipped to x^7 + x^5 + 1 | logic | logic_bench | caught: 424 failed checks (run W) |
 | two trim segments' gate buses swapped in the drawing script | layout | tail LVS | caught (signoff/tail.toml) |
-| bias OTA tail switch drawn on EN instead of its complement | layout slip in the drawing script, driver disable | iddq | caught: 43.2 uA against 1 uA at tt (run U) |
-| pnp ratio of the temperature correction reversed in the drawn array | layout slip in the drawing script, one-code trim | ptat_current | caught: -0.080 to 4.72 uA against 4 to 12 uA, outside at four corners (run U); ss_cold reads 4.72 uA, inside, where run R, with the start-up that sensed e_one, read 0.0000 to 3.49 uA at every corner; the cause was not analysed |
+| bias OTA tail switch drawn on EN instead of its complement | layout slip in the drawing script, driver disable | iddq | caught: 43.2 uA against 1 uA at tt (run W) |
+| pnp ratio of the temperature correction reversed in the drawn array | layout slip in the drawing script, one-code trim | ptat_current | caught: -0.080 to 4.72 uA against 4 to 12 uA, outside at four corners (run W); ss_cold reads 4.72 uA, inside, where run R, with the start-up that sensed e_one, read 0.0000 to 3.49 uA at every corner; the cause was not analysed |
 | receiver preamplifier's hysteresis switches with their gates crossed | circuit, receiver (signoff/dentx_rx.toml) | rx_hyst_nominal | caught: hysteresis -7.63 to -4.85 mV against at least 10 mV at every corner (run O) |
 | receiver fold's two cascode drains swapped | circuit, receiver (signoff/dentx_rx.toml) | rx_preamp_gain_0p9 | caught: no gain at every corner, because the comparator leaves its high state during the reads at 0.9 V (run O) |
 
@@ -151,7 +152,7 @@ The tester trims at 27 C and 1.8 V and aims the search at 403 mV (datasheet, Tes
 
 ## Drawn core
 
-layout/core.py draws the three blocks of the core and, since run R, bias and ptat; `make plots` renders them to doc/layout_hbridge.png, doc/layout_tail.png, doc/layout_clamp.png, doc/layout_bias.png and doc/layout_ptat.png. In run U (`signoff run` on signoff/hbridge.toml, signoff/tail.toml, signoff/clamp.toml, signoff/bias.toml and signoff/ptat.toml within the CI run) each has no DRC error under the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, and meets its block row extracted at tt, ss_cold, ss_hot and ff_hot. bias and ptat are leaves side by side, with the bias string on bias's right edge and XRPTAT on ptat's left edge, so the two resistors whose drifts set the correction's slope face each other. ptat's nine pnp units are instances of the kit's own pnp_05v5 cell, which Magic extracts and netgen matches as sky130_fd_pr__pnp_05v5_W3p40L3p40, so no item of the pnp is left open. Every estimated wire load in dentx_tx sits on a net between blocks (to the tail, cmfb and ilimit), so none lay inside bias or ptat and all of them stay:
+layout/core.py draws the three blocks of the core and, since run R, bias and ptat; `make plots` renders them to doc/layout_hbridge.png, doc/layout_tail.png, doc/layout_clamp.png, doc/layout_bias.png and doc/layout_ptat.png. In run W (`signoff run` on signoff/hbridge.toml, signoff/tail.toml, signoff/clamp.toml, signoff/bias.toml and signoff/ptat.toml within the CI run) each has no DRC error under the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, and meets its block row extracted at tt, ss_cold, ss_hot and ff_hot. bias and ptat are leaves side by side, with the bias string on bias's right edge and XRPTAT on ptat's left edge, so the two resistors whose drifts set the correction's slope face each other. ptat's nine pnp units are instances of the kit's own pnp_05v5 cell, which Magic extracts and netgen matches as sky130_fd_pr__pnp_05v5_W3p40L3p40, so no item of the pnp is left open. Every estimated wire load in dentx_tx sits on a net between blocks (to the tail, cmfb and ilimit), so none lay inside bias or ptat and all of them stay:
 
 | Block | Matching | Area | Block rows, extracted |
 |---|---|---|---|
@@ -206,14 +207,14 @@ No built-in offset sets the failsafe (the design review rejected it), so an idle
 
 ### Results
 
-Every figure below comes from the `signoff run signoff/dentx_rx.toml` of CI run O (2026-12-24, clean clone of commit e7f95e4, 8 cores, 3 min 23 s of wall time and 24.4 CPU minutes for this configuration), with the drawn clamps extracted and the other receiver blocks from their SPICE netlists. The link and failsafe benches run the whole transmitter as well, with its drawn blocks extracted. signoff labels such a mixed run "on the schematic". In run R (clean clone of 5294dd2), with the transmitter's bias and ptat drawn too, every receiver figure was run O's except those of the link and failsafe benches, which run the whole transmitter; the link and failsafe rows below are run R's, and the supply current, read in the link bench, moved by under 0.02%. In run U, with ptat's start-up sensing the core's current, every figure of the table below read as in run R except the failsafe time with the transmitter disabled at tt, 44.8 ns against 44.2 ns, which the table gives from run U. The corners are the transmitter's five, and the threshold and rxdcd rows ran 8 fixed-seed mismatch samples at each corner. Every row is met, and `signoff run` ends in SIGNOFF PASS.
+Every figure below comes from the `signoff run signoff/dentx_rx.toml` of CI run O (2026-12-24, clean clone of commit e7f95e4, 8 cores, 3 min 23 s of wall time and 24.4 CPU minutes for this configuration), with the drawn clamps extracted and the other receiver blocks from their SPICE netlists. The link and failsafe benches run the whole transmitter as well, with its drawn blocks extracted. signoff labels such a mixed run "on the schematic". In run R (clean clone of 5294dd2), with the transmitter's bias and ptat drawn too, every receiver figure was run O's except those of the link and failsafe benches, which run the whole transmitter; the link and failsafe rows below are run R's, and the supply current, read in the link bench, moved by under 0.02%. In run U, with ptat's start-up sensing the core's current, every figure of the table below read as in run R except the failsafe time with the transmitter disabled at tt, 44.8 ns against 44.2 ns. In run W, with the transmitter's common-mode Miller capacitor on TAIL, the receiver's own rows read as in run U, and the link and failsafe rows, which run the whole transmitter, moved; the table gives those from run W. The corners are the transmitter's five, and the threshold and rxdcd rows ran 8 fixed-seed mismatch samples at each corner. Every row is met, and `signoff run` ends in SIGNOFF PASS.
 
 | Row | Limit | tt | Worst (corner) |
 |---|---|---|---|
 | link, PRBS7 bit errors over 127 bits | 0 | 0 | 0 at every corner |
-| link, shortest RXOUT pulse | at least 1000 ps | 1180.2 ps | 1152.2 ps (ss_hot) |
-| link, received eye height at the pins | reported | 858.4 mV | 847.5 mV (ss_cold) |
-| supply current at 800 Mb/s, receiver alone | at most 3 mA at tt | 2.08 mA | 2.44 mA (ff_hot) |
+| link, shortest RXOUT pulse | at least 1000 ps | 1177.2 ps | 1140.2 ps (ss_hot) |
+| link, received eye height at the pins | reported | 864.6 mV | 836.9 mV (sf_cold) |
+| supply current at 800 Mb/s, receiver alone | at most 3 mA at tt | 2.08 mA | 2.42 mA (ff_hot) |
 | preamplifier gain from the pads, common mode 0.3 V | at least 4 | 6.08 | 4.84 (ff_hot) |
 | preamplifier gain, common mode 0.9 V | at least 4 | 9.50 | 7.67 (sf_cold) |
 | preamplifier gain, common mode 1.5 V | at least 4 | 10.00 | 7.63 (ff_hot) |
@@ -232,7 +233,7 @@ Every figure below comes from the `signoff run signoff/dentx_rx.toml` of CI run 
 | failsafe, inputs undriven: RXOUT crossings over 1 us | 0 | 0 | 0 at every corner |
 | failsafe, inputs shorted: RXOUT crossings over 1 us | 0 | 0 | 0 at every corner |
 | failsafe, lowest RXOUT in both cases, share of VDD | at least 0.9 | 1.00 | 1.000 at every corner |
-| failsafe, transmitter disabled: EN falling to RXOUT held high | at most 100 ns | 44.8 ns | 57.9 ns (ss_cold) |
+| failsafe, transmitter disabled: EN falling to RXOUT held high | at most 100 ns | 46.2 ns | 57.1 ns (ss_cold) |
 | termination, common modes 0.3, 0.9, 1.5 V, lowest | 90 to 132 ohm | 109.5 ohm | 98.7 ohm (ff_hot) |
 | termination, highest | 90 to 132 ohm | 109.5 ohm | 130.5 ohm (ss_hot) |
 | termination at the low-resistor cold point, 0.3, 0.9, 1.5 V (signoff/dentx_rx_term.toml) | 90 to 132 ohm | | 91.4 ohm (ss_cold_lowr) |
@@ -271,22 +272,23 @@ Run the tests (pytest, then `signoff run` on each configuration in signoff/):
 
     make test
 
-In run U (`.ci/run` under `time` on a clean clone of d767eca with an empty HOME and a copy of the locked limits beside it, 8 cores, 2026-12-25) every configuration ended in SIGNOFF PASS and signoff/pending was empty. `make test` took 13 min 7 s of wall time and 86.7 minutes of CPU time (user 83.7, system 3.0), and the whole of .ci/run 13 min 9 s and 86.8 CPU minutes: inside the CI budget of 30 minutes of wall time on 8 cores and 180 CPU minutes. Run V, the same on 7b87a7b (a bench helper rewritten with the same deck text, and documents), gave every figure of run U in every configuration and took 12 min 28 s and 82.0 CPU minutes. .ci/run prints the time of the whole run and of each configuration:
+In run W (`.ci/run` under `time` on a clean clone of 43be180 with an empty HOME and a copy of the locked limits beside it, 8 cores, 2026-12-25) every configuration ended in SIGNOFF PASS, 249 tests passed and signoff/pending was empty. `make test` took 13 min 9 s of wall time and 87.2 minutes of CPU time (user 84.2, system 3.0), and the whole of .ci/run 13 min 10 s and 87.2 CPU minutes: inside the CI budget of 30 minutes of wall time on 8 cores and 180 CPU minutes. .ci/run prints the time of the whole run and of each configuration:
 
 | Configuration | Wall | CPU (user and system) |
 |---|---|---|
-| pytest | 19.0 s | |
-| signoff/bias.toml | 5.0 s | 18.2 s |
-| signoff/clamp.toml | 4.7 s | 7.9 s |
-| signoff/dentx.toml | 8 min 11 s | 57.4 min |
-| signoff/dentx_restart.toml | 29.5 s | 2.6 min |
-| signoff/dentx_rx.toml | 3 min 21 s | 24.3 min |
-| signoff/dentx_rx_term.toml | 2.4 s | 3.1 s |
-| signoff/hbridge.toml | 5.8 s | 15.2 s |
-| signoff/ptat.toml | 4.8 s | 18.7 s |
-| signoff/tail.toml | 21.6 s | 1.2 min |
+| pytest | 17.5 s | |
+| signoff/bias.toml | 7.5 s | 16.3 s |
+| signoff/clamp.toml | 3.8 s | 6.3 s |
+| signoff/dentx.toml | 7 min 42 s | 54.7 min |
+| signoff/dentx_cmcodes.toml | 17.4 s | 1.7 min |
+| signoff/dentx_restart.toml | 32.0 s | 2.7 min |
+| signoff/dentx_rx.toml | 3 min 36 s | 26.0 min |
+| signoff/dentx_rx_term.toml | 2.1 s | 2.8 s |
+| signoff/hbridge.toml | 6.4 s | 15.8 s |
+| signoff/ptat.toml | 5.6 s | 17.9 s |
+| signoff/tail.toml | 16.7 s | 1.0 min |
 
-The machine of runs O to U is about twice as fast as run L's: in run O the transmitter's configuration, unchanged since run L, took 55.9 CPU minutes against 114.5. Scaled by that ratio run U would take about 178 CPU minutes on run L's machine, inside the budget by about 1%; run R scaled to about 169, and of the 9 minutes between them about 5 are signoff/dentx_restart.toml and the rest the spread from run to run, since signoff/dentx.toml ran nearly the same work in 52.8 CPU minutes in run R and 57.4 in run U. The extracted bias and ptat make each whole-transmitter deck slower: one edge deck at tt, run side by side on this machine, took 39.0 s of analysis with them and 34.7 s with their schematics (12% more, with the same 5,004 time points), about as much as the same work varies from run to run here (signoff/dentx.toml took 52.8 CPU minutes in run R and 55.3 in run Q, the CI run that closed the receiver's sign-off).
+The machine of runs O to W is about twice as fast as run L's: in run O the transmitter's configuration, unchanged since run L, took 55.9 CPU minutes against 114.5. Scaled by that ratio run W would take about 179 CPU minutes on run L's machine, inside the budget by under 1%; run U scaled to about 178 and run V, with the same work as run U, to about 168, so the spread from run to run on this host is about 6%, larger than what signoff/dentx_cmcodes.toml adds (1.7 CPU minutes, about 3.5 scaled). That bench runs KLU and starts its operating points straight from gmin stepping, which took 45% off its CPU time at tt with the same figures. The extracted bias and ptat make each whole-transmitter deck slower: one edge deck at tt, run side by side on this machine, took 39.0 s of analysis with them and 34.7 s with their schematics (12% more, with the same 5,004 time points), about as much as the same work varies from run to run here (signoff/dentx.toml took 52.8 CPU minutes in run R and 55.3 in run Q, the CI run that closed the receiver's sign-off).
 
 How the time came down to fit the budget, run by run, is in doc/ci_time.md.
 

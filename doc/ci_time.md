@@ -44,3 +44,7 @@ The extracted blocks make a whole-transmitter deck about 12% slower, which the s
 Run U (clean clone of d767eca, ptat's start-up sensing the core's current and the restart bench in its own configuration) took 13 min 9 s and 86.8 CPU minutes for the whole of .ci/run. signoff/dentx.toml took 57.4 CPU minutes (52.8 in run R), signoff/dentx_rx.toml 24.3 (26.8), and the new signoff/dentx_restart.toml 2.6, one trim search and one 8.1 us transient at each of its seven corners. Scaled by run O's ratio to run L's machine the run would take about 178 CPU minutes there, inside the 180 by about 1%. The start-up adds two devices and one net to the roughly 3,500 circuit equations of a whole-transmitter deck, so most of the 4.6 CPU minutes that signoff/dentx.toml gained over run R is likely the spread from run to run on this host, which this run did not measure apart.
 
 Run V (clean clone of 7b87a7b, the restart bench's helper rewritten with the same deck text, and documents) gave every figure of run U in every configuration and took 12 min 28 s and 82.0 CPU minutes for the whole of .ci/run (signoff/dentx.toml 50.9 CPU minutes, signoff/dentx_restart.toml 2.7), about 168 scaled to run L's machine.
+
+## Run W
+
+Run W (clean clone of 43be180, the common-mode loop's Miller capacitor on TAIL and signoff/dentx_cmcodes.toml added) took 13 min 10 s and 87.2 CPU minutes for the whole of .ci/run. signoff/dentx.toml took 54.7 CPU minutes (57.4 in run U, 50.9 in run V), signoff/dentx_rx.toml 26.0 (24.3 in run U), and signoff/dentx_cmcodes.toml 1.7, the common-mode loop at the 16 codes in one ngspice at each of its eight corners. Scaled by run O's ratio to run L's machine the run would take about 179 CPU minutes there, inside the 180 by under 1%. The new configuration adds about 3.5 scaled minutes; runs U and V, the same work, scaled to 178 and 168, so this host's spread from run to run is larger than the addition. Before the configuration went in, its deck was changed to KLU with the operating point started straight from gmin stepping, which at tt gave the same figures in 9.4 s of CPU time instead of 17.2.

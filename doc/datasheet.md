@@ -72,7 +72,7 @@ A 1.2 V reference across an on-chip poly resistor sets a reference current (34.1
 
 ## Electrical characteristics
 
-Every figure comes from one `signoff run signoff/dentx.toml`, part of the CI run of 2026-12-24 on a clean clone of commit a8c1e55 (run L), unless the Source column says otherwise. Min and max are taken over the five corners of the table below, and typ is the tt corner. "Extracted" means the drawn H-bridge, tail and clamps from their layout (devices, junctions and wiring capacitance) with ser2, predrv, bias, ptat, cmfb and ilimit from their SPICE netlists. Rows with mismatch ran 8 fixed-seed samples at each corner. Rows whose Source names run U come from the CI run of 2026-12-25 on a clean clone of commit d767eca, with bias and ptat drawn and extracted as well, after the correction's start-up was changed to sense the core's current.
+Every figure comes from one `signoff run signoff/dentx.toml`, part of the CI run of 2026-12-24 on a clean clone of commit a8c1e55 (run L), unless the Source column says otherwise. Min and max are taken over the five corners of the table below, and typ is the tt corner. "Extracted" means the drawn H-bridge, tail and clamps from their layout (devices, junctions and wiring capacitance) with ser2, predrv, bias, ptat, cmfb and ilimit from their SPICE netlists. Rows with mismatch ran 8 fixed-seed samples at each corner. Rows whose Source names run U come from the CI run of 2026-12-25 on a clean clone of commit d767eca, with bias and ptat drawn and extracted as well, after the correction's start-up was changed to sense the core's current. Rows whose Source names run W come from the CI run of 2026-12-25 on a clean clone of commit 43be180, after the common-mode loop's Miller capacitor was returned to TAIL; the row over the 16 trim codes comes from signoff/dentx_cmcodes.toml in that run, with every block from its SPICE netlist, and takes its min and max over that configuration's eight corners (the five below, ss and sf at 1.9 V and -40 C, and fs at 1.7 V and -40 C, all with high resistors and capacitors).
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -88,20 +88,21 @@ Every figure comes from one `signoff run signoff/dentx.toml`, part of the CI run
 | VOD error before trim | static one at code 8 against 400 mV, 8 samples | -12.1 | +0.9 to +8.4 | +23.0 | % | extracted |
 | \|VOD\| from -40 to 125 C | code found at 27 C and 1.8 V, static one and zero at 1.7 and 1.9 V, four processes, 8 samples | 392.4 | 394.2 to 409.1 | 409.1 | mV | extracted |
 | VOS after trim | static one and zero, 8 samples | 0.8842 | 0.8876 to 0.9047 | 0.9051 | V | extracted |
-| VOS at code 8 | static one and zero | 0.8962 | 0.8974 to 0.8978 | 0.8981 | V | extracted |
-| Rise time, 20 to 80% | differential, code 8 | 171.0 | 171.0 | 182.0 | ps | extracted |
-| Fall time, 80 to 20% | differential, code 8 | 173.0 | 173.0 | 185.3 | ps | extracted |
-| Common-mode excursion | at a transition, code 8 | 17.8 | 34.7 | 50.9 | mV | extracted |
-| Eye height | PRBS7 at 800 Mb/s, code 8 | 710.4 | 805.4 | 915.0 | mV | extracted |
-| Eye width | PRBS7 at 800 Mb/s, code 8 | 0.942 | 0.976 | 0.984 | UI | extracted |
+| VOS at code 8 | static one and zero | 0.8984 | 0.8994 to 0.8995 | 0.8996 | V | core, bias and ptat extracted, run W |
+| Rise time, 20 to 80% | differential, code 8 | 181.6 | 191.4 | 207.5 | ps | core, bias and ptat extracted, run W |
+| Fall time, 80 to 20% | differential, code 8 | 179.5 | 190.0 | 207.0 | ps | core, bias and ptat extracted, run W |
+| Common-mode excursion | at a transition, code 8 | 12.5 | 19.1 | 26.1 | mV | core, bias and ptat extracted, run W |
+| Eye height | PRBS7 at 800 Mb/s, code 8 | 717.2 | 812.6 | 928.2 | mV | core, bias and ptat extracted, run W |
+| Eye width | PRBS7 at 800 Mb/s, code 8 | 0.942 | 0.976 | 0.986 | UI | core, bias and ptat extracted, run W |
 | Bit errors | 127 bits of PRBS7, bench lanes and under the sequencer | | 0 | 0 | | extracted |
-| Random jitter, estimate | static one, output noise 480 kHz to 4 GHz over the slower edge's slope at the crossing | 0.128 | 0.132 | 0.162 | ps rms | extracted, from .noise |
-| Output noise | same band | 430 | 489 | 514 | uV rms | extracted, .noise |
+| Random jitter, estimate | static one, output noise 480 kHz to 4 GHz over the slower edge's slope at the crossing | 0.152 | 0.152 | 0.173 | ps rms | core, bias and ptat extracted, run W, from .noise |
+| Output noise | same band | 439 | 509 | 534 | uV rms | core, bias and ptat extracted, run W, .noise |
 | Supply current | 800 Mb/s PRBS7, code 8 | | 5.41 | | mA | extracted, tt only |
-| Common-mode loop phase margin | Tian's method, static one | 59.3 | 83.9 | 86.4 | deg | extracted |
-| Reference loop phase margin | Tian's method, static one | 71.0 | 84.5 | 100.5 | deg | extracted |
+| Common-mode loop phase margin | Tian's method, static one, code 8 | 87.3 | 89.7 | 93.2 | deg | core, bias and ptat extracted, run W |
+| Common-mode loop phase margin, all codes | the same, smallest of the 16 codes at each corner (code 0 at every corner) | 86.3 | 89.8 | 94.0 | deg | schematic, run W, eight corners |
+| Reference loop phase margin | Tian's method, static one | 69.0 | 82.4 | 99.4 | deg | core, bias and ptat extracted, run W |
 | Temperature correction loop phase margin | Tian's method | 79.5 | 82.0 | 83.7 | deg | tail, bias and ptat extracted, run U |
-| Start-up | VDD ramp of 100 ns, to VOD within 5% and VOS within 60 mV | 58.1 | 97.7 | 293.2 | ns | core, bias and ptat extracted, run U |
+| Start-up | VDD ramp of 100 ns, to VOD within 5% and VOS within 60 mV | 29.3 | 94.9 | 115.9 | ns | core, bias and ptat extracted, run W |
 | Reference current | VREF over the string | 28.5 | 34.1 | 37.4 | uA | schematic |
 | Temperature correction current | into the unit diode | 4.91 | 6.94 | 9.90 | uA | bias and ptat extracted, run U |
 | Correction current, 125 C over 27 C | | | 1.227 | | | bias and ptat extracted, run U, tt |
@@ -111,8 +112,8 @@ Every figure comes from one `signoff run signoff/dentx.toml`, part of the CI run
 | IDDQ | EN low, clock stopped, pads open, code 8 | 0.00033 | 0.0054 | 4.35 | uA | core, bias and ptat extracted, run U |
 | Pad current, disabled | EN low, both pads at 0 V | 0.00011 | 0.0038 | 7.14 | uA | core, bias and ptat extracted, run U |
 | Pad current, disabled | EN low, both pads at VDD | 0.00010 | 0.00013 | 0.0087 | uA | core, bias and ptat extracted, run U |
-| Enable time | EN rising to VOD within 5% and VOS within 60 mV, static one | 139.8 | 252.0 | 540.6 | ns | core, bias and ptat extracted, run U |
-| Disable time | EN falling to \|VOD\| under 50 mV | 0.94 | 1.06 | 1.32 | ns | core, bias and ptat extracted, run U |
+| Enable time | EN rising to VOD within 5% and VOS within 60 mV, static one | 154.7 | 255.9 | 489.1 | ns | core, bias and ptat extracted, run W |
+| Disable time | EN falling to \|VOD\| under 50 mV | 0.94 | 1.06 | 1.31 | ns | core, bias and ptat extracted, run W |
 | Swing after a restart | static one at the trimmed code, 2 us after EN returns from 0.4 us low (also with the correction's pnp emitter held at 0.7 V) or the supply from 1 us at 0.6 V | 393.7 | 402.5 | 402.5 | mV | core, bias and ptat extracted, run U, also at tt and ff at -40 C |
 | Correction current after a restart | same | 4.91 | 6.94 | 9.90 | uA | core, bias and ptat extracted, run U, also at tt and ff at -40 C |
 | Short-circuit current, pad to VSS | code 15, static one and zero, either pad | 10.2 | 12.6 to 14.7 | 19.3 | mA | extracted |
@@ -122,7 +123,7 @@ The short-circuit rows hold the TIA/EIA-644-A driver limits, at most 24 mA with 
 
 The specification holds the clamp leakage at ff_hot, where it is 0.0055 uA against 2 uA. At the other corners it is lower (7.6e-05 uA at ss_cold). The switch off leakage is reported beside it. At the 1.7 V corners the leak bench holds the pad above the supply, so the PMOS drain junctions conduct and the switch leakage reaches 11.5 uA at ss_hot.
 
-The jitter figure is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the bench runs .noise at the static-one operating point and divides the integrated differential noise by the edge slope that a short transient in the same run gives. The noise comes mostly from the reference loop (its OTA input pair and the reference PMOS) and from the unit diode, which the tail mirrors a hundredfold, and the poly resistors contribute 92 to 130 uV of it. The estimate covers random noise only, not duty-cycle distortion, intersymbol interference or supply noise.
+The jitter figure is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the bench runs .noise at the static-one operating point and divides the integrated differential noise by the edge slope that a short transient in the same run gives. The noise comes mostly from the reference loop (its OTA input pair and the reference PMOS) and from the unit diode, which the tail mirrors a hundredfold, and the poly resistors contribute 108 to 143 uV of it (run W). The estimate covers random noise only, not duty-cycle distortion, intersymbol interference or supply noise.
 
 ## Swing against trim code
 
@@ -197,9 +198,9 @@ The core is drawn by layout/core.py and passes the kit's DRC and LVS (signoff/hb
 
 ![Eye at tt](eye_tt.png)
 
-![Eye at ss_hot, the lowest eye](eye_ss_hot.png)
+![Eye at sf_cold, the lowest eye](eye_sf_cold.png)
 
-The plots are drawn by doc/plots.py (`make datasheet-plots`) from the eye, model and one-code runs of run J (whose eye, model and one-code figures run L repeated), and the layout pictures by layout/png.py (`make plots`).
+The plots are drawn by doc/plots.py (`make datasheet-plots`): the two eyes from the eye runs of run W, the VOD against code and the swing over temperature from the model and one-code runs of run J (whose model and one-code figures run L repeated), and the layout pictures by layout/png.py (`make plots`).
 
 # dentx_rx receiver pad
 
@@ -248,7 +249,7 @@ The bias is a copy of the transmitter's: VREF across a res_high_po sets a refere
 
 ## Electrical characteristics
 
-Every figure comes from the `signoff run signoff/dentx_rx.toml` of CI run O (2026-12-24, commit e7f95e4), at the transmitter's five corners, with the drawn clamps extracted and the other receiver blocks from their SPICE netlists; the termination at the low-resistor cold point comes from signoff/dentx_rx_term.toml in the same run. Min and max are taken over the five corners, and typ is the tt corner. The threshold and 8-sample distortion rows ran 8 fixed-seed mismatch samples at each corner. Each input is driven through 50 ohm with RC-shaped edges of 170 ps (20 to 80%), and VID is the value across the nominal 109.5 ohm termination.
+Every figure comes from the `signoff run signoff/dentx_rx.toml` of CI run O (2026-12-24, commit e7f95e4), at the transmitter's five corners, with the drawn clamps extracted and the other receiver blocks from their SPICE netlists; the termination at the low-resistor cold point comes from signoff/dentx_rx_term.toml in the same run. Rows whose Source names run W, which run the whole transmitter, come from the same configuration in the CI run of 2026-12-25 on commit 43be180, with the transmitter's drawn blocks extracted and its common-mode Miller capacitor on TAIL. Min and max are taken over the five corners, and typ is the tt corner. The threshold and 8-sample distortion rows ran 8 fixed-seed mismatch samples at each corner. Each input is driven through 50 ohm with RC-shaped edges of 170 ps (20 to 80%), and VID is the value across the nominal 109.5 ohm termination.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -268,11 +269,11 @@ Every figure comes from the `signoff run signoff/dentx_rx.toml` of CI run O (202
 | RXOUT fall time, 80 to 20% | 20 fF | 33.2 | 33.5 | 43.0 | ps | clamps extracted |
 | Bit errors | 127 bits of PRBS7, VID 100 mV, common mode 0.3 and 1.5 V | 0 | 0 | 0 |  | clamps extracted |
 | Link bit errors | dentx_tx at code 8 to dentx_rx, 2 pF a side, 127 bits of PRBS7 | 0 | 0 | 0 |  | transmitter core and clamps extracted |
-| Shortest RXOUT pulse | same link | 1152.6 | 1180.0 | 1220.5 | ps | transmitter core and clamps extracted |
-| Received eye height | VID at the receiver's pins, same link | 846.9 | 857.5 | 886.7 | mV | transmitter core and clamps extracted |
-| Supply current | receiver alone, 800 Mb/s, same link | 1.70 | 2.08 | 2.44 | mA | clamps extracted |
+| Shortest RXOUT pulse | same link | 1140.2 | 1177.2 | 1211.6 | ps | transmitter core, bias, ptat and clamps extracted, run W |
+| Received eye height | VID at the receiver's pins, same link | 836.9 | 864.6 | 901.4 | mV | transmitter core, bias, ptat and clamps extracted, run W |
+| Supply current | receiver alone, 800 Mb/s, same link | 1.70 | 2.08 | 2.42 | mA | clamps extracted, run W |
 | Failsafe, RXOUT crossings | inputs undriven, or shorted and undriven, over 1 us | 0 | 0 | 0 |  | clamps extracted |
-| Failsafe time | transmitter's EN falling at a static zero to RXOUT held high | 4.95 | 44.1 | 57.0 | ns | transmitter core and clamps extracted |
+| Failsafe time | transmitter's EN falling at a static zero to RXOUT held high | 5.13 | 46.2 | 57.1 | ns | transmitter core, bias, ptat and clamps extracted, run W |
 | Enable time | EN rising to RXOUT following a 400 MHz square of 400 mV | 135.9 | 183.5 | 257.3 | ns | clamps extracted |
 | IDDQ | EN low, inputs at 0.9 V | 0.00016 | 0.0040 | 4.94 | uA | clamps extracted |
 | Protection leakage | clamp and gdpmos, one pad at 0 V | 4.2e-06 | 7.5e-06 | 0.00014 | uA | clamp extracted |
@@ -303,4 +304,4 @@ With VDD at 0 V the drain diodes of the gdpmos clamps conduct from the pads into
 
 ![Link at the corner with the shortest RXOUT pulse](rx_link.png)
 
-The plot is drawn by doc/plots.py (`make datasheet-plots`, or `python3 doc/plots.py --receiver` for this one alone) from the link bench of run O.
+The plot is drawn by doc/plots.py (`make datasheet-plots`, or `python3 doc/plots.py --receiver` for this one alone) from the link bench of run W.
