@@ -152,7 +152,7 @@ The tester trims at 27 C and 1.8 V and aims the search at 403 mV (datasheet, Tes
 
 ## Drawn core
 
-layout/core.py draws the three blocks of the core and, since run R, bias and ptat; `make plots` renders them to doc/layout_hbridge.png, doc/layout_tail.png, doc/layout_clamp.png, doc/layout_bias.png and doc/layout_ptat.png. In run W (`signoff run` on signoff/hbridge.toml, signoff/tail.toml, signoff/clamp.toml, signoff/bias.toml and signoff/ptat.toml within the CI run) each has no DRC error under the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, and meets its block row extracted at tt, ss_cold, ss_hot and ff_hot. bias and ptat are leaves side by side, with the bias string on bias's right edge and XRPTAT on ptat's left edge, so the two resistors whose drifts set the correction's slope face each other. ptat's nine pnp units are instances of the kit's own pnp_05v5 cell, which Magic extracts and netgen matches as sky130_fd_pr__pnp_05v5_W3p40L3p40, so no item of the pnp is left open. Every estimated wire load in dentx_tx sits on a net between blocks (to the tail, cmfb and ilimit), so none lay inside bias or ptat and all of them stay:
+layout/core.py draws the three blocks of the core and, since run R, bias and ptat; `make plots` renders them to doc/layout_hbridge.png, doc/layout_tail.png, doc/layout_clamp.png, doc/layout_bias.png and doc/layout_ptat.png. In run W (`signoff run` on signoff/hbridge.toml, signoff/tail.toml, signoff/clamp.toml, signoff/bias.toml and signoff/ptat.toml within the CI run) each has no DRC error under the kit's KLayout deck as signoff runs it and Magic's full rules, matches its schematic in LVS, and meets its block row extracted at tt, ss_cold, ss_hot and ff_hot. bias and ptat are leaves side by side, with the bias string on bias's right edge and XRPTAT on ptat's left edge, so the two resistors whose drifts set the correction's slope face each other. ptat's nine pnp units are instances of the kit's own pnp_05v5 cell, which Magic extracts and netgen matches as sky130_fd_pr__pnp_05v5_W3p40L3p40, so no item of the pnp is left open. Every estimated wire load in dentx_tx sits on a net between blocks (to the tail, cmfb and ilimit), so none lay inside bias or ptat and all of them stay:
 
 | Block | Matching | Area | Block rows, extracted |
 |---|---|---|---|
@@ -161,6 +161,8 @@ layout/core.py draws the three blocks of the core and, since run R, bias and pta
 | bias | reference PMOS and both copies interdigitated in one row, four 6 um fingers each in the order N R C C R N by drain column, a dummy at each end; OTA pair ABBA with its mirror beside it; the four string quarters and XRCAS at one pitch with a dummy resistor at each end; Miller capacitor with XRNULL beside it on BGATE | 4837 um2 | VCMREF over VREF 0.74970 (ss_cold) to 0.74998 (ff_hot), limit 0.74625 to 0.75375; wiring 328.6 fF |
 | ptat | the kit's pnp_05v5 cell in a 3 by 3 array with the single unit at the centre; the three core PMOS in two mirrored rows of four 2 um fingers each, a dummy at each end; OTA pair ABBA with its mirror beside it; XRPTAT on the edge that faces the bias string | 1510 um2 | correction current at 125 C over 27 C 1.216 (ff_hot) to 1.232 (ss_cold, ss_hot), limit 1.20 to 1.26; wiring 117.6 fF, 110.8 fF before the start-up's current copy |
 | clamp | 40 fingers of 5 um at L = 0.5 um in a p+ ring to VSS inside an n-well ring to VDD | 509 um2 | leakage 0.0055 uA at ff_hot (limit 2 uA) |
+
+The kit's KLayout deck was also run outside CI, with its front-end rules enabled (FEOL = true) and on one thread, on the five drawn blocks of the commit that extended npc over the poly contacts (2026-12-26). It finds no licon.15 (npc enclosure of a poly contact, 0.1 um) in any block. It still reports licon.7 (36 in bias, 4 in ptat), licon.12 (1 in bias, 3 in hbridge, 3 in tail), li.5 (36 in bias, 4 in ptat) and one each of m3.3ab and m4.5ab in bias, as it did before that change; these have not been analysed. CI does not run this deck with its front-end rules.
 
 The metal from the pads through the switches to the tail and from the tail to VSS is sized for 5.6 mA, the largest trimmed tail current (code 15 at ff_hot, extracted tail bench), at half the current-density limits of the kit's standard-cell technology file. The path from VDD through the top source and the PMOS switches to the pads carries a pad shorted to VSS, which the limit holds under 19.2 mA (run R), and is checked at the 24 mA row limit against the full limits of that file (2.8 mA/um on met1 and met2, 6.8 mA/um on met3, 0.29 mA per via1 and 0.48 mA per via2), so the top source's columns are 0.5 um of met1. The planted layout fault (two trim segments' gate buses swapped in the drawing script) fails the tail's LVS. The two slips planted in the bias and ptat drawings fail those blocks' LVS too, and are aimed at the whole circuit's rows (Results, planted faults).
 

@@ -180,7 +180,7 @@ With EN high, one switch on each pad always conducts, so a forced pad passes the
 
 ## Layout
 
-The core is drawn by layout/core.py and passes the kit's DRC and LVS (signoff/hbridge.toml, tail.toml and clamp.toml).
+The core is drawn by layout/core.py and passes signoff's DRC (the kit's KLayout deck as signoff runs it and Magic's full rules) and LVS (signoff/hbridge.toml, tail.toml and clamp.toml). The kit's KLayout deck with its front-end rules enabled, run outside CI, finds no licon.15 and still reports some licon.7, licon.12, li.5, m3.3ab and m4.5ab items that have not been analysed (README, Drawn core).
 
 | Block | Matching | Area |
 |---|---|---|

@@ -292,3 +292,8 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - Cause: the Miller capacitor returned to TOP while the loop senses the pads, so the PMOS switch's common-gate gain 1 + gm/gds sat in the loop gain, and the split-off pole fell as that gain rose. The switch goes deeper into saturation with less current and with a higher supply, whose body effect raises TOP: at ss, 1.9 V, -40 C it read gm/gds 4.9 at code 0 (VDS 0.179 V, VDSAT 0.163 V) against 3.0 at code 8, and the pads moved 6.2 and 4.2 times as much as TOP.
 - Attempts, each swept by a scratch script (not kept) over tt, ss, sf, fs and ff at 1.7, 1.8 and 1.9 V, -40, 27 and 125 C, high and low resistors and capacitors, and codes 0, 4, 8, 12 and 15 (405 loops, schematic): (1) the 3.1 pF capacitor kept on TOP and the OTA tail halved, or the capacitor made 5.1 pF: worst 60.9 and 56.2 degrees, still falling at the low codes at 1.9 V, with the crossover down to 1.8 MHz at fs and 125 C; not taken. (2) The capacitor returned to TAIL alone, 1.6 pF: worst 70.8 degrees, but TAIL carried the capacitor through every transition and the extracted edges slowed by up to 36% (ff_hot rise 182.7 to 249.2 ps). (3) The same capacitor through 1.2 kohm to TAIL, taken.
 - Fix: the Miller capacitor (1.6 pF, 28 by 28 um) returns to TAIL through a 1.2 kohm res_high_po. TAIL follows the pads' common mode through the low pad's NMOS switch in triode, so the PMOS switch's gain stays inside the Miller loop; the resistor puts a zero near 80 MHz and isolates TAIL during a transition. Worst over the same 405 loops 83.4 degrees (fs, 1.7 V, -40 C, low resistors, code 0), gain margin at least 12.1 dB. The slow NMOS switch at 1.7 V and -40 C, where TAIL follows the pads by 0.4, now sets the highest crossover, 27 MHz. At twice the resistor's length |T| stayed near 1 from 40 to 70 MHz (6.4 dB of gain margin). The edges are 2 to 14% slower than with the capacitor on TOP (ff_hot rise 182.7 to 207.5 ps) and the common-mode excursion at a transition about half (ff_hot 51.7 to 26.1 mV), from signoff sim of the edge bench with the core extracted.
+
+## npc short of the poly contacts on the diffusion side
+- Seen: the kit's KLayout deck with its front-end rules enabled found licon.15 (npc enclosure of a poly contact, 0.1 um) 228 times in hbridge, 166 in tail, 100 in clamp, 122 in bias and 325 in ptat. signoff's DRC did not report it.
+- Cause: the drawing script started each npc box 0.01 um short of its poly bar on the side facing the diffusion, and the contacts sit 0.08 um inside the bar, which gave 0.09 um.
+- Fix: that edge lies 0.02 um short of the bar, 0.10 to 0.18 um from the gate (npc.4 wants 0.09). The same deck then finds no licon.15 in any block; signoff's DRC, LVS and extraction pass, and the five extracted netlists are byte for byte as before.
