@@ -152,7 +152,7 @@ The tester trims at 27 C and 1.8 V and aims the search at 403 mV (datasheet, Tes
 
 ## Drawn core
 
-layout/core.py draws the three blocks of the core and, since run R, bias and ptat; `make plots` renders them to doc/layout_hbridge.png, doc/layout_tail.png, doc/layout_clamp.png, doc/layout_bias.png and doc/layout_ptat.png. In run W (`signoff run` on signoff/hbridge.toml, signoff/tail.toml, signoff/clamp.toml, signoff/bias.toml and signoff/ptat.toml within the CI run) each has no DRC error under the kit's KLayout deck as signoff runs it and Magic's full rules, matches its schematic in LVS, and meets its block row extracted at tt, ss_cold, ss_hot and ff_hot. bias and ptat are leaves side by side, with the bias string on bias's right edge and XRPTAT on ptat's left edge, so the two resistors whose drifts set the correction's slope face each other. ptat's nine pnp units are instances of the kit's own pnp_05v5 cell, which Magic extracts and netgen matches as sky130_fd_pr__pnp_05v5_W3p40L3p40, so no item of the pnp is left open. Every estimated wire load in dentx_tx sits on a net between blocks (to the tail, cmfb and ilimit), so none lay inside bias or ptat and all of them stay:
+layout/core.py draws the three blocks of the core and, since run R, bias and ptat; `make plots` renders them to doc/layout_hbridge.png, doc/layout_tail.png, doc/layout_clamp.png, doc/layout_bias.png and doc/layout_ptat.png. In run Y (`signoff run` on signoff/hbridge.toml, signoff/tail.toml, signoff/clamp.toml, signoff/bias.toml and signoff/ptat.toml within the CI run) each has no DRC error under the kit's KLayout deck as signoff runs it and Magic's full rules, matches its schematic in LVS, and meets its block row extracted at tt, ss_cold, ss_hot and ff_hot. bias and ptat are leaves side by side, with the bias string on bias's right edge and XRPTAT on ptat's left edge, so the two resistors whose drifts set the correction's slope face each other. ptat's nine pnp units are instances of the kit's own pnp_05v5 cell, which Magic extracts and netgen matches as sky130_fd_pr__pnp_05v5_W3p40L3p40, so no item of the pnp is left open. Every estimated wire load in dentx_tx sits on a net between blocks (to the tail, cmfb and ilimit), so none lay inside bias or ptat and all of them stay:
 
 | Block | Matching | Area | Block rows, extracted |
 |---|---|---|---|
@@ -274,7 +274,7 @@ Run the tests (pytest, then `signoff run` on each configuration in signoff/):
 
     make test
 
-In run W (`.ci/run` under `time` on a clean clone of 43be180 with an empty HOME and a copy of the locked limits beside it, 8 cores, 2026-12-25) every configuration ended in SIGNOFF PASS, 249 tests passed and signoff/pending was empty. `make test` took 13 min 9 s of wall time and 87.2 minutes of CPU time (user 84.2, system 3.0), and the whole of .ci/run 13 min 10 s and 87.2 CPU minutes: inside the CI budget of 30 minutes of wall time on 8 cores and 180 CPU minutes. Run X, the same on f073f08 (records and plots only since 43be180), gave every figure of run W in every configuration and took 13 min 55 s and 92.2 CPU minutes, signoff/dentx.toml alone 59.4 of them against 54.7 for the same work in run W. .ci/run prints the time of the whole run and of each configuration (run W):
+In run W (`.ci/run` under `time` on a clean clone of 43be180 with an empty HOME and a copy of the locked limits beside it, 8 cores, 2026-12-25) every configuration ended in SIGNOFF PASS, 249 tests passed and signoff/pending was empty. `make test` took 13 min 9 s of wall time and 87.2 minutes of CPU time (user 84.2, system 3.0), and the whole of .ci/run 13 min 10 s and 87.2 CPU minutes: inside the CI budget of 30 minutes of wall time on 8 cores and 180 CPU minutes. Run X, the same on f073f08 (records and plots only since 43be180), gave every figure of run W in every configuration and took 13 min 55 s and 92.2 CPU minutes, signoff/dentx.toml alone 59.4 of them against 54.7 for the same work in run W. Run Y, the same on 50df62d (npc extended over the poly contacts; the five extracted netlists are byte for byte those of run W's commit), ended in SIGNOFF PASS in every configuration with 249 tests passed and signoff/pending empty, gave the figures that this README gives from run W for the edges, eye, start-up, enable, both loops, the 16 codes and the excursion (the others were not compared), and took 11 min 22 s and 74.1 CPU minutes (signoff/dentx.toml 47.9). .ci/run prints the time of the whole run and of each configuration (run W):
 
 | Configuration | Wall | CPU (user and system) |
 |---|---|---|
@@ -290,7 +290,7 @@ In run W (`.ci/run` under `time` on a clean clone of 43be180 with an empty HOME 
 | signoff/ptat.toml | 5.6 s | 17.9 s |
 | signoff/tail.toml | 16.7 s | 1.0 min |
 
-The machine of runs O to W is about twice as fast as run L's: in run O the transmitter's configuration, unchanged since run L, took 55.9 CPU minutes against 114.5. Scaled by that ratio run W would take about 179 CPU minutes on run L's machine, inside the budget by under 1%, and run X about 189, over it by 5%; run U scaled to about 178 and run V, with the same work as run U, to about 168. The same work thus varies by about 12% from run to run on this host, more than what signoff/dentx_cmcodes.toml adds (1.7 CPU minutes, about 3.5 scaled), and on run L's machine the run would now sit at the budget's edge or over it. That bench runs KLU and starts its operating points straight from gmin stepping, which took 45% off its CPU time at tt with the same figures. The extracted bias and ptat make each whole-transmitter deck slower: one edge deck at tt, run side by side on this machine, took 39.0 s of analysis with them and 34.7 s with their schematics (12% more, with the same 5,004 time points), about as much as the same work varies from run to run here (signoff/dentx.toml took 52.8 CPU minutes in run R and 55.3 in run Q, the CI run that closed the receiver's sign-off).
+The machine of runs O to Y is about twice as fast as run L's: in run O the transmitter's configuration, unchanged since run L, took 55.9 CPU minutes against 114.5. Scaled by that ratio run W would take about 179 CPU minutes on run L's machine, inside the budget by under 1%, run X about 189, over it by 5%, and run Y about 152; run U scaled to about 178 and run V, with the same work as run U, to about 168. The same work thus varies by up to about 24% from run to run on this host (runs W, X and Y), more than what signoff/dentx_cmcodes.toml adds (1.7 CPU minutes, about 3.5 scaled), and on run L's machine the run would now sit at the budget's edge or over it. That bench runs KLU and starts its operating points straight from gmin stepping, which took 45% off its CPU time at tt with the same figures. The extracted bias and ptat make each whole-transmitter deck slower: one edge deck at tt, run side by side on this machine, took 39.0 s of analysis with them and 34.7 s with their schematics (12% more, with the same 5,004 time points), about as much as the same work varies from run to run here (signoff/dentx.toml took 52.8 CPU minutes in run R and 55.3 in run Q, the CI run that closed the receiver's sign-off).
 
 How the time came down to fit the budget, run by run, is in doc/ci_time.md.
 

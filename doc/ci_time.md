@@ -50,3 +50,5 @@ Run V (clean clone of 7b87a7b, the restart bench's helper rewritten with the sam
 Run W (clean clone of 43be180, the common-mode loop's Miller capacitor on TAIL and signoff/dentx_cmcodes.toml added) took 13 min 10 s and 87.2 CPU minutes for the whole of .ci/run. signoff/dentx.toml took 54.7 CPU minutes (57.4 in run U, 50.9 in run V), signoff/dentx_rx.toml 26.0 (24.3 in run U), and signoff/dentx_cmcodes.toml 1.7, the common-mode loop at the 16 codes in one ngspice at each of its eight corners. Scaled by run O's ratio to run L's machine the run would take about 179 CPU minutes there, inside the 180 by under 1%. The new configuration adds about 3.5 scaled minutes; runs U and V, the same work, scaled to 178 and 168, so this host's spread from run to run is larger than the addition. Before the configuration went in, its deck was changed to KLU with the operating point started straight from gmin stepping, which at tt gave the same figures in 9.4 s of CPU time instead of 17.2.
 
 Run X (clean clone of f073f08, records and plots only since 43be180) gave every figure of run W and took 13 min 55 s and 92.2 CPU minutes (signoff/dentx.toml 59.4), about 189 scaled to run L's machine. On the machine that ran it the run is inside the budget of 180 CPU minutes by about half; scaled, runs U to X span 168 to 189 for nearly the same work, so the scaled margin that run R left is gone.
+
+Run Y (clean clone of 50df62d, npc extended over the poly contacts, which leaves every extracted netlist as it was) gave run W's figures where compared (edges, eye, start-up, enable, both loops, the 16 codes, excursion) and took 11 min 22 s and 74.1 CPU minutes for the whole of .ci/run (signoff/dentx.toml 47.9, signoff/dentx_rx.toml 20.6), about 152 scaled to run L's machine. Runs W, X and Y did nearly the same work in 87.2, 92.2 and 74.1 CPU minutes, so one run on this host does not tell the margin to within about a quarter.
