@@ -18,8 +18,9 @@ LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
 # contacted source or drain between two gates, and the poly bar that joins the gates.
 # Every npc box reaches 0.1 um past each poly contact on all sides (licon.15), so its edge
-# toward a diffusion lies 0.02 um short of the bar, and stays 0.09 um or more from the gate (npc.4).
+# toward a diffusion lies NPC_SHORT short of the bar, and stays 0.09 um or more from the gate (npc.4).
 SD = 0.36
+NPC_SHORT = 0.02
 BAR = 0.33
 BAR_GAP = 0.12
 # via cuts: size and space; VIA_UP gives the cut to the next metal and its enclosure on both sides
@@ -104,10 +105,10 @@ class Drawing:
         for side in bars:
             if side == "top":
                 b1, b2 = y + width + BAR_GAP, y + width + BAR_GAP + BAR
-                self.box("npc", gx1 - 0.1, b1 - 0.02, gx2 + 0.1, b2 + 0.1)
+                self.box("npc", gx1 - 0.1, b1 - NPC_SHORT, gx2 + 0.1, b2 + 0.1)
             else:
                 b1, b2 = y - BAR_GAP - BAR, y - BAR_GAP
-                self.box("npc", gx1 - 0.1, b1 - 0.1, gx2 + 0.1, b2 + 0.02)
+                self.box("npc", gx1 - 0.1, b1 - 0.1, gx2 + 0.1, b2 + NPC_SHORT)
             bar_boxes[side] = gate_bar(self, gx1, b1, gx2, b2)
         fy1 = y - (BAR_GAP if "bottom" in bars else 0.13)
         fy2 = y + width + (BAR_GAP if "top" in bars else 0.13)
@@ -213,7 +214,7 @@ A_BAR = (0.16, 0.49)
 B_BAR = (0.71, 1.04)
 B_STRAP = (0.71, 1.71)
 A_STRAP = (1.91, 2.91)
-NPC = (0.14, 1.14)
+NPC = (A_BAR[0] - NPC_SHORT, 1.14)
 GATE_REACH = A_STRAP[1]
 
 # ends of the gate straps that join both sides, measured out from the row's diffusion
@@ -534,7 +535,7 @@ def finger_bar(cell, centre, y):
     """Poly bar under one short finger, 0.2 um from the diffusion (Magic's licon.9 next to p+)."""
     bottom, top = y - 0.2 - BAR, y - 0.2
     cell.box("poly", centre - 0.075, top, centre + 0.075, y)
-    cell.box("npc", centre - 0.35, bottom - 0.1, centre + 0.35, top + 0.02)
+    cell.box("npc", centre - 0.35, bottom - 0.1, centre + 0.35, top + NPC_SHORT)
     return gate_bar(cell, centre - 0.25, bottom, centre + 0.25, top)
 
 
@@ -750,7 +751,7 @@ def fet_row(cell, x, y, width, length, kind, gates):
             contacts.append((name.lstrip("-"), centre, far))
             ends += [gx1, gx2]
         if ends:
-            cell.box("npc", min(ends) - 0.1, near - 0.02 * sign, max(ends) + 0.1, far + 0.1 * sign)
+            cell.box("npc", min(ends) - 0.1, near - NPC_SHORT * sign, max(ends) + 0.1, far + 0.1 * sign)
     return columns, contacts
 
 
@@ -906,7 +907,7 @@ def gate_head(cell, fingers, length, edge, sign):
     x1, x2 = fingers[0], fingers[-1] + length
     if x2 - x1 < 0.5:
         x1, x2 = (x1 + x2) / 2 - 0.25, (x1 + x2) / 2 + 0.25
-    cell.box("npc", x1 - 0.1, edge + sign * (HEAD_GAP - 0.02), x2 + 0.1, far + sign * 0.1)
+    cell.box("npc", x1 - 0.1, edge + sign * (HEAD_GAP - NPC_SHORT), x2 + 0.1, far + sign * 0.1)
     return gate_bar(cell, x1, near, x2, far)
 
 
@@ -981,7 +982,7 @@ def ptat(layout):
     cell.box("lvtn", px - 0.18, rows[0] - 0.18, columns[-1] + SD / 2 + 0.18, rows[1] + width + 0.18)
     for x in fingers:
         cell.box("poly", x, rows[0] + width, x + length, rows[1])
-    cell.box("npc", fingers[0] - 0.1, bar_y[0] - 0.02, fingers[-1] + length + 0.1, bar_y[1] + 0.02)
+    cell.box("npc", fingers[0] - 0.1, bar_y[0] - NPC_SHORT, fingers[-1] + length + 0.1, bar_y[1] + NPC_SHORT)
 
     # The VDD columns cross the LOOPB bar on met1, so the bar has mcon and met1 only between them.
     active = [x for x, name in zip(fingers, CORE_ROWS[0]) if name != "dummy"]
