@@ -274,7 +274,7 @@ Run the tests (pytest, then `signoff run` on each configuration in signoff/):
 
     make test
 
-In run W (`.ci/run` under `time` on a clean clone of 43be180 with an empty HOME and a copy of the locked limits beside it, 8 cores, 2026-12-25) every configuration ended in SIGNOFF PASS, 249 tests passed and signoff/pending was empty. `make test` took 13 min 9 s of wall time and 87.2 minutes of CPU time (user 84.2, system 3.0), and the whole of .ci/run 13 min 10 s and 87.2 CPU minutes: inside the CI budget of 30 minutes of wall time on 8 cores and 180 CPU minutes. Run X, the same on f073f08 (records and plots only since 43be180), gave every figure of run W in every configuration and took 13 min 55 s and 92.2 CPU minutes, signoff/dentx.toml alone 59.4 of them against 54.7 for the same work in run W. Run Y, the same on 50df62d (npc extended over the poly contacts; the five extracted netlists are byte for byte those of run W's commit), ended in SIGNOFF PASS in every configuration with 249 tests passed and signoff/pending empty, gave the figures that this README gives from run W for the edges, eye, start-up, enable, both loops, the 16 codes and the excursion (the others were not compared), and took 11 min 22 s and 74.1 CPU minutes (signoff/dentx.toml 47.9). .ci/run prints the time of the whole run and of each configuration (run W):
+In run W (`.ci/run` under `time` on a clean clone of 43be180 with an empty HOME and a copy of the locked limits beside it, 8 cores, 2026-12-25) every configuration ended in SIGNOFF PASS, 249 tests passed and signoff/pending was empty. `make test` took 13 min 9 s of wall time and 87.2 minutes of CPU time (user 84.2, system 3.0), and the whole of .ci/run 13 min 10 s and 87.2 CPU minutes: inside the CI budget of 30 minutes of wall time on 8 cores and 180 CPU minutes. Run X, the same on f073f08 (records and plots only since 43be180), gave every figure of run W in every configuration and took 13 min 55 s and 92.2 CPU minutes, signoff/dentx.toml alone 59.4 of them against 54.7 for the same work in run W. Run Y, the same on 50df62d (npc extended over the poly contacts; the five extracted netlists are byte for byte those of run W's commit), ended in SIGNOFF PASS in every configuration with 249 tests passed and signoff/pending empty, gave the figures that this README gives from run W for the edges, eye, start-up, enable, both loops, the 16 codes and the excursion (the others were not compared), and took 11 min 22 s and 74.1 CPU minutes (signoff/dentx.toml 47.9). Run Z, the same on 8a89894 (one constant for the npc offset; the drawn shapes are the same), passed in the same way with values byte for byte those of run Y in the four whole-circuit configurations, in 12 min 35 s and 82.6 CPU minutes. .ci/run prints the time of the whole run and of each configuration (run W):
 
 | Configuration | Wall | CPU (user and system) |
 |---|---|---|

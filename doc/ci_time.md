@@ -51,4 +51,4 @@ Run W (clean clone of 43be180, the common-mode loop's Miller capacitor on TAIL a
 
 Run X (clean clone of f073f08, records and plots only since 43be180) gave every figure of run W and took 13 min 55 s and 92.2 CPU minutes (signoff/dentx.toml 59.4), about 189 scaled to run L's machine. On the machine that ran it the run is inside the budget of 180 CPU minutes by about half; scaled, runs U to X span 168 to 189 for nearly the same work, so the scaled margin that run R left is gone.
 
-Run Y (clean clone of 50df62d, npc extended over the poly contacts, which leaves every extracted netlist as it was) gave run W's figures where compared (edges, eye, start-up, enable, both loops, the 16 codes, excursion) and took 11 min 22 s and 74.1 CPU minutes for the whole of .ci/run (signoff/dentx.toml 47.9, signoff/dentx_rx.toml 20.6), about 152 scaled to run L's machine. Runs W, X and Y did nearly the same work in 87.2, 92.2 and 74.1 CPU minutes, so one run on this host does not tell the margin to within about a quarter.
+Run Y (clean clone of 50df62d, npc extended over the poly contacts, which leaves every extracted netlist as it was) gave run W's figures where compared (edges, eye, start-up, enable, both loops, the 16 codes, excursion) and took 11 min 22 s and 74.1 CPU minutes for the whole of .ci/run (signoff/dentx.toml 47.9, signoff/dentx_rx.toml 20.6), about 152 scaled to run L's machine. Runs W, X and Y did nearly the same work in 87.2, 92.2 and 74.1 CPU minutes, so one run on this host does not tell the margin to within about a quarter. Run Z (clean clone of 8a89894, a constant named in the drawing script with the same shapes drawn) wrote the same values as run Y in signoff/dentx.toml, dentx_rx.toml, dentx_cmcodes.toml and dentx_restart.toml and took 12 min 35 s and 82.6 CPU minutes (signoff/dentx.toml 51.4), about 169 scaled.
